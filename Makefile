@@ -1,0 +1,42 @@
+# ==============================================================================
+# Makefile    Set-up, build, checks and sign-off
+# ==============================================================================
+
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+
+.PHONY: all setup build check signoff test clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Project venv
+# ------------------------------------------------------------------------------
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Cells, own checks, sign-off
+# ------------------------------------------------------------------------------
+
+build: setup
+	$(PY) -m lustrum build
+
+check: build
+	$(PY) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/primitives.toml
+
+test: check signoff
+	@echo "open items (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

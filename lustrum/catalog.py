@@ -1,0 +1,44 @@
+# ==============================================================================
+# catalog.py    Shipped parameter points, by cell name
+# ==============================================================================
+
+from dataclasses import dataclass
+
+from lustrum import draw, tech
+from lustrum.primitives import diffpair, guardring
+
+# clear space between a device's outermost shape and its ring
+CLEARANCE = 0.4
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    generator: object
+    params: object
+    ring: str
+    body: str = "B"
+
+
+POINTS = [
+    Point("diffpair_nmos_small", diffpair, diffpair.Params("nfet", w=0.42, l=0.35, units=2), "ptap"),
+    Point("diffpair_pmos_small", diffpair, diffpair.Params("pfet", w=0.42, l=0.35, units=2), "ntap"),
+    Point("diffpair_nmos_input", diffpair, diffpair.Params("nfet", w=1.0, l=0.5, units=2), "ptap"),
+    Point("diffpair_nmos_wide", diffpair, diffpair.Params("nfet", w=1.0, l=0.5, units=4), "ptap"),
+]
+
+CATALOG = {point.name: point for point in POINTS}
+
+
+def module(point):
+    return point.generator.module(point.params, name=point.name)
+
+
+def layout(point, layout_db=None):
+    """The generator's cell inside its guard ring, the ring on the body port."""
+    cell = point.generator.layout(point.params, layout_db, name=point.name)
+    x0, y0, x1, y1 = draw.bbox(cell)
+    inner = tuple(tech.snap(value) for value in
+                  (x0 - CLEARANCE, y0 - CLEARANCE, x1 + CLEARANCE, y1 + CLEARANCE))
+    guardring.draw_ring(cell, point.ring, inner, net=point.body)
+    return cell

@@ -1,0 +1,62 @@
+# lustrum-cells
+
+lustrum-cells is a Python library of analog layout primitives for the SkyWater SKY130 process (sky130A). Every primitive is a generator that takes one parameter set and returns both an Hdl21 module and a `klayout.db` cell with the same ports. The schematic and the layout of a shipped cell therefore come from the same numbers, but each is written on its own, and sign-off compares them. The library is proven on a double-tail latched comparator whose offset is trimmed by a digitally controlled PMOS-type variable delay.
+
+All devices are `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt` with L of at least 0.35 um and W of at least 0.42 um per finger.
+
+## 1. Use
+
+Two commands do all the set-up. Each creates the project's own `.venv` first, and sky130-hdl21 is installed there with the other pinned packages of `requirements.txt`.
+
+```
+make          # writes build/gds/CELL.gds and build/spice/CELL.spice for every catalog cell
+make test     # builds, runs the own checks and pytest, signs off, prints the open items
+```
+
+`.ci/run` calls `make test`.
+
+## 2. Tools
+
+The project needs the tools below on PATH, and the kit under `$PDK_ROOT/sky130A`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off: KLayout and Magic DRC, Magic and Netgen LVS, extraction and the benches at every corner |
+| `magic`, `netgen`, `klayout`, `ngspice` | Called by `signoff` |
+| `python3` (3.11) and `make` | Set-up and build |
+
+The last line printed by `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of `signoff/pending`, which `make test` prints at the end.
+
+## 3. Generators
+
+Each generator module in `lustrum/primitives/` holds `Params`, `module(params, name)` and `layout(params, layout=None, name)`. A parameter outside the legal range raises `ParameterError`, naming the parameter and its bound, before anything is drawn.
+
+| Generator | Ports | Layout |
+|---|---|---|
+| `diffpair` | DA DB GA GB S B | Two rows in common centroid (ABBA over BAAB), two-finger units sharing a drain, one dummy gate at each row end tied to S |
+| `guardring` | RING | Closed ring of tap, local interconnect and metal1, p-tap, or n-tap in its own n-well |
+
+The catalog (`lustrum/catalog.py`) names every shipped point. Each point is drawn inside its guard ring, which carries the body port B.
+
+| Cell | Devices | W per finger (um) | L (um) | Fingers a side |
+|---|---|---|---|---|
+| `diffpair_nmos_small` | nfet_01v8_lvt | 0.42 | 0.35 | 4 |
+| `diffpair_pmos_small` | pfet_01v8_lvt | 0.42 | 0.35 | 4 |
+| `diffpair_nmos_input` | nfet_01v8_lvt | 1.0 | 0.5 | 4 |
+| `diffpair_nmos_wide` | nfet_01v8_lvt | 1.0 | 0.5 | 8 |
+
+A generator is used from Python as below.
+
+```python
+import hdl21 as h
+from lustrum import draw
+from lustrum.primitives import diffpair
+
+params = diffpair.Params("nfet", w=1.0, l=0.5, units=2)
+h.netlist(diffpair.module(params, name="pair"), open("pair.spice", "w"), fmt="spice")
+draw.write(diffpair.layout(params, name="pair"), "pair.gds")
+```
+
+## 4. Layout Rules
+
+Rule values are read from the kit's KLayout DRC deck and, for the front-end rules that deck leaves out, from the DRC section of Magic's tech file (`lustrum/tech.py`). Three enclosures that neither deck states as a number (implant over diffusion, LVTN over the gate, NPC over a poly contact) are kept in that file. Shapes are on the 5 nm grid. Each port is labelled with text on its metal and a pin shape in the top cell. The kit's KLayout PCells are not used, because their Python modules cannot load here, and no kit cell is copied.
