@@ -1,0 +1,286 @@
+===================
+Design Review Table
+===================
+
+1. Design
+=========
+
+The comparator is a double-tail latched comparator built only from the
+library's primitives. Its input offset is trimmed by a PMOS-type variable
+delay on the preamplifier clock, after "A 0.5 V, 1.2 mW, 160 fJ, 600 MS/s
+5 bit Flash ADC", Section III.B. Each preamplifier output node has its own
+precharge switch, driven by its own clock inverter. The pull-up of the side A
+inverter reaches VDD through a 6-bit binary-weighted array of PMOS units and
+an always-on base group, so TRIM[5:0] sets the strength of the edge that
+releases node A. Side B carries the same array wired to code 32 (the
+architecture, Section 5.2). The 6-bit up/down counter that finds the code is a
+model in the benches only.
+
+No comparator bench has been built yet. The library so far holds a MOS row, a
+common-centroid differential pair and guard rings, and none of them covers a
+row of the tables below. Where the covering test or run
+does not exist, the table says so.
+
+2. Findings of the Design Review
+================================
+
+The findings of the design review (Design Review of the Architecture,
+Section 2) are listed in the table below with the fix that the architecture
+now holds and the state of their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+   * - R1
+     - At 0.9 V the comparator makes no decision when the input common mode
+       sits at VDD/2.
+     - 0.9 V, common mode 0.45 V, ss and fs at -40 C. The input pair draws
+       only 2.7 to 4.5 nA/um, so the preamplifier nodes fall by less than
+       0.1 V in the 10 ns evaluate phase and both outputs stay low.
+     - critical
+     - The common mode is an output of the sizing, placed below VDD and out of
+       weak inversion. The sizing checks the preamplifier discharge at both
+       ends of its window at 0.9 V, ss and fs, -40 C, and the datasheet states
+       the window.
+     - Not built yet: the sizing check of preamplifier discharge, and the
+       lowvdd bench on the schematic at ss and fs, -40 C, before layout.
+   * - R2
+     - The trim reach spreads by 4 to 11 times over the corners, so reach,
+       residual offset and step cannot all be met.
+     - A full-swing clock inverter skews a preamplifier in weak inversion.
+       The design review's stand-ins gave 55.6 mV at tt against 14.3 mV at fs,
+       -40 C, and 18.7 mV against 1.7 mV at ss, -40 C. A 15 mV reach at the
+       worst corner then forces a tt step of 1.8 to 5.5 mV.
+     - critical
+     - The common mode is moved out of weak inversion. The residual budget is
+       one step plus 0.5 LSB of step error, so the step at tt is at most
+       1.33 mV and the ratio of tt reach to least reach at most 2.8. The trim
+       bench prints the MSB step at every corner.
+     - Not built yet: the sizing check of the reach ratio, and the trim bench
+       on the schematic at tt, at ss and fs at -40 C and at ff at 125 C.
+   * - R3
+     - Trim arrays switched as capacitive loads break the energy row.
+     - At code 32, 64 minimum PMOS units switched every cycle take 1.07 fC
+       each, 82 fJ for the array alone and 131 fJ in a full stand-in, far above
+       the clock path's share of the budget.
+     - critical
+     - The array is static and placed in series with the side inverter's
+       pull-up, so its gates never switch and only junction charge is left
+       (5 fJ in the energy budget).
+     - Not built yet: the sizing check of switched charge, and the energy
+       bench on the schematic before layout.
+   * - R4
+     - An ideal clock source hides the charge drawn at CLK from the energy
+       bench.
+     - The ideal source takes back on the falling edge what it gave on the
+       rising edge. A stand-in showed 0.3 fJ net against 47.6 fJ of
+       rising-edge charge times VDD.
+     - major
+     - Every bench drives CLK through a transistor inverter on its own supply,
+       and the energy bench counts both supplies.
+     - Not built yet: a test of the energy bench against C V\ :sup:`2` of a
+       known capacitor load at one point.
+   * - R5
+     - CI cannot finish within 60 minutes on 2 cores.
+     - About 180 runs on the extracted netlist, a reset after calibration that
+       restarts the counter at every search step, and 40 fault runs of the
+       residual row on one core come to about 82 minutes.
+     - critical
+     - One transient per sample (calibrate, freeze, search without reset), a
+       counter stop after its second reversal, the noise run within 120 s, and
+       a budget counted in runs. The architecture, Section 8.4, allows the
+       calibrate run about 100 ns of transient, where the finding asked for
+       about 60 ns. Note that a walk from code 32 to code 0 takes 32 cycles,
+       or 128 ns at 250 MHz, so a sample that pins at a rail does not fit.
+     - Not built yet: the cost per run on the extracted netlist, measured by
+       the first comparator bench, and the time of ``.ci/run`` with its core
+       count wherever runs are added.
+   * - R6
+     - Calibration at 0.9 V had no clock rate.
+     - At 0.9 V and tt the clock-to-output delay is 3.15 ns, longer than the
+       2 ns evaluate phase at 250 MHz, so the counter would act on unresolved
+       decisions.
+     - minor
+     - The lowvdd bench calibrates at 50 MHz.
+     - Not built yet: the lowvdd bench.
+
+3. Cases from a Second Reading
+==============================
+
+Four more cases came from a second reading of the architecture, raised without
+any simulation. S3 and S4 need only the trim array and are shown by the
+stand-in run of Section 4. S1 and S2 need the comparator, which is not built,
+so no run shows them yet. Their rules are recorded here as the rules that the
+delay, energy and calibrate benches must follow, and nothing covers them yet.
+The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+   * - S1
+     - The delay bench and the clock-path budget use code 32, but a calibrated
+       part runs at codes far from 32.
+     - At the codes that release side A later, the delay at 5 mV overdrive and
+       the energy may exceed their limits at ss, -40 C. This is not simulated,
+       because the comparator is not built. The stand-in of Section 4 shows
+       only the clock-path part, at tt and 27 C.
+     - major
+     - The delay and energy benches run at codes 0, 32 and 63, each about its
+       own trip point, and report the worst. The sizing budgets the clock path
+       at its slowest code.
+     - Not built yet: the delay and energy benches at the three codes, and
+       the sizing check of the clock path at its slowest code.
+   * - S2
+     - The trim cancels the offset only at the common mode where the part was
+       calibrated.
+     - The trim moves the trip point by roughly (Vov/2)(dt/t_int), and t_int
+       goes roughly as 1/Vov\ :sup:`2`, so the trim's effect goes roughly as
+       Vov\ :sup:`3` while a threshold mismatch does not. A part calibrated at
+       one common mode and moved by 20 mV inside the stated window may be left
+       with more than 2 mV. This is not simulated, because the comparator is
+       not built.
+     - major
+     - After the code is frozen, the trip point is measured at both ends of
+       the common-mode window on samples with large offsets. The datasheet
+       states as usable only the range that holds 2 mV.
+     - Not built yet: the calibrate bench with a trip-point search at both
+       ends of the window after the freeze.
+   * - S3
+     - Trim steps are unequal, and only the step at tt near code 32 is bounded
+       by 1.33 mV.
+     - The array sets pull-up strength, so the release delay goes roughly as
+       1/(base + units on) and the steps grow towards the weak codes. In the
+       stand-in of Section 4 the largest step is 34 times the step at code 32.
+       The array_steps row judges the array's own weighted quantity, not the
+       delay, so it does not see this either.
+     - major
+     - The 1.33 mV bound applies to the largest step over every code that the
+       offset range needs, at every corner. The allowed reach ratio is derived
+       from the measured delay curve, not from a straight line.
+     - Physics shown by ``trim_delay.sp`` at tt and 27 C (Section 4). Not
+       built yet: the sizing check of the largest needed step at every corner.
+   * - S4
+     - The TRIM sense stated in the architecture, Section 5.2, is reversed for
+       a PMOS array gated directly by the bits.
+     - A PMOS unit is off when its gate is at 1, so code 63 leaves only the
+       base group on and releases side A latest. The trim row measures reach
+       on both sides of zero and the counter exists only in the benches, so
+       no row checks which way the code moves the trip point.
+     - major
+     - The array gates are driven by the inverted TRIM bits, on side B as
+       well, so that side B still equals code 32. The port table states which
+       way the INP - INN trip point moves as TRIM rises, and which way the
+       counter counts when OUTP is high.
+     - Sense shown by ``trim_delay.sp`` at tt and 27 C (Section 4). Not built
+       yet: a trim bench check that the trip point moves the way the port
+       table states.
+
+4. Trim Array Stand-in
+======================
+
+4.1 Circuit
+-----------
+
+The deck ``doc/review/trim_delay.sp`` is a CMOS inverter whose PMOS source
+reaches VDD through a 6-bit binary-weighted array of
+sky130_fd_pr__pfet_01v8_lvt units and an always-on base group. The TRIM bits
+drive the array gates directly, as the architecture draws them. Every unit is
+its own instance, and the groups are built by repeating instances. The sizes
+below are a plausible stand-in, not the output of the sizing.
+
+=====================  ====================================================
+Part                   Stand-in
+=====================  ====================================================
+Array unit             pfet_01v8_lvt, W 0.42 um, L 0.35 um
+Array groups           1, 2, 4, 8, 16 and 32 units on TRIM[0] to TRIM[5]
+Base group             4 units, gates at ground
+Inverter pull-up       pfet_01v8_lvt, W 3.36 um, L 0.35 um
+Inverter pull-down     nfet_01v8_lvt, W 0.84 um, L 0.35 um
+Load                   5 fF
+Input edge             1.2 V to 0 V in 20 ps
+Conditions             tt, 27 C, 1.2 V
+=====================  ====================================================
+
+4.2 Run
+-------
+
+The deck sweeps all 64 codes and measures the delay from the falling input at
+0.6 V to the rising output at 0.6 V. It is run from the repository root with
+the command below. ngspice expands ``$PDK_ROOT`` in the ``.lib`` line, so it
+must be set (``/opt/pdk`` on the machine used here). The run takes about 50 s
+on one thread.
+
+.. code-block:: sh
+
+   ngspice -b doc/review/trim_delay.sp
+
+The figures of Section 4.3 come from this command at commit c5d5715.
+
+4.3 Results
+-----------
+
+The delay at selected codes is listed below, with the step from the code
+below it. The deck prints all 64 codes.
+
+======  ==========  =========
+Code    Delay (ps)  Step (ps)
+======  ==========  =========
+0            38.84          -
+1            38.89      0.050
+8            39.28      0.062
+16           39.86      0.081
+24           40.63      0.112
+31           41.58      0.155
+32           41.74      0.163
+33           41.91      0.172
+40           43.45      0.263
+48           46.43      0.491
+56           53.07      1.246
+60           60.91      2.571
+61           64.17      3.259
+62           68.45      4.284
+63           74.38      5.925
+======  ==========  =========
+
+The summary figures that the deck prints are listed below.
+
+=====================  =========
+Figure                 Value
+=====================  =========
+``fastest_code``       0
+``slowest_code``       63
+``largest_step_ps``    5.925
+``largest_step_code``  63
+``mid_step_ps``        0.172
+``step_ratio``         34.4
+=====================  =========
+
+Code 0 is the fastest and code 63 the slowest, because a bit at 1 turns its
+PMOS group off. This is the reverse of the sense that the architecture states
+and is case S4. With the inverted bits of the S4 fix, code c puts on the gates
+exactly the voltages of code 63 - c in this run, so the table reads in reverse
+and the large steps sit at the low codes.
+
+The step grows from 0.050 ps at the strong end to 5.925 ps at the weak end.
+The step into code 63 is 34 times the step from code 32 to 33
+(``step_ratio``) and 36 times the step from code 31 to 32. This is case S3.
+The ratio follows from the stand-in's base group and inverter, so it shows the
+shape of the curve, not the figure of the project's array.
+
+The inverter's delay at its slowest code is 1.78 times that at code 32
+(74.38 ps against 41.74 ps). This is the clock-path part of case S1, at tt and
+27 C only.
