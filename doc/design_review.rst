@@ -284,3 +284,112 @@ shape of the curve, not the figure of the project's array.
 The inverter's delay at its slowest code is 1.78 times that at code 32
 (74.38 ps against 41.74 ps). This is the clock-path part of case S1, at tt and
 27 C only.
+
+5. Review of the Trim Rules
+===========================
+
+The rules of S1 to S4 change the architecture, so they were given to one
+further review that saw only the architecture and the specification. Its
+findings are listed below. Those marked "run" rest on short stand-in
+simulations at tt, 27 C and 1.2 V that are not kept in the repository, and
+the others rest on reading alone. None is covered by a test or run of the
+project yet, because the comparator is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+   * - T1
+     - The release delay against code is hyperbolic (run). With inverted
+       bits the early side saturates, so code 63 limits the reach on one
+       side, while the largest steps sit near code 0.
+     - Stand-in with a base group of 8 units: release at codes 0, 32 and 63
+       of 112.4, 83.5 and 80.1 ps, so 28.9 ps of late skew against 3.4 ps of
+       early skew. A comparator stand-in stopped at -14 mV on the early side
+       once side A was released before the tail turned on.
+     - major
+     - The base group is sized from the curve at every corner, and side B's
+       release lags the tail by at least the early-side skew. The trim bench
+       prints the reach on each side.
+     - Not built yet: a sizing sweep of all 64 codes at every corner, and the
+       trim bench's reach on each side.
+   * - T2
+     - The rules of S1, S2 and S4 push CI past its 60 minutes on 2 cores.
+     - About 7 minutes more for three codes in the delay and energy benches.
+       Common-mode end searches in the 40 serial fault runs of the residual
+       row, and a start about 31 codes off in the open-MSB fault (at least
+       124 ns of counter walk), add well over the 7 minutes of margin.
+     - major
+     - The common-mode end searches run in the main entries and in
+       characterisation, never in fault runs. Codes 0 and 63 run only the
+       5 mV point. The calibrate transient is sized from the worst counter
+       walk and the budget counted again.
+     - Not built yet: the measured time of ``.ci/run`` once the comparator
+       benches exist.
+   * - T3
+     - The usable common-mode range of S2 is only a few millivolts wide (run).
+     - The trip shift of a fixed 20 ps skew grows about 15 % for every 10 mV
+       of common mode (3.50 mV at 0.62 V to 8.21 mV at 0.68 V), so a 10 mV
+       correction drifts about 1.5 mV every 10 mV.
+     - major
+     - The residual row stays at the nominal common mode. The trip points at
+       the window ends are printed under figures that no row binds, and the
+       usable range is found by bisection in characterisation.
+     - Not built yet: the calibrate bench and ``make characterise``.
+   * - T4
+     - The step bound of S3 at every corner may be out of reach (partly run).
+     - The trim sensitivity was 0.04, 0.29 and 0.6 mV/ps at a common mode of
+       0.55, 0.65 and 0.75 V, so corner threshold shifts change it several
+       times over, while 1.33 mV steps and a 15 mV least reach allow a spread
+       of at most 2.84 even with equal steps.
+     - major
+     - 1.33 mV binds the step at tt, where the residual row is run. At other
+       corners the step bound is derived from the 10 mV low-supply row. The
+       reach ratio is the greatest over the least reach of all corners.
+     - Not built yet: the sizing check of the step at every corner.
+   * - T5
+     - The clock-path budget and the 0.9 V discharge check still name the mid
+       code (run).
+     - Side A released 150 ps late added 80 ps to the decision. At 300 ps the
+       trip point left a search window of 80 mV.
+     - minor
+     - Both checks use the slowest code, and the search window covers the
+       largest reach with margin.
+     - Not built yet: the sizing checks and the delay bench.
+   * - T6
+     - The trim sense must be shown by simulation, and the reset level of the
+       outputs contradicts the port table (run).
+     - Releasing side A 50 ps late moved the trip point by +14.5 mV. Single
+       inverters on latch nodes held low give outputs that are high during
+       reset, where the port table says low.
+     - minor
+     - A test checks the sign of the trip-point move against the port table,
+       and the Verilog model is compared at codes 0 and 63. The output stage
+       is drawn so that both outputs are low during reset.
+     - Not built yet: the trim bench, the sign test and the Verilog model.
+   * - T7
+     - The plan does not place the inverters of the trim bits.
+     - Inverters on side A only leave the extracted layout unbalanced at
+       code 32, where 1 ps of skew is about 0.28 mV.
+     - minor
+     - Matching inverters are placed on side B.
+     - Not built yet: the extracted trim bench at code 32.
+   * - T8
+     - "The codes that the offset range needs" is not defined.
+     - Of 40 samples, one beyond 3 sigma turns up in about 10 % of draws.
+     - minor
+     - The range is the systematic offset plus 3.5 sigma, and the bound
+       applies to the nominal steps.
+     - Not built yet: the sizing.
+
+The review found these parts sound: energy must be judged at the slowest code
+(a stand-in rose from 66.1 fJ at zero skew to 77.3 fJ at 600 ps), the two
+overdrive signs gave delays within 5 ps so one sign per code is enough, the
+inverted bits mend a real contradiction and keep the open-MSB fault
+observable, and the reach ratio is better derived from the measured curve.

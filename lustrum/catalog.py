@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from lustrum import draw, tech
-from lustrum.primitives import diffpair, guardring
+from lustrum.primitives import diffpair, guardring, latchpair, mirror
 
 # clear space between a device's outermost shape and its ring
 CLEARANCE = 0.4
@@ -25,6 +25,14 @@ POINTS = [
     Point("diffpair_pmos_small", diffpair, diffpair.Params("pfet", w=0.42, l=0.35, units=2), "ntap"),
     Point("diffpair_nmos_input", diffpair, diffpair.Params("nfet", w=1.0, l=0.5, units=2), "ptap"),
     Point("diffpair_nmos_wide", diffpair, diffpair.Params("nfet", w=1.0, l=0.5, units=4), "ptap"),
+    Point("latchpair_nmos", latchpair, latchpair.Params("nfet", w=1.0, l=0.35, units=1), "ptap"),
+    Point("latchpair_pmos", latchpair, latchpair.Params("pfet", w=1.0, l=0.35, units=1), "ntap"),
+    Point("mirror_nmos_1to1", mirror, mirror.Params("nfet", w=1.0, l=1.0, reference_units=2,
+                                                    ratio=1, current_ua=20.0), "ptap"),
+    Point("mirror_nmos_1to4", mirror, mirror.Params("nfet", w=1.0, l=1.0, reference_units=1,
+                                                    ratio=4, current_ua=10.0), "ptap"),
+    Point("mirror_pmos_1to1", mirror, mirror.Params("pfet", w=1.0, l=1.0, reference_units=2,
+                                                    ratio=1, current_ua=10.0), "ntap"),
 ]
 
 CATALOG = {point.name: point for point in POINTS}

@@ -1,0 +1,70 @@
+# ==============================================================================
+# latchpair.py    Cross-coupled pair, interdigitated, with end dummies
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+from lustrum import draw
+from lustrum.primitives import mos, rows
+from lustrum.primitives.diffpair import device
+from lustrum.primitives.mos import ParameterError
+
+PORTS = ("DA", "DB", "S", "B")
+
+
+@dataclass(frozen=True)
+class Params:
+    kind: str = "nfet"
+    w: float = 1.0
+    l: float = 0.35
+    units: int = 1
+
+    def __post_init__(self):
+        mos.check_device(self.kind, self.w, self.l, 2 * self.units)
+        if self.units < 1:
+            raise ParameterError(f"units = {self.units} must be at least 1")
+
+    @property
+    def fingers(self):
+        """Fingers of each side."""
+        return 2 * self.units
+
+
+def pattern(units):
+    """Units alternate side by side, ABAB..., so both sides share the row."""
+    return ["A" if index % 2 == 0 else "B" for index in range(2 * units)]
+
+
+def row_nets(order):
+    """Each side's gate sits on the other side's drain."""
+    other = {"A": "DB", "B": "DA"}
+    strips, gates = ["S"], []
+    for side in order:
+        strips += [f"D{side}", "S"]
+        gates += [other[side], other[side]]
+    return strips, gates
+
+
+def module(params, name="latchpair"):
+    latch = h.Module(name=name)
+    for port in PORTS:
+        setattr(latch, port, h.Inout())
+    size = sky.Sky130MosParams(w=params.w, l=params.l, nf=1, mult=1)
+    primitive = device(params.kind)
+    for side, other in (("A", "B"), ("B", "A")):
+        for finger in range(params.fingers):
+            instance = primitive(size)(
+                d=getattr(latch, f"D{side}"), g=getattr(latch, f"D{other}"),
+                s=latch.S, b=latch.B)
+            setattr(latch, f"m{side.lower()}{finger}", instance)
+    return latch
+
+
+def layout(params, layout_db=None, name="latchpair"):
+    cell = draw.new_cell(name, layout_db)
+    buses = rows.draw_rows(cell, params.kind, params.w, params.l, [row_nets(pattern(params.units))])
+    rows.label_buses(cell, buses, PORTS)
+    return cell
