@@ -29,6 +29,7 @@ build: setup
 	$(PY) -m lustrum build
 
 check: build
+	$(PY) -m lustrum check build/gds/*.gds
 	$(PY) -m pytest -q tests
 
 signoff: build

@@ -30,6 +30,11 @@ def build(args):
     return 0
 
 
+def check(args):
+    from lustrum.checks import rings
+    return rings.main(args.gds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lustrum")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,5 +42,8 @@ def main(argv=None):
     command.add_argument("cells", nargs="*", help="cell names (default: every catalog cell)")
     command.add_argument("--out", default="build", help="output folder")
     command.set_defaults(run=build)
+    command = commands.add_parser("check", help="guard rings and end dummies of GDS files")
+    command.add_argument("gds", nargs="*", help="GDS files")
+    command.set_defaults(run=check)
     args = parser.parse_args(argv)
     return args.run(args)

@@ -34,6 +34,8 @@ Each generator module in `lustrum/primitives/` holds `Params`, `module(params, n
 | Generator | Ports | Layout |
 |---|---|---|
 | `diffpair` | DA DB GA GB S B | Two rows in common centroid (ABBA over BAAB), two-finger units sharing a drain, one dummy gate at each row end tied to S |
+| `latchpair` | DA DB S B | Cross-coupled pair in one row, units alternating ABAB, each side's gate on the other side's drain, end dummies |
+| `mirror` | DIN DOUT S B | Reference and output units in one row, reference units placed symmetrically, ratio set by repeated units, end dummies |
 | `guardring` | RING | Closed ring of tap, local interconnect and metal1, p-tap, or n-tap in its own n-well |
 
 The catalog (`lustrum/catalog.py`) names every shipped point. Each point is drawn inside its guard ring, which carries the body port B.
@@ -44,6 +46,16 @@ The catalog (`lustrum/catalog.py`) names every shipped point. Each point is draw
 | `diffpair_pmos_small` | pfet_01v8_lvt | 0.42 | 0.35 | 4 |
 | `diffpair_nmos_input` | nfet_01v8_lvt | 1.0 | 0.5 | 4 |
 | `diffpair_nmos_wide` | nfet_01v8_lvt | 1.0 | 0.5 | 8 |
+| `latchpair_nmos` | nfet_01v8_lvt | 1.0 | 0.35 | 2 |
+| `latchpair_pmos` | pfet_01v8_lvt | 1.0 | 0.35 | 2 |
+
+The mirrors are listed below with their design currents, at which the mirror bench measures them.
+
+| Cell | Devices | W per finger (um) | L (um) | Fingers (reference, output) | Current (uA) |
+|---|---|---|---|---|---|
+| `mirror_nmos_1to1` | nfet_01v8_lvt | 1.0 | 1.0 | 4, 4 | 20 |
+| `mirror_nmos_1to4` | nfet_01v8_lvt | 1.0 | 1.0 | 2, 8 | 10 |
+| `mirror_pmos_1to1` | pfet_01v8_lvt | 1.0 | 1.0 | 4, 4 | 10 |
 
 A generator is used from Python as below.
 
@@ -57,6 +69,12 @@ h.netlist(diffpair.module(params, name="pair"), open("pair.spice", "w"), fmt="sp
 draw.write(diffpair.layout(params, name="pair"), "pair.gds")
 ```
 
-## 4. Layout Rules
+## 4. Own Checks
+
+`python -m lustrum check GDS...` (run by `make check`) fails a layout when a gate is not inside one closed loop of tap, of local interconnect and of metal1, or when a diffusion row does not end in a dummy at each end. A dummy is a gate on the same net as the strips on both of its sides. The check prints PASS or FAIL for each file and exits 1 on a failure. A missing file, a file that is not GDS, or a layout without tap or gates cannot be judged, and the check then exits 2.
+
+The mirror bench (`benches/mirror.sp`) holds each output drain at its own input drain voltage and prints `ratio_error_pct`, the output current against the drawn ratio. Sign-off runs it on the extracted netlists at every corner and temperature.
+
+## 5. Layout Rules
 
 Rule values are read from the kit's KLayout DRC deck and, for the front-end rules that deck leaves out, from the DRC section of Magic's tech file (`lustrum/tech.py`). Three enclosures that neither deck states as a number (implant over diffusion, LVTN over the gate, NPC over a poly contact) are kept in that file. Shapes are on the 5 nm grid. Each port is labelled with text on its metal and a pin shape in the top cell. The kit's KLayout PCells are not used, because their Python modules cannot load here, and no kit cell is copied.
