@@ -21,6 +21,7 @@ class KitError(RuntimeError):
 
 LAYERS = {
     "nwell": (64, 20),
+    "dnwell": (64, 18),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -108,11 +109,16 @@ RULE_SOURCES = {
     "nwell_pdiff_enclosure": ("magic",   "diff/tap.8"),
     "nwell_ndiff_space":     ("magic",   "diff/tap.9"),
     "nwell_ntap_enclosure":  ("magic",   "diff/tap.10"),
+    "ptap_nwell_space":      ("magic",   "diff/tap.11"),
+    "dnwell_width":          ("klayout", "dnwell.1"),
+    "dnwell_nwell_hole":     ("klayout", "nwell.6"),
     "implant_width":         ("klayout", "nsdm.2"),
 }
 
-# not stated as numbers in either deck (rule manual nsd.5a, lvtn.4b, npc.4)
+# not stated as numbers in either deck (rule manual nsd.5a, lvtn.4b, npc.4,
+# nwell.5a)
 MANUAL_RULES = {
+    "nwell_dnwell_overhang": 0.4,
     "implant_enclosure": 0.125,
     "lvtn_gate_enclosure": 0.18,
     "npc_licon_enclosure": 0.1,

@@ -28,7 +28,14 @@ def labelled_ports(cell):
 
 
 def module_ports(module):
-    return set(module.ports)
+    """Port names as the netlister writes them, buses bit by bit."""
+    names = set()
+    for name, port in module.ports.items():
+        if port.width == 1:
+            names.add(name)
+        else:
+            names.update(f"{name}_{bit}" for bit in range(port.width))
+    return names
 
 
 @pytest.mark.parametrize("name", list(catalog.CATALOG))

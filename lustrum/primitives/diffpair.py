@@ -58,17 +58,17 @@ def device(kind):
     return sky.primitives.NMOS_1p8V_LOW if kind == "nfet" else sky.primitives.PMOS_1p8V_LOW
 
 
-def module(params, name="diffpair"):
+def module(params, name="diffpair", body="B"):
     pair = h.Module(name=name)
     for port in PORTS:
-        setattr(pair, port, h.Inout())
+        setattr(pair, body if port == "B" else port, h.Inout())
     size = sky.Sky130MosParams(w=params.w, l=params.l, nf=1, mult=1)
     primitive = device(params.kind)
     for side in "AB":
         for finger in range(params.fingers):
             instance = primitive(size)(
                 d=getattr(pair, f"D{side}"), g=getattr(pair, f"G{side}"),
-                s=pair.S, b=pair.B)
+                s=pair.S, b=getattr(pair, body))
             setattr(pair, f"m{side.lower()}{finger}", instance)
     return pair
 

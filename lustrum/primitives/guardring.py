@@ -38,8 +38,12 @@ def module(params, name="guardring"):
     return ring
 
 
-def draw_ring(cell, kind, inner, net="RING"):
-    """Ring whose inside edge is the keep-in box `inner`; returns its outer box."""
+def draw_ring(cell, kind, inner, net="RING", well=True):
+    """Ring whose inside edge is the keep-in box `inner`; returns its outer box.
+
+    An n-tap ring draws its own n-well over everything inside unless `well`
+    is false, as in a tub, whose n-well is a ring of its own.
+    """
     rules = tech.rules()
     x0, y0, x1, y1 = inner
     width = ring_width()
@@ -80,7 +84,7 @@ def draw_ring(cell, kind, inner, net="RING"):
                 draw.cut_row(cell, "licon", rules.licon_size, [tech.snap(corner_x)], [tech.snap(centre)])
                 draw.cut_row(cell, "mcon", rules.mcon_size, [tech.snap(corner_x)], [tech.snap(centre)])
 
-    if kind == "ntap":
+    if kind == "ntap" and well:
         grow = rules.nwell_ntap_enclosure
         draw.box(cell, "nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
 

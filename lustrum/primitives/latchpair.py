@@ -48,17 +48,17 @@ def row_nets(order):
     return strips, gates
 
 
-def module(params, name="latchpair"):
+def module(params, name="latchpair", body="B"):
     latch = h.Module(name=name)
     for port in PORTS:
-        setattr(latch, port, h.Inout())
+        setattr(latch, body if port == "B" else port, h.Inout())
     size = sky.Sky130MosParams(w=params.w, l=params.l, nf=1, mult=1)
     primitive = device(params.kind)
     for side, other in (("A", "B"), ("B", "A")):
         for finger in range(params.fingers):
             instance = primitive(size)(
                 d=getattr(latch, f"D{side}"), g=getattr(latch, f"D{other}"),
-                s=latch.S, b=latch.B)
+                s=latch.S, b=getattr(latch, body))
             setattr(latch, f"m{side.lower()}{finger}", instance)
     return latch
 

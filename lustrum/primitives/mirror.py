@@ -59,16 +59,16 @@ def row_nets(order):
     return strips, gates
 
 
-def module(params, name="mirror"):
+def module(params, name="mirror", body="B"):
     mirror = h.Module(name=name)
     for port in PORTS:
-        setattr(mirror, port, h.Inout())
+        setattr(mirror, body if port == "B" else port, h.Inout())
     size = sky.Sky130MosParams(w=params.w, l=params.l, nf=1, mult=1)
     primitive = device(params.kind)
     for prefix, drain, units in (("mr", mirror.DIN, params.reference_units),
                                  ("mo", mirror.DOUT, params.output_units)):
         for finger in range(2 * units):
-            instance = primitive(size)(d=drain, g=mirror.DIN, s=mirror.S, b=mirror.B)
+            instance = primitive(size)(d=drain, g=mirror.DIN, s=mirror.S, b=getattr(mirror, body))
             setattr(mirror, f"{prefix}{finger}", instance)
     return mirror
 

@@ -36,7 +36,9 @@ Each generator module in `lustrum/primitives/` holds `Params`, `module(params, n
 | `diffpair` | DA DB GA GB S B | Two rows in common centroid (ABBA over BAAB), two-finger units sharing a drain, one dummy gate at each row end tied to S |
 | `latchpair` | DA DB S B | Cross-coupled pair in one row, units alternating ABAB, each side's gate on the other side's drain, end dummies |
 | `mirror` | DIN DOUT S B | Reference and output units in one row, reference units placed symmetrically, ratio set by repeated units, end dummies |
+| `switcharray` | COM TOP BIT_n-1 .. BIT_0 [ON] B | Binary groups of 1, 2, 4 ... units between COM and TOP, group k gated by BIT_k, an optional always-on base group gated by ON, every group centred on the row, end dummies |
 | `guardring` | RING | Closed ring of tap, local interconnect and metal1, p-tap, or n-tap in its own n-well |
+| `tub` | TUB PW | Deep n-well under an n-well ring with an n-tap ring on TUB, around an isolated p-well with a p-tap ring on PW |
 
 The catalog (`lustrum/catalog.py`) names every shipped point. Each point is drawn inside its guard ring, which carries the body port B.
 
@@ -48,6 +50,15 @@ The catalog (`lustrum/catalog.py`) names every shipped point. Each point is draw
 | `diffpair_nmos_wide` | nfet_01v8_lvt | 1.0 | 0.5 | 8 |
 | `latchpair_nmos` | nfet_01v8_lvt | 1.0 | 0.35 | 2 |
 | `latchpair_pmos` | pfet_01v8_lvt | 1.0 | 0.35 | 2 |
+
+The switched arrays are listed below. Each unit is one finger, and the row places position p of 1 to 2^n - 1 in the group given by the trailing zeros of p, so that the MSB takes every odd position, the LSB the middle one, and every group shares the row's centre. The base group is split between the two ends.
+
+| Cell | Devices | W per finger (um) | L (um) | Bits | Base units |
+|---|---|---|---|---|---|
+| `switcharray_pmos_6bit` | pfet_01v8_lvt | 0.42 | 0.35 | 6 | 8 |
+| `switcharray_nmos_3bit` | nfet_01v8_lvt | 0.42 | 0.35 | 3 | 2 |
+
+The tub is shipped around an NMOS latch pair (`tub_latchpair_nmos`, as `latchpair_nmos`) whose body is PW, with ports DA DB S PW TUB.
 
 The mirrors are listed below with their design currents, at which the mirror bench measures them.
 
@@ -72,6 +83,8 @@ draw.write(diffpair.layout(params, name="pair"), "pair.gds")
 ## 4. Own Checks
 
 `python -m lustrum check GDS...` (run by `make check`) fails a layout when a gate is not inside one closed loop of tap, of local interconnect and of metal1, or when a diffusion row does not end in a dummy at each end. A dummy is a gate on the same net as the strips on both of its sides. The check prints PASS or FAIL for each file and exits 1 on a failure. A missing file, a file that is not GDS, or a layout without tap or gates cannot be judged, and the check then exits 2.
+
+The array bench (`benches/array.sp`) prints the on-conductance between COM and TOP at every code, with 10 mV across the array and the bits as static gates. `benches/array_steps.py` then prints `dnl_lsb`, the largest step error against the line through the two end codes. A missing, repeated or unreadable code stops it before any figure is printed.
 
 The mirror bench (`benches/mirror.sp`) holds each output drain at its own input drain voltage and prints `ratio_error_pct`, the output current against the drawn ratio. Sign-off runs it on the extracted netlists at every corner and temperature.
 
