@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-.PHONY: all setup build check signoff test clean
+.PHONY: all setup build check sizing signoff test clean
 
 all: build
 
@@ -26,16 +26,22 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 
 build: setup
+	$(PY) -m lustrum size
 	$(PY) -m lustrum build
 
 check: build
 	$(PY) -m lustrum check build/gds/*.gds
 	$(PY) -m pytest -q tests
 
+sizing: build
+	$(PY) -m lustrum size --checks
+
+# the comparator's verdict is OPEN while its rows are held on the schematic
 signoff: build
 	signoff run signoff/primitives.toml
+	signoff run signoff/comparator.toml
 
-test: check signoff
+test: check sizing signoff
 	@echo "open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 

@@ -16,9 +16,8 @@ releases node A. Side B carries the same array wired to code 32 (the
 architecture, Section 5.2). The 6-bit up/down counter that finds the code is a
 model in the benches only.
 
-No comparator bench has been built yet. The library so far holds a MOS row, a
-common-centroid differential pair and guard rings, and none of them covers a
-row of the tables below. Where the covering test or run
+The comparator's schematic, its sizing and the trim bench exist, and the trim
+row is run on the schematic. No other comparator bench has been built yet. Where the covering test or run
 does not exist, the table says so.
 
 2. Findings of the Design Review
@@ -49,8 +48,10 @@ now holds and the state of their cover.
        weak inversion. The sizing checks the preamplifier discharge at both
        ends of its window at 0.9 V, ss and fs, -40 C, and the datasheet states
        the window.
-     - Not built yet: the sizing check of preamplifier discharge, and the
-       lowvdd bench on the schematic at ss and fs, -40 C, before layout.
+     - The sizing check of preamplifier discharge at 0.9 V, ss and fs,
+       -40 C, at the common mode of 0.8 V only: 1.31 and 1.33 ns against
+       10 ns. Not run yet: the ends of the common-mode window. Not built
+       yet: the lowvdd bench.
    * - R2
      - The trim reach spreads by 4 to 11 times over the corners, so reach,
        residual offset and step cannot all be met.
@@ -63,8 +64,10 @@ now holds and the state of their cover.
        one step plus 0.5 LSB of step error, so the step at tt is at most
        1.33 mV and the ratio of tt reach to least reach at most 2.8. The trim
        bench prints the MSB step at every corner.
-     - Not built yet: the sizing check of the reach ratio, and the trim bench
-       on the schematic at tt, at ss and fs at -40 C and at ff at 125 C.
+     - The sizing check of the reach ratio at tt, 27 C, ss, fs and sf at
+       -40 C and ff at 125 C (1.67, met), and the trim row on the schematic
+       at all 15 corner and temperature points, whose least reach is 8.7 mV
+       at fs, -40 C (unmet, see Section 6).
    * - R3
      - Trim arrays switched as capacitive loads break the energy row.
      - At code 32, 64 minimum PMOS units switched every cycle take 1.07 fC
@@ -74,8 +77,8 @@ now holds and the state of their cover.
      - The array is static and placed in series with the side inverter's
        pull-up, so its gates never switch and only junction charge is left
        (5 fJ in the energy budget).
-     - Not built yet: the sizing check of switched charge, and the energy
-       bench on the schematic before layout.
+     - The sizing's quick energy run at tt, 27 C: 288 fJ against 200 fJ
+       (unmet, see Section 6). Not built yet: the energy bench.
    * - R4
      - An ideal clock source hides the charge drawn at CLK from the energy
        bench.
@@ -393,3 +396,61 @@ The review found these parts sound: energy must be judged at the slowest code
 overdrive signs gave delays within 5 ps so one sign per code is enough, the
 inverted bits mend a real contradiction and keep the open-MSB fault
 observable, and the reach ratio is better derived from the measured curve.
+
+6. Findings of the Sizing
+=========================
+
+The sizing of the comparator raised the findings below. They come from quick
+schematic runs at 1.2 V without mismatch, most of them exploratory runs that
+are not kept in the repository. The figures of the chosen sizes are those of
+the sizing report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+   * - Z1
+     - The trim array is a charge reservoir on the node between it and the
+       side inverter's PMOS, so the code hardly moves the release.
+     - With a 1 um precharge switch the release edge is set by charge
+       sharing from that node, and the reach at tt was under 1 mV.
+     - critical
+     - A 10 um precharge switch and long, weak trim units (L 2 um) make the
+       edge depend on the array's current. This costs the energy of Z3.
+     - The trim row on the schematic and the sizing's reach check.
+   * - Z2
+     - Trim units gated by drivers of their own were kicked unequally at each
+       release, so the steps were not monotonic.
+     - Code 31 released side A earlier than code 32 (trip point -1.34 mV at
+       code 31 against 0 at 32, at tt, 27 C).
+     - major
+     - Every on-gate reaches ground through one shared node, so all are
+       kicked alike. Monotonic at the five sizing points.
+     - The trim bench fails a run whose trip points do not fall from code 0
+       through 32 to 63. Not built yet: a step check over every code.
+   * - Z3
+     - The reach and the energy row cannot both hold in this topology at
+       these sizes.
+     - The least reach is 8.7 mV (fs, -40 C) against 15 mV, while the quick
+       energy estimate at tt is already 288 fJ against 200 fJ. A smaller
+       precharge switch saves energy and loses reach (a 3 um switch gave
+       184 fJ and 2.4 mV of reach at tt).
+     - critical
+     - None yet. The plan must change, for example by placing side B's fixed
+       code at the delay midpoint, a larger base group with a stronger skew
+       source, or another release mechanism.
+     - The pending rows of the trim range on the schematic and of the
+       energy row.
+   * - Z4
+     - At the slowest code the release alone uses the delay budget.
+     - At code 0, ss, -40 C, side A is released 1.72 ns after the clock edge,
+       against the 1.6 ns delay row (case S1).
+     - major
+     - As for Z3.
+     - Not built yet: the delay bench at codes 0, 32 and 63.

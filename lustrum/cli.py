@@ -27,7 +27,37 @@ def build(args):
         with open(spice_dir / f"{name}.spice", "w") as handle:
             h.netlist(catalog.module(point), handle, fmt="spice")
         print(f"built {name}")
+    if not args.cells:
+        write_comparator(spice_dir)
     return 0
+
+
+def size(args):
+    from lustrum.comparator import sizing
+    if not args.checks:
+        sizing.write_sizes()
+        print(f"wrote {sizing.REPORT}")
+        return 0
+    unmet, checks, figures = sizing.size_and_check()
+    for item in checks:
+        state = "met  " if item.met else "UNMET"
+        print(f"{state} {item.name}: {item.value:.4g} {item.unit} ({item.kind} {item.bound:g})")
+    for name, number in figures.items():
+        print(f"      {name} = {number:.4g}")
+    print(f"wrote {sizing.REPORT}, {unmet} of {len(checks)} checks unmet")
+    return 0
+
+
+def write_comparator(spice_dir):
+    import json
+
+    from lustrum.comparator import schematic, sizing
+    if not sizing.REPORT.is_file():
+        sizing.write_sizes()
+    sizes = json.loads(sizing.REPORT.read_text())["sizes"]
+    with open(spice_dir / "comparator.spice", "w") as handle:
+        h.netlist(schematic.module(sizes), handle, fmt="spice")
+    print("built comparator (schematic)")
 
 
 def check(args):
@@ -42,6 +72,9 @@ def main(argv=None):
     command.add_argument("cells", nargs="*", help="cell names (default: every catalog cell)")
     command.add_argument("--out", default="build", help="output folder")
     command.set_defaults(run=build)
+    command = commands.add_parser("size", help="write build/sizing.json")
+    command.add_argument("--checks", action="store_true", help="also run the quick schematic checks")
+    command.set_defaults(run=size)
     command = commands.add_parser("check", help="guard rings and end dummies of GDS files")
     command.add_argument("gds", nargs="*", help="GDS files")
     command.set_defaults(run=check)

@@ -1,0 +1,133 @@
+# ==============================================================================
+# schematic.py    Hdl21 module of the trimmed double-tail comparator
+# ==============================================================================
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+from lustrum.primitives import diffpair, latchpair, switcharray
+from lustrum.primitives.diffpair import device
+
+TRIM_BITS = 6
+MID_CODE = 32
+PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "TRIM")
+
+
+def transistor(kind, w, l):
+    return device(kind)(sky.Sky130MosParams(w=w, l=l, nf=1, mult=1))
+
+
+def inverter(name, n_w, p_w, l, fingers=1):
+    """Inverter of `fingers` parallel fingers, each n_w and p_w wide."""
+    cell = h.Module(name=name)
+    for port in ("A", "Y", "VDD", "VSS"):
+        setattr(cell, port, h.Inout())
+    for finger in range(fingers):
+        setattr(cell, f"mn{finger}", transistor("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS))
+        setattr(cell, f"mp{finger}", transistor("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD))
+    return cell
+
+
+def bit_driver(name, n_w, p_w, l):
+    """Inverter whose low side is the shared node LOW, not ground."""
+    cell = h.Module(name=name)
+    for port in ("A", "Y", "LOW", "VDD", "VSS"):
+        setattr(cell, port, h.Inout())
+    cell.mn = transistor("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.LOW, b=cell.VSS)
+    cell.mp = transistor("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD)
+    return cell
+
+
+def side_inverter(name, n_w, p_w, l):
+    """Inverter whose pull-up source TOP is brought out, for the trim array."""
+    cell = h.Module(name=name)
+    for port in ("A", "Y", "TOP", "VSS", "VDD"):
+        setattr(cell, port, h.Inout())
+    cell.mn = transistor("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
+    cell.mp = transistor("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.TOP, b=cell.VDD)
+    return cell
+
+
+def repeat(parent, prefix, count, make, **connections):
+    for index in range(count):
+        setattr(parent, f"{prefix}{index}", make(**connections))
+
+
+def module(sizes, name="comparator"):
+    """The comparator from a sizing dictionary (see sizing.py)."""
+    l = sizes["l"]
+    top = h.Module(name=name)
+    for port in PORTS:
+        if port == "TRIM":
+            top.TRIM = h.Input(width=TRIM_BITS)
+        else:
+            setattr(top, port, h.Inout())
+    vdd, vss = top.VDD, top.VSS
+    for net in ("tail", "da", "db", "clkb", "pa", "pb", "ta", "tb", "xa", "xb", "xt", "ya", "yb",
+                "low"):
+        setattr(top, net, h.Signal())
+    top.bita = h.Signal(width=TRIM_BITS)
+    top.bitb = h.Signal(width=TRIM_BITS)
+
+    # preamplifier
+    pair = diffpair.module(diffpair.Params("nfet", w=sizes["pair_w"], l=sizes["pair_l"],
+                                           units=sizes["pair_units"]), name=f"{name}_pair")
+    top.pair = pair(DA=top.da, DB=top.db, GA=top.INP, GB=top.INN, S=top.tail, B=vss)
+    repeat(top, "mtail", sizes["tail_fingers"], transistor("nfet", sizes["tail_w"], l),
+           d=top.tail, g=top.CLK, s=vss, b=vss)
+    repeat(top, "mprea", sizes["precharge_fingers"], transistor("pfet", sizes["precharge_w"], l),
+           d=top.da, g=top.pa, s=vdd, b=vdd)
+    repeat(top, "mpreb", sizes["precharge_fingers"], transistor("pfet", sizes["precharge_w"], l),
+           d=top.db, g=top.pb, s=vdd, b=vdd)
+
+    # clock path and trimmed release
+    clock = inverter(f"{name}_clock_inverter", sizes["clock_n_w"], sizes["clock_p_w"], l,
+                     sizes["clock_fingers"])
+    top.clock = clock(A=top.CLK, Y=top.clkb, VDD=vdd, VSS=vss)
+    side = side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"], l)
+    top.sidea = side(A=top.clkb, Y=top.pa, TOP=top.ta, VSS=vss, VDD=vdd)
+    top.sideb = side(A=top.clkb, Y=top.pb, TOP=top.tb, VSS=vss, VDD=vdd)
+    array = switcharray.module(switcharray.Params("pfet", w=sizes["array_w"], l=sizes["array_l"],
+                                                  bits=TRIM_BITS, base_units=sizes["array_base"]),
+                               name=f"{name}_trim_array")
+    top.arraya = array(COM=top.ta, TOP=vdd, BIT=top.bita, ON=top.low, B=vdd)
+    top.arrayb = array(COM=top.tb, TOP=vdd, BIT=top.bitb, ON=top.low, B=vdd)
+
+    # Trim bits are inverted, so that a higher code turns more units on and
+    # releases side A earlier. Every gate that is on, base group included,
+    # reaches ground through the one shared node LOW, so that the kick from
+    # the array's channel at each release moves all on-gates alike. With a
+    # driver of its own to ground, the 32-unit group was kicked harder than
+    # the five below it, and code 31 released side A earlier than code 32.
+    bit = bit_driver(f"{name}_bit_driver", 0.42, 0.42, l)
+    for index in range(TRIM_BITS):
+        setattr(top, f"bitinva{index}", bit(A=top.TRIM[index], Y=top.bita[index], LOW=top.low,
+                                            VDD=vdd, VSS=vss))
+        level = vdd if (MID_CODE >> index) & 1 else vss
+        setattr(top, f"bitinvb{index}", bit(A=level, Y=top.bitb[index], LOW=top.low,
+                                            VDD=vdd, VSS=vss))
+    top.mlow = transistor("nfet", sizes["low_w"], l)(d=top.low, g=vdd, s=vss, b=vss)
+
+    # latch with its reset devices and tail
+    nlatch = latchpair.module(latchpair.Params("nfet", w=sizes["latch_n_w"], l=l,
+                                               units=sizes["latch_units"]), name=f"{name}_latch_n")
+    platch = latchpair.module(latchpair.Params("pfet", w=sizes["latch_p_w"], l=l,
+                                               units=sizes["latch_units"]), name=f"{name}_latch_p")
+    top.nlatch = nlatch(DA=top.xa, DB=top.xb, S=vss, B=vss)
+    top.platch = platch(DA=top.xa, DB=top.xb, S=top.xt, B=vdd)
+    repeat(top, "mltail", sizes["latch_tail_fingers"], transistor("pfet", sizes["latch_tail_w"], l),
+           d=top.xt, g=top.clkb, s=vdd, b=vdd)
+    repeat(top, "mreseta", sizes["reset_fingers"], transistor("nfet", sizes["reset_w"], l),
+           d=top.xa, g=top.da, s=vss, b=vss)
+    repeat(top, "mresetb", sizes["reset_fingers"], transistor("nfet", sizes["reset_w"], l),
+           d=top.xb, g=top.db, s=vss, b=vss)
+
+    # output buffers, low during reset like the latch nodes
+    first = inverter(f"{name}_buffer_first", sizes["buffer_n_w"], sizes["buffer_p_w"], l)
+    second = inverter(f"{name}_buffer_second", sizes["buffer_n_w"], sizes["buffer_p_w"], l,
+                      sizes["buffer_fingers"])
+    top.bufa1 = first(A=top.xa, Y=top.ya, VDD=vdd, VSS=vss)
+    top.bufb1 = first(A=top.xb, Y=top.yb, VDD=vdd, VSS=vss)
+    top.bufa2 = second(A=top.ya, Y=top.OUTP, VDD=vdd, VSS=vss)
+    top.bufb2 = second(A=top.yb, Y=top.OUTN, VDD=vdd, VSS=vss)
+    return top

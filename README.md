@@ -80,7 +80,25 @@ h.netlist(diffpair.module(params, name="pair"), open("pair.spice", "w"), fmt="sp
 draw.write(diffpair.layout(params, name="pair"), "pair.gds")
 ```
 
-## 4. Own Checks
+## 4. Comparator
+
+The comparator is built from the library's diffpair, latchpair and switcharray modules and the project's own inverters (`lustrum/comparator/schematic.py`). Its sizes come from `lustrum/comparator/sizing.py`, which writes them to `build/sizing.json`, and `make` writes its netlist to `build/spice/comparator.spice`. No layout exists yet, so `signoff/comparator.toml` names `layout = ""` and its rows are held on the schematic. The sizing and its checks are reported in `doc/sizing.md`.
+
+The ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | Supply and the one ground |
+| CLK | input | Evaluate while high, reset while low |
+| INP, INN | input | Differential input about the common mode min(0.8 V, VDD - 0.1 V) |
+| OUTP, OUTN | output | OUTP high when INP - INN is above the trip point, both low during reset |
+| TRIM_5 .. TRIM_0 | input | Static trim code, 32 at mid scale |
+
+The TRIM bits are inverted before they gate the PMOS trim array, so a higher code releases side A earlier and the trip point falls as TRIM rises. A calibrating counter must therefore count down when OUTP is high. The trim bench (`benches/trim.sp`) finds the trip point at codes 0, 31, 32 and 63 by bisection and prints `reach_mv` and `msb_step_mv`. It prints nothing when the trip points do not fall in that order, when either end of its window fails to decide, or when a step is undecided.
+
+`python -m lustrum size --checks` (run by `make test`) adds the quick schematic checks of the sizing to `build/sizing.json`. A check outside its bound is written as unmet.
+
+## 5. Own Checks
 
 `python -m lustrum check GDS...` (run by `make check`) fails a layout when a gate is not inside one closed loop of tap, of local interconnect and of metal1, or when a diffusion row does not end in a dummy at each end. A dummy is a gate on the same net as the strips on both of its sides. The check prints PASS or FAIL for each file and exits 1 on a failure. A missing file, a file that is not GDS, or a layout without tap or gates cannot be judged, and the check then exits 2.
 
@@ -88,6 +106,6 @@ The array bench (`benches/array.sp`) prints the on-conductance between COM and T
 
 The mirror bench (`benches/mirror.sp`) holds each output drain at its own input drain voltage and prints `ratio_error_pct`, the output current against the drawn ratio. Sign-off runs it on the extracted netlists at every corner and temperature.
 
-## 5. Layout Rules
+## 6. Layout Rules
 
 Rule values are read from the kit's KLayout DRC deck and, for the front-end rules that deck leaves out, from the DRC section of Magic's tech file (`lustrum/tech.py`). Three enclosures that neither deck states as a number (implant over diffusion, LVTN over the gate, NPC over a poly contact) are kept in that file. Shapes are on the 5 nm grid. Each port is labelled with text on its metal and a pin shape in the top cell. The kit's KLayout PCells are not used, because their Python modules cannot load here, and no kit cell is copied.
