@@ -3,18 +3,13 @@
 # ==============================================================================
 
 import hdl21 as h
-import sky130_hdl21 as sky
 
 from lustrum.primitives import diffpair, latchpair, switcharray
-from lustrum.primitives.diffpair import device
+from lustrum.primitives.mos import unit
 
 TRIM_BITS = 6
 MID_CODE = 32
 PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "TRIM")
-
-
-def transistor(kind, w, l):
-    return device(kind)(sky.Sky130MosParams(w=w, l=l, nf=1, mult=1))
 
 
 def inverter(name, n_w, p_w, l, fingers=1):
@@ -23,8 +18,8 @@ def inverter(name, n_w, p_w, l, fingers=1):
     for port in ("A", "Y", "VDD", "VSS"):
         setattr(cell, port, h.Inout())
     for finger in range(fingers):
-        setattr(cell, f"mn{finger}", transistor("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS))
-        setattr(cell, f"mp{finger}", transistor("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD))
+        setattr(cell, f"mn{finger}", unit("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS))
+        setattr(cell, f"mp{finger}", unit("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD))
     return cell
 
 
@@ -33,8 +28,8 @@ def bit_driver(name, n_w, p_w, l):
     cell = h.Module(name=name)
     for port in ("A", "Y", "LOW", "VDD", "VSS"):
         setattr(cell, port, h.Inout())
-    cell.mn = transistor("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.LOW, b=cell.VSS)
-    cell.mp = transistor("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD)
+    cell.mn = unit("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.LOW, b=cell.VSS)
+    cell.mp = unit("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD)
     return cell
 
 
@@ -43,8 +38,8 @@ def side_inverter(name, n_w, p_w, l):
     cell = h.Module(name=name)
     for port in ("A", "Y", "TOP", "VSS", "VDD"):
         setattr(cell, port, h.Inout())
-    cell.mn = transistor("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
-    cell.mp = transistor("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.TOP, b=cell.VDD)
+    cell.mn = unit("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
+    cell.mp = unit("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.TOP, b=cell.VDD)
     return cell
 
 
@@ -73,11 +68,11 @@ def module(sizes, name="comparator"):
     pair = diffpair.module(diffpair.Params("nfet", w=sizes["pair_w"], l=sizes["pair_l"],
                                            units=sizes["pair_units"]), name=f"{name}_pair")
     top.pair = pair(DA=top.da, DB=top.db, GA=top.INP, GB=top.INN, S=top.tail, B=vss)
-    repeat(top, "mtail", sizes["tail_fingers"], transistor("nfet", sizes["tail_w"], l),
+    repeat(top, "mtail", sizes["tail_fingers"], unit("nfet", sizes["tail_w"], l),
            d=top.tail, g=top.CLK, s=vss, b=vss)
-    repeat(top, "mprea", sizes["precharge_fingers"], transistor("pfet", sizes["precharge_w"], l),
+    repeat(top, "mprea", sizes["precharge_fingers"], unit("pfet", sizes["precharge_w"], l),
            d=top.da, g=top.pa, s=vdd, b=vdd)
-    repeat(top, "mpreb", sizes["precharge_fingers"], transistor("pfet", sizes["precharge_w"], l),
+    repeat(top, "mpreb", sizes["precharge_fingers"], unit("pfet", sizes["precharge_w"], l),
            d=top.db, g=top.pb, s=vdd, b=vdd)
 
     # clock path and trimmed release
@@ -106,7 +101,7 @@ def module(sizes, name="comparator"):
         level = vdd if (MID_CODE >> index) & 1 else vss
         setattr(top, f"bitinvb{index}", bit(A=level, Y=top.bitb[index], LOW=top.low,
                                             VDD=vdd, VSS=vss))
-    top.mlow = transistor("nfet", sizes["low_w"], l)(d=top.low, g=vdd, s=vss, b=vss)
+    top.mlow = unit("nfet", sizes["low_w"], l)(d=top.low, g=vdd, s=vss, b=vss)
 
     # latch with its reset devices and tail
     nlatch = latchpair.module(latchpair.Params("nfet", w=sizes["latch_n_w"], l=l,
@@ -115,11 +110,11 @@ def module(sizes, name="comparator"):
                                                units=sizes["latch_units"]), name=f"{name}_latch_p")
     top.nlatch = nlatch(DA=top.xa, DB=top.xb, S=vss, B=vss)
     top.platch = platch(DA=top.xa, DB=top.xb, S=top.xt, B=vdd)
-    repeat(top, "mltail", sizes["latch_tail_fingers"], transistor("pfet", sizes["latch_tail_w"], l),
+    repeat(top, "mltail", sizes["latch_tail_fingers"], unit("pfet", sizes["latch_tail_w"], l),
            d=top.xt, g=top.clkb, s=vdd, b=vdd)
-    repeat(top, "mreseta", sizes["reset_fingers"], transistor("nfet", sizes["reset_w"], l),
+    repeat(top, "mreseta", sizes["reset_fingers"], unit("nfet", sizes["reset_w"], l),
            d=top.xa, g=top.da, s=vss, b=vss)
-    repeat(top, "mresetb", sizes["reset_fingers"], transistor("nfet", sizes["reset_w"], l),
+    repeat(top, "mresetb", sizes["reset_fingers"], unit("nfet", sizes["reset_w"], l),
            d=top.xb, g=top.db, s=vss, b=vss)
 
     # output buffers, low during reset like the latch nodes

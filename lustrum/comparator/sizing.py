@@ -261,7 +261,7 @@ def run_checks(sizes=SIZES, folder=ROOT / "build" / "sizing", workers=None):
         jobs[("release", corner, temp)] = (DECKS / "release.sp", folder / f"release_{corner}_{temp}",
                                            cells, corner, temp, 1.2)
     jobs[("energy", "tt", 27)] = (DECKS / "energy.sp", folder / "energy_tt_27", cells, "tt", 27, 1.2)
-    workers = workers or max(1, os.cpu_count() or 1)
+    workers = workers or len(os.sched_getaffinity(0))
     with concurrent.futures.ProcessPoolExecutor(workers) as pool:
         results = dict(zip(jobs, pool.map(simulate, jobs.values())))
     return results

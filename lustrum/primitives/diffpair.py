@@ -4,10 +4,6 @@
 
 from dataclasses import dataclass
 
-import hdl21 as h
-import sky130_hdl21 as sky
-
-from lustrum import draw
 from lustrum.primitives import mos, rows
 from lustrum.primitives.mos import ParameterError
 
@@ -54,19 +50,11 @@ def row_nets(pattern):
 # Schematic
 # ------------------------------------------------------------------------------
 
-def device(kind):
-    return sky.primitives.NMOS_1p8V_LOW if kind == "nfet" else sky.primitives.PMOS_1p8V_LOW
-
-
 def module(params, name="diffpair", body="B"):
-    pair = h.Module(name=name)
-    for port in PORTS:
-        setattr(pair, body if port == "B" else port, h.Inout())
-    size = sky.Sky130MosParams(w=params.w, l=params.l, nf=1, mult=1)
-    primitive = device(params.kind)
+    pair = mos.new_module(name, PORTS, body)
     for side in "AB":
         for finger in range(params.fingers):
-            instance = primitive(size)(
+            instance = mos.unit(params.kind, params.w, params.l)(
                 d=getattr(pair, f"D{side}"), g=getattr(pair, f"G{side}"),
                 s=pair.S, b=getattr(pair, body))
             setattr(pair, f"m{side.lower()}{finger}", instance)
@@ -78,9 +66,5 @@ def module(params, name="diffpair", body="B"):
 # ------------------------------------------------------------------------------
 
 def layout(params, layout_db=None, name="diffpair"):
-    cell = draw.new_cell(name, layout_db)
     first, second = patterns(params.units)
-    buses = rows.draw_rows(cell, params.kind, params.w, params.l,
-                           [row_nets(first), row_nets(second)])
-    rows.label_buses(cell, buses, PORTS)
-    return cell
+    return rows.row_cell(name, layout_db, params, [row_nets(first), row_nets(second)], PORTS)

@@ -4,12 +4,7 @@
 
 from dataclasses import dataclass
 
-import hdl21 as h
-import sky130_hdl21 as sky
-
-from lustrum import draw
 from lustrum.primitives import mos, rows
-from lustrum.primitives.diffpair import device
 from lustrum.primitives.mos import ParameterError
 
 PORTS = ("DA", "DB", "S", "B")
@@ -49,14 +44,10 @@ def row_nets(order):
 
 
 def module(params, name="latchpair", body="B"):
-    latch = h.Module(name=name)
-    for port in PORTS:
-        setattr(latch, body if port == "B" else port, h.Inout())
-    size = sky.Sky130MosParams(w=params.w, l=params.l, nf=1, mult=1)
-    primitive = device(params.kind)
+    latch = mos.new_module(name, PORTS, body)
     for side, other in (("A", "B"), ("B", "A")):
         for finger in range(params.fingers):
-            instance = primitive(size)(
+            instance = mos.unit(params.kind, params.w, params.l)(
                 d=getattr(latch, f"D{side}"), g=getattr(latch, f"D{other}"),
                 s=latch.S, b=getattr(latch, body))
             setattr(latch, f"m{side.lower()}{finger}", instance)
@@ -64,7 +55,4 @@ def module(params, name="latchpair", body="B"):
 
 
 def layout(params, layout_db=None, name="latchpair"):
-    cell = draw.new_cell(name, layout_db)
-    buses = rows.draw_rows(cell, params.kind, params.w, params.l, [row_nets(pattern(params.units))])
-    rows.label_buses(cell, buses, PORTS)
-    return cell
+    return rows.row_cell(name, layout_db, params, [row_nets(pattern(params.units))], PORTS)

@@ -4,12 +4,7 @@
 
 from dataclasses import dataclass
 
-import hdl21 as h
-import sky130_hdl21 as sky
-
-from lustrum import draw
 from lustrum.primitives import mos, rows
-from lustrum.primitives.diffpair import device
 from lustrum.primitives.mos import ParameterError
 
 PORTS = ("DIN", "DOUT", "S", "B")
@@ -60,22 +55,15 @@ def row_nets(order):
 
 
 def module(params, name="mirror", body="B"):
-    mirror = h.Module(name=name)
-    for port in PORTS:
-        setattr(mirror, body if port == "B" else port, h.Inout())
-    size = sky.Sky130MosParams(w=params.w, l=params.l, nf=1, mult=1)
-    primitive = device(params.kind)
+    mirror = mos.new_module(name, PORTS, body)
     for prefix, drain, units in (("mr", mirror.DIN, params.reference_units),
                                  ("mo", mirror.DOUT, params.output_units)):
         for finger in range(2 * units):
-            instance = primitive(size)(d=drain, g=mirror.DIN, s=mirror.S, b=getattr(mirror, body))
+            instance = mos.unit(params.kind, params.w, params.l)(d=drain, g=mirror.DIN, s=mirror.S, b=getattr(mirror, body))
             setattr(mirror, f"{prefix}{finger}", instance)
     return mirror
 
 
 def layout(params, layout_db=None, name="mirror"):
-    cell = draw.new_cell(name, layout_db)
     order = pattern(params.reference_units, params.ratio)
-    buses = rows.draw_rows(cell, params.kind, params.w, params.l, [row_nets(order)])
-    rows.label_buses(cell, buses, PORTS)
-    return cell
+    return rows.row_cell(name, layout_db, params, [row_nets(order)], PORTS)

@@ -4,6 +4,9 @@
 
 from dataclasses import dataclass, field
 
+import hdl21 as h
+import sky130_hdl21 as sky
+
 from lustrum import draw, tech
 
 KINDS = ("nfet", "pfet")
@@ -26,6 +29,23 @@ def check_device(kind, w, l, fingers):
     for name, value in (("w", w), ("l", l)):
         if abs(tech.snap(value) - value) > 1e-9:
             raise ParameterError(f"{name} = {value} um is off the {tech.GRID} um grid")
+
+
+def device(kind):
+    return sky.primitives.NMOS_1p8V_LOW if kind == "nfet" else sky.primitives.PMOS_1p8V_LOW
+
+
+def unit(kind, w, l):
+    """One finger of the kit's lvt device, to be instanced once a finger."""
+    return device(kind)(sky.Sky130MosParams(w=w, l=l, nf=1, mult=1))
+
+
+def new_module(name, ports, body="B"):
+    """Hdl21 module with inout ports, the body port named `body`."""
+    cell = h.Module(name=name)
+    for port in ports:
+        setattr(cell, body if port == "B" else port, h.Inout())
+    return cell
 
 
 @dataclass

@@ -105,3 +105,10 @@ def label_buses(cell, buses, ports):
         x0, y0, x1, y1 = buses[net]
         pin = (x0, y0, x0 + 0.5, y1)
         draw.label(cell, "met2", net, tech.snap(x0 + 0.25), tech.snap((y0 + y1) / 2), pin_box=pin)
+
+
+def row_cell(name, layout_db, params, row_list, ports):
+    """A generator's cell: its rows, buses and port labels."""
+    cell = draw.new_cell(name, layout_db)
+    label_buses(cell, draw_rows(cell, params.kind, params.w, params.l, row_list), ports)
+    return cell

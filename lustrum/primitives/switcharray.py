@@ -5,11 +5,8 @@
 from dataclasses import dataclass
 
 import hdl21 as h
-import sky130_hdl21 as sky
 
-from lustrum import draw
 from lustrum.primitives import mos, rows
-from lustrum.primitives.diffpair import device
 from lustrum.primitives.mos import ParameterError
 
 
@@ -73,21 +70,17 @@ def module(params, name="switcharray", body="B"):
     if params.base_units:
         array.ON = h.Input()
     setattr(array, body, h.Inout())
-    size = sky.Sky130MosParams(w=params.w, l=params.l, nf=1, mult=1)
-    primitive = device(params.kind)
+    primitive = mos.unit(params.kind, params.w, params.l)
     for bit in range(params.bits):
         for unit in range(2 ** bit):
-            instance = primitive(size)(d=array.COM, g=array.BIT[bit], s=array.TOP, b=getattr(array, body))
+            instance = primitive(d=array.COM, g=array.BIT[bit], s=array.TOP, b=getattr(array, body))
             setattr(array, f"m{bit}_{unit}", instance)
     for unit in range(params.base_units):
-        instance = primitive(size)(d=array.COM, g=array.ON, s=array.TOP, b=getattr(array, body))
+        instance = primitive(d=array.COM, g=array.ON, s=array.TOP, b=getattr(array, body))
         setattr(array, f"mbase_{unit}", instance)
     return array
 
 
 def layout(params, layout_db=None, name="switcharray"):
-    cell = draw.new_cell(name, layout_db)
     gates = placement(params.bits, params.base_units)
-    buses = rows.draw_rows(cell, params.kind, params.w, params.l, [row_nets(gates)])
-    rows.label_buses(cell, buses, params.ports)
-    return cell
+    return rows.row_cell(name, layout_db, params, [row_nets(gates)], params.ports)

@@ -106,7 +106,7 @@ The reach row and the energy row cannot both hold in this topology at these size
 
 ## 6. Run
 
-The figures come from `.venv/bin/python -m lustrum size --checks`, run at the commit that adds this report, which writes them to `build/sizing.json`. Every run is a quick transient on the schematic netlist with the kit's corner models and no mismatch. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
+The figures come from `.venv/bin/python -m lustrum size --checks`, run at commit dfc395d, which writes them to `build/sizing.json`. The same command at that commit in a clean clone under `.ci/run` gave the same checks. Every run is a quick transient on the schematic netlist with the kit's corner models and no mismatch. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
 
 | Run       | Points                                          | Supply | Codes and input                              |
 |-----------|-------------------------------------------------|--------|----------------------------------------------|
