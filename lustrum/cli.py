@@ -38,14 +38,18 @@ def size(args):
         sizing.write_sizes()
         print(f"wrote {sizing.REPORT}")
         return 0
-    unmet, checks, figures = sizing.size_and_check()
+    unmet, checks, figures, failed = sizing.size_and_check()
     for item in checks:
         state = "met  " if item.met else "UNMET"
         print(f"{state} {item.name}: {item.value:.4g} {item.unit} ({item.kind} {item.bound:g})")
     for name, number in figures.items():
         print(f"      {name} = {number:.4g}")
     print(f"wrote {sizing.REPORT}, {unmet} of {len(checks)} checks unmet")
-    return 0
+
+    # an unmet bound is a finding, but a run that could not be made is an error
+    for key, message in failed.items():
+        print(f"ERROR sizing run {' '.join(map(str, key))} failed: {message}")
+    return 1 if failed else 0
 
 
 def write_comparator(spice_dir):

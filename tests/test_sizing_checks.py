@@ -96,3 +96,38 @@ def test_missing_or_repeated_figure_fails():
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="unknown corner"):
         spice.run("x\n.end\n", tmp_path, corner="nokit")
+
+
+def test_failed_runs_are_named():
+    found = results([30.0] * 5)
+    found[("energy", "tt", 27)] = "ngspice: Error: singular matrix"
+    assert sizing.failed_runs(found) == {("energy", "tt", 27): "ngspice: Error: singular matrix"}
+    assert sizing.failed_runs(results([30.0] * 5)) == {}
+
+
+def test_release_at_the_slowest_code_is_held_to_the_delay_row(tmp_path):
+    found = results([30.0] * 5)
+    found[("release", "ss", -40)] = [("release_0_ps", 1601.0), ("release_b_ps", 500.0),
+                                     ("release_32_ps", 500.0), ("release_63_ps", 450.0)]
+    check = by_name(sizing.checks_from(found, tmp_path)[0])["clock edge to release at code 0, ss, -40 C"]
+    assert check.value == pytest.approx(1.601) and not check.met
+
+
+def test_plain_sizing_keeps_the_checks_of_the_same_sizes(tmp_path):
+    path = tmp_path / "sizing.json"
+    sizing.write_report(path, dict(sizing.SIZES, common_mode_v=sizing.COMMON_MODE_V),
+                        [sizing.Check("least reach", 8.7, 15.0, "min", "mV")], {})
+    sizing.write_sizes(path)
+    assert '"least reach"' in path.read_text()
+    changed = dict(sizing.SIZES, pair_w=2.0)
+    sizing.write_sizes(path, changed)
+    assert '"least reach"' not in path.read_text()
+
+
+def test_every_deck_uses_the_common_mode_rule():
+    rule = (f".param vcm = {{min({sizing.COMMON_MODE_V}, "
+            f"vdd - {sizing.COMMON_MODE_HEADROOM_V})}}")
+    decks = [sizing.TRIM_DECK] + sorted(sizing.DECKS.glob("*.sp"))
+    for deck in decks:
+        lines = [line for line in deck.read_text().splitlines() if line.startswith(".param vcm")]
+        assert lines == [rule], deck

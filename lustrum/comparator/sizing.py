@@ -184,9 +184,7 @@ SIZES = {
 # input common mode, the same rule in every bench
 COMMON_MODE_V = 0.8
 COMMON_MODE_HEADROOM_V = 0.1
-COMMON_MODE_WINDOW_V = 0.05
 
-CLOCK_HZ = 250e6
 LOW_SUPPLY_V = 0.9
 STEP_BOUND_MV = 1.33
 REACH_RATIO_BOUND = 2.8
@@ -301,7 +299,9 @@ def checks_from(results, folder):
         trips = trip_points(log) if ("trim", corner, temp) in results and log.is_file() else {}
         if 0 in trips and 32 in trips and finite(skew) and skew > 0:
             figures[f"trim sensitivity {corner} {temp} mV/ps"] = (trips[0] - trips[32]) / skew
-    figures["clock path to release at code 0, ss -40 C, ps"] = figures["release ss -40 code 0 ps"]
+    slowest = figures["release ss -40 code 0 ps"] * 1e-3
+    checks.append(Check("clock edge to release at code 0, ss, -40 C", slowest, DELAY_BUDGET_NS, "max",
+                        "ns", "the release alone, against the whole delay row"))
     energy = value(results[("energy", "tt", 27)], "energy_fj")
     figures["energy tt 27 fJ"] = energy
     checks.append(Check("energy per decision at tt, 27 C", energy, ENERGY_BOUND_FJ, "max", "fJ",
@@ -319,15 +319,34 @@ def trip_points(log):
 
 
 def write_sizes(path=REPORT, sizes=SIZES):
-    """Sizes and the equation figures, with no simulation."""
-    return write_report(path, dict(sizes, common_mode_v=COMMON_MODE_V), [], predictions(sizes))
+    """Sizes and the equation figures, with no simulation.
+
+    A report of the same sizes is left as it is, so that the checks of an
+    earlier run with --checks survive the next build.
+    """
+    sizes = dict(sizes, common_mode_v=COMMON_MODE_V)
+    path = Path(path)
+    if path.is_file():
+        try:
+            if json.loads(path.read_text()).get("sizes") == plain(sizes):
+                return 0
+        except ValueError:
+            pass
+    return write_report(path, sizes, [], predictions(sizes))
+
+
+def failed_runs(results):
+    """Quick runs that raised, by key, with their messages."""
+    return {key: found for key, found in results.items() if isinstance(found, str)}
 
 
 def size_and_check(path=REPORT, sizes=SIZES, folder=ROOT / "build" / "sizing"):
     results = run_checks(sizes, folder)
+    failed = failed_runs(results)
     checks, figures = checks_from(results, folder)
     figures.update(predictions(sizes))
     energy = figures["energy tt 27 fJ"]
     if finite(energy):
         figures["fom_untrimmed_fj"] = fom_fj(energy, figures["denob_untrimmed_bits"])
-    return write_report(path, dict(sizes, common_mode_v=COMMON_MODE_V), checks, figures), checks, figures
+    unmet = write_report(path, dict(sizes, common_mode_v=COMMON_MODE_V), checks, figures)
+    return unmet, checks, figures, failed

@@ -50,9 +50,10 @@ The checks of the sizing run are listed below.
 | Least reach                                | 8.67 mV  | min 15 mV   | unmet | the trim range row's own limit                             |
 | Preamplifier discharge at 0.9 V, ss, -40 C | 1.31 ns  | max 10 ns   | met   | common mode 0.80 V only                                    |
 | Preamplifier discharge at 0.9 V, fs, -40 C | 1.33 ns  | max 10 ns   | met   | common mode 0.80 V only                                    |
+| Clock edge to release at code 0, ss, -40 C | 1.72 ns  | max 1.6 ns  | unmet | the release alone, against the whole delay row             |
 | Energy per decision at tt, 27 C            | 288.5 fJ | max 200 fJ  | unmet | quick run at the mid code, not the energy bench            |
 
-Two checks are unmet. The least reach is 8.7 mV at fs, -40 C, against 15 mV, and ss, -40 C and tt, 27 C also fall short. The quick energy estimate is 288 fJ against 200 fJ, so it already exceeds the whole budget of the architecture (Section 8.4), which keeps 70 fJ of that for extracted wiring.
+Three checks are unmet. The least reach is 8.7 mV at fs, -40 C, against 15 mV, and ss, -40 C and tt, 27 C also fall short. The quick energy estimate is 288 fJ against 200 fJ, so it already exceeds the whole budget of the architecture (Section 8.4), which keeps 70 fJ of that for extracted wiring.
 
 The trim figures at each point are listed below. The reach is the lesser of the trip point at code 0 and minus the trip point at code 63. Code 32 trips at -0.02 mV at every point.
 
@@ -72,7 +73,7 @@ The release delays of side A from the clock edge are listed below, with side B f
 | ff, 125 C | 1683.5      | 709.1        | 658.9        | 705.4       | 0.121               |
 | tt, 27 C  | 1681.1      | 713.8        | 663.2        | 712.7       | 0.127               |
 
-The release at code 0 at ss, -40 C comes 1.72 ns after the clock edge. This alone is beyond the 1.6 ns of the delay row, so the delay row cannot hold at the slowest code (case S1 of the design review table). The sizing writes this as a figure, not as a check.
+The release at code 0 at ss, -40 C comes 1.72 ns after the clock edge. This alone is beyond the 1.6 ns of the delay row, so the delay row cannot hold at the slowest code (case S1 of the design review table). The sizing holds it to the delay row as a check.
 
 The discharge check ran at the 0.8 V common mode only, not at both ends of the window. The step check covers the step from code 31 to 32 only, not the largest step over the codes that the offset range needs (case S3). Steps grow toward code 0, where the fewest units are on.
 
@@ -106,7 +107,7 @@ The reach row and the energy row cannot both hold in this topology at these size
 
 ## 6. Run
 
-The figures come from `.venv/bin/python -m lustrum size --checks`, run at commit dfc395d, which writes them to `build/sizing.json`. The same command at that commit in a clean clone under `.ci/run` gave the same checks. Every run is a quick transient on the schematic netlist with the kit's corner models and no mismatch. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
+The figures come from `.venv/bin/python -m lustrum size --checks`, which writes them to `build/sizing.json`. The figures are those of the run at commit dfc395d, and the same command at that commit in a clean clone under `.ci/run` gave the same checks. The check of the release at code 0 was added at the commit after it, from the same release figure, and `make test` at that commit gave the same seven results. Every run is a quick transient on the schematic netlist with the kit's corner models and no mismatch. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
 
 | Run       | Points                                          | Supply | Codes and input                              |
 |-----------|-------------------------------------------------|--------|----------------------------------------------|
