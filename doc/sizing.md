@@ -107,7 +107,7 @@ The reach row and the energy row cannot both hold in this topology at these size
 
 ## 6. Run
 
-The figures come from `.venv/bin/python -m lustrum size --checks`, which writes them to `build/sizing.json`. The figures are those of the run at commit dfc395d, and the same command at that commit in a clean clone under `.ci/run` gave the same checks. The check of the release at code 0 was added at the commit after it, from the same release figure, and `make test` at that commit gave the same seven results. Every run is a quick transient on the schematic netlist with the kit's corner models and no mismatch. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
+The figures come from `.venv/bin/python -m lustrum size --checks`, which writes them to `build/sizing.json`. The figures are those of the run at commit dfc395d, and the same command at that commit in a clean clone under `.ci/run` gave the same checks. The check of the release at code 0 was added two commits later, from the same release figure, and `make test` with it gave the same seven results. Every run is a quick transient on the schematic netlist with the kit's corner models and no mismatch. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
 
 | Run       | Points                                          | Supply | Codes and input                              |
 |-----------|-------------------------------------------------|--------|----------------------------------------------|
