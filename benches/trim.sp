@@ -2,17 +2,27 @@ comparator trip point at the trim codes 0, 31, 32 and 63
 * ==============================================================================
 * trim.sp    Trim reach and MSB step by trip-point bisection
 * ==============================================================================
-* Each code's trip point is found by bisection of the differential input to
-* 0.05 mV. Every step is one transient from the reset state through a clock
-* edge as at 250 MHz. The clock then stays high for up to 6 ns and the run
-* stops as soon as one output passes 80 % of the supply, because within
-* 0.1 mV of the trip point the latch can take longer than the 2 ns evaluate
-* phase to resolve, and a late decision is still the trip point's. A search whose ends do not decide each its own
-* way, or any step still undecided at the read, prints no figure. Sources are changed with alter, which keeps the sample's
-* mismatch, and every tran opens a new plot, so the values that the loops
-* carry are kept in shell variables.
+* Each code's trip point is found by 13 halvings of a 0.4 V window of the
+* differential input, which resolves it to one step of 0.049 mV. Every step
+* is one transient from the reset state through a clock edge as at 250 MHz.
+* The clock then stays high for up to 6 ns and the run stops as soon as one
+* output passes 80 % of the supply, because within 0.1 mV of the trip point
+* the latch can take longer than the 2 ns evaluate phase to resolve, and a
+* late decision is still the trip point's. Sources are changed with alter,
+* which keeps the sample's mismatch, and every tran opens a new plot, so the
+* values that the loops carry are kept in shell variables.
+*
+* The trip point must fall from code 0 to code 31 and from code 32 to code
+* 63. Codes 31 and 32 lie on either side of zero skew and can trip within one
+* step of each other, so code 31 may read up to one step below code 32 but no
+* further. The reach is taken from zero input on each side (reach_high_mv is
+* the trip point at code 0, reach_low_mv is minus the trip point at code 63),
+* so a systematic offset shortens one side, and reach_mv is the lesser of the
+* two. No figure is printed when the trip point does not fall, when an end of
+* the window does not decide its own way, or when any step is still undecided
+* at the read.
 
-.param vcm = {min(0.8, vdd - 0.1)}
+.param vcm = {min(0.75, vdd - 0.1)}
 
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
@@ -40,6 +50,9 @@ COUTN outn 0 10f
 .control
 set num_threads=1
 set failed = 0
+set bottom = -0.2
+set top = 0.2001
+set halvings = 13
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -63,8 +76,8 @@ foreach code 0 31 32 63
 
   * both ends of the window must decide, each its own way; the window is
   * a little off centre so that no step lands on exactly zero input
-  set low = -0.2
-  set high = 0.2001
+  set low = $bottom
+  set high = $top
   foreach end $low $high
     let half = $end / 2
     alter VIDP dc = $&half
@@ -83,7 +96,7 @@ foreach code 0 31 32 63
   end
 
   * bisection
-  repeat 13
+  repeat $halvings
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     let half = $middle / 2
@@ -122,20 +135,40 @@ foreach code 0 31 32 63
   end
 end
 
-* the trip point must fall as TRIM rises, as the port table states
-let sense = ($trip0 gt $trip32) * ($trip32 gt $trip63)
-if sense eq 0
-  echo "trim: the trip point does not fall from code 0 through 32 to 63"
+* fall on each side of the MSB carry
+let fall = $trip0 gt $trip31
+if fall eq 0
+  echo "trim: the trip point does not fall from code 0 to code 31"
+  set failed = 1
+end
+let fall = $trip32 gt $trip63
+if fall eq 0
+  echo "trim: the trip point does not fall from code 32 to code 63"
   set failed = 1
 end
 
+* Code 31 may read one step below code 32. Readings differ by whole steps,
+* give or take rounding in the sixth digit, so the bound is set halfway to
+* the second step.
+let resolution = 1000 * ($top - $bottom) / 2^$halvings
+let rise = $trip32 - $trip31
+if rise gt 1.5 * resolution
+  echo "trim: code 32 trips more than one step above code 31"
+  set failed = 1
+end
+
+* figures
 if $failed = 0
-  let reach_mv = $trip0
-  if -1 * $trip63 < $trip0
-    let reach_mv = -1 * $trip63
+  let reach_high_mv = $trip0
+  let reach_low_mv = 0 - $trip63
+  let reach_mv = reach_high_mv
+  if reach_low_mv lt reach_high_mv
+    let reach_mv = reach_low_mv
   end
   let msb_step_mv = abs($trip32 - $trip31)
   print reach_mv
+  print reach_high_mv
+  print reach_low_mv
   print msb_step_mv
 end
 .endc

@@ -33,22 +33,40 @@ def build(args):
 
 
 def size(args):
-    from lustrum.comparator import sizing
+    from lustrum.comparator import runs, sizing
+    sizes, report, folder = sizing.SIZES, sizing.REPORT, sizing.RUNS
+    if args.attempt:
+        try:
+            from lustrum.comparator import attempts
+        except ImportError as error:
+            print(f"error: no attempts to size: {error}", file=sys.stderr)
+            return 2
+        if args.attempt not in attempts.ATTEMPTS:
+            print(f"error: no attempt named {args.attempt}", file=sys.stderr)
+            return 2
+        sizes = attempts.ATTEMPTS[args.attempt]
+        report = sizing.ATTEMPT_REPORTS / f"{args.attempt}.json"
+        folder = sizing.RUNS / args.attempt
     if not args.checks:
-        sizing.write_sizes()
-        print(f"wrote {sizing.REPORT}")
+        sizing.write_sizes(report, sizes)
+        print(f"wrote {report}")
         return 0
-    unmet, checks, figures, failed = sizing.size_and_check()
+
+    unmet, checks, figures, results = sizing.size_and_check(sizes, report, folder, args.workers)
     for item in checks:
         state = "met  " if item.met else "UNMET"
-        print(f"{state} {item.name}: {item.value:.4g} {item.unit} ({item.kind} {item.bound:g})")
+        print(f"{state} {item.name}: {item.value:.4g} {item.unit} ({item.kind} {item.bound:g})"
+              + (f", {item.note}" if item.note else ""))
     for name, number in figures.items():
         print(f"      {name} = {number:.4g}")
-    print(f"wrote {sizing.REPORT}, {unmet} of {len(checks)} checks unmet")
+    for key, message in runs.missing_runs(results).items():
+        print(f"NOT RUN sizing run {runs.name(key)}: {message}")
+    print(f"wrote {report}, {unmet} of {len(checks)} checks unmet")
 
-    # an unmet bound is a finding, but a run that could not be made is an error
+    # an unmet bound is a finding, but a run that raised is an error
+    failed = runs.failed_runs(results)
     for key, message in failed.items():
-        print(f"ERROR sizing run {' '.join(map(str, key))} failed: {message}")
+        print(f"ERROR sizing run {runs.name(key)} failed: {message}")
     return 1 if failed else 0
 
 
@@ -69,6 +87,13 @@ def check(args):
     return rings.main(args.gds)
 
 
+def workers(text):
+    count = int(text)
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lustrum")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -77,7 +102,9 @@ def main(argv=None):
     command.add_argument("--out", default="build", help="output folder")
     command.set_defaults(run=build)
     command = commands.add_parser("size", help="write build/sizing.json")
-    command.add_argument("--checks", action="store_true", help="also run the quick schematic checks")
+    command.add_argument("--checks", action="store_true", help="also run the schematic checks")
+    command.add_argument("--attempt", help="size this attempt instead, into build/attempts")
+    command.add_argument("--workers", type=workers, help="parallel runs (default: usable cores)")
     command.set_defaults(run=size)
     command = commands.add_parser("check", help="guard rings and end dummies of GDS files")
     command.add_argument("gds", nargs="*", help="GDS files")

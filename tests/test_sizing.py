@@ -1,104 +1,178 @@
 # ==============================================================================
-# test_sizing.py    Paper equations, check records and the report
+# test_sizing.py    Sizes, report paths, attempts and the command line
 # ==============================================================================
 
 import json
 import math
+import sys
+import types
 
 import pytest
 
-from lustrum.comparator import pelgrom, sizing
-from lustrum.comparator.sizing import Check
-
-NFET = "sky130_fd_pr__nfet_01v8_lvt"
-
-
-# paper equations
-
-def test_lsb():
-    assert sizing.lsb_mv() == pytest.approx(37.5)
+import lustrum.comparator
+import sizing_runs
+from lustrum import cli
+from lustrum.comparator import runs, sizing
+from lustrum.comparator.runs import Outcome
 
 
-def test_denob():
-    lsb = sizing.lsb_mv()
-    assert sizing.denob(lsb / math.sqrt(12), lsb) == pytest.approx(0.5)
-    assert sizing.denob(0.0, lsb) == 0.0
+@pytest.fixture(autouse=True)
+def budget(monkeypatch):
+    module = sizing_runs.budget_module()
+    monkeypatch.setitem(sys.modules, "lustrum.comparator.budget", module)
+    monkeypatch.setattr(lustrum.comparator, "budget", module, raising=False)
 
 
-def test_switched_energy():
-    assert sizing.energy_fj(100, 1.2) == pytest.approx(144.0)
+@pytest.fixture
+def made_up(monkeypatch):
+    """size_and_check on made-up outcomes; returns the arguments it ran with."""
+    calls = []
+
+    def run_all(sizes, folder, workers=None):
+        calls.append((sizes, folder, workers))
+        found = sizing_runs.results(sizes)
+        del found[("area",)]
+        return found
+
+    monkeypatch.setattr(runs, "run_all", run_all)
+    monkeypatch.setattr(sizing, "estimate_area", lambda sizes: Outcome(
+        figures=(("input pair", 300.0), ("total_um2", 1500.0))))
+    return calls
 
 
-def test_leakage_energy():
-    # 1.2 V x 1 uA x exp(-1) / 250 MHz = 1.766e-15 J
-    leakage = sizing.energy_fj(0, 1.2, leak_ua=1.0, vt=0.044, swing_mv=44, fclk_hz=250e6)
-    assert leakage == pytest.approx(1.766, abs=1e-3)
-    assert sizing.energy_fj(100, 1.2, 1.0, 0.044, 44, 250e6) == pytest.approx(144 + leakage)
+@pytest.fixture
+def attempts(monkeypatch):
+    module = types.ModuleType("lustrum.comparator.attempts")
+    module.ATTEMPTS = {"wide_pair": dict(sizing.SIZES, pair_w=2.0, common_mode_v=0.7)}
+    monkeypatch.setitem(sys.modules, "lustrum.comparator.attempts", module)
+    monkeypatch.setattr(lustrum.comparator, "attempts", module, raising=False)
+    return module
 
 
-def test_fom():
-    # 144 fJ at half a bit of loss is 144 x sqrt(2)
-    assert sizing.fom_fj(144.0, 0.5) == pytest.approx(203.65, abs=0.01)
-    assert sizing.fom_fj(100.0, 0.0) == 100.0
+# ==============================================================================
+# Sizes and predictions
+# ==============================================================================
+
+def test_common_mode_rule():
+    assert sizing.common_mode(1.2) == 0.8
+    assert sizing.common_mode(0.8) == pytest.approx(0.7)
+    assert sizing.common_mode(1.2, 0.7) == 0.7
 
 
-@pytest.mark.parametrize("call, name", [
-    (lambda: sizing.energy_fj(-1, 1.2), "cap_ff"),
-    (lambda: sizing.energy_fj(100, 0), "vdd"),
-    (lambda: sizing.energy_fj(100, 1.2, swing_mv=0), "swing_mv"),
-    (lambda: sizing.energy_fj(100, 1.2, fclk_hz=-250e6), "fclk_hz"),
-    (lambda: sizing.energy_fj(100, float("nan")), "vdd"),
-    (lambda: sizing.denob(1.0, 0), "lsb_mv"),
-    (lambda: sizing.lsb_mv(0), "bits"),
-    (lambda: sizing.offset_sigma_mv(7.0, 0, 1), "w"),
-    (lambda: Check("step", 1.0, 1.33, "below", "mV"), "kind"),
-])
-def test_bad_arguments_raise(call, name):
-    with pytest.raises(ValueError, match=name):
-        call()
+def test_every_deck_uses_the_common_mode_rule():
+    rule = (f".param vcm = {{min({sizing.COMMON_MODE_V}, "
+            f"vdd - {sizing.COMMON_MODE_HEADROOM_V})}}")
+    decks = [sizing.TRIM_DECK] + sorted(sizing.DECKS.glob("*.sp"))
+    for deck in decks:
+        lines = [line for line in deck.read_text().splitlines() if line.startswith(".param vcm")]
+        assert lines == [rule], deck
 
 
-# mismatch
-
-def test_offset_sigma_from_committed_fit():
-    a_vt = pelgrom.read()[NFET].a_vt_mv_um
-    assert sizing.offset_sigma_mv(a_vt, 4.0, 1.0) == pytest.approx(a_vt / 2)
+def test_every_deck_runs_on_one_thread():
+    for deck in [sizing.TRIM_DECK] + sorted(sizing.DECKS.glob("*.sp")):
+        assert "set num_threads=1" in deck.read_text().splitlines(), deck
 
 
-# checks
-
-@pytest.mark.parametrize("kind, value, met", [
-    ("max", 1.3301, False),
-    ("max", 1.3299, True),
-    ("max", 1.33,   True),
-    ("min", 1.3299, False),
-    ("min", 1.3301, True),
-    ("min", 1.33,   True),
-])
-def test_check_bound(kind, value, met):
-    assert Check("step", value, 1.33, kind, "mV").met is met
+def test_predicted_offset_by_hand():
+    fit = sizing.pelgrom.read()["sky130_fd_pr__nfet_01v8_lvt"]
+    figures = sizing.predictions()
+    # 4 um x 0.5 um a side, so A_VT / sqrt(2)
+    assert figures["offset_sigma_mv"] == pytest.approx(fit.a_vt_mv_um / math.sqrt(2.0))
 
 
-@pytest.mark.parametrize("value", [float("nan"), None, math.inf, -math.inf])
-@pytest.mark.parametrize("kind", ["max", "min"])
-def test_check_without_a_finite_value_is_unmet(kind, value):
-    assert not Check("step", value, 1.33, kind, "mV").met
+def test_names_stay_importable_from_sizing():
+    for name in ("Check", "finite", "plain", "write_report", "lsb_mv", "denob", "energy_fj",
+                 "fom_fj", "offset_sigma_mv", "number", "netlist", "failed_runs"):
+        assert hasattr(sizing, name), name
 
 
-# report
+# ==============================================================================
+# Report
+# ==============================================================================
 
-def test_report_keeps_unmet_checks(tmp_path):
-    checks = [
-        Check("trim_step", 1.2, 1.33, "max", "mV"),
-        Check("reach_ratio", 3.1, 2.8, "max", ""),
-        Check("discharge", float("nan"), 10.0, "max", "ns", note="did not converge"),
-    ]
-    path = tmp_path / "build" / "sizing.json"
-    assert sizing.write_report(path, {"unit_w": 0.42}, checks, {"lsb_mv": 37.5}) == 2
+def test_plain_sizing_keeps_the_checks_of_the_same_sizes(tmp_path):
+    path = tmp_path / "sizing.json"
+    sizing.write_report(path, dict(sizing.SIZES, common_mode_v=sizing.COMMON_MODE_V),
+                        [sizing.Check("least reach", 8.7, 18.0, "min", "mV")], {})
+    sizing.write_sizes(path)
+    assert '"least reach"' in path.read_text()
+    changed = dict(sizing.SIZES, pair_w=2.0)
+    sizing.write_sizes(path, changed)
+    assert '"least reach"' not in path.read_text()
 
-    report = json.loads(path.read_text())
-    assert report["sizes"] == {"unit_w": 0.42}
-    assert report["figures"] == {"lsb_mv": 37.5}
-    assert [check["met"] for check in report["checks"]] == [True, False, False]
-    assert report["checks"][2]["value"] is None
-    assert report["checks"][2]["note"] == "did not converge"
+
+def test_a_carried_common_mode_is_kept_in_the_report(tmp_path):
+    path = tmp_path / "attempt.json"
+    sizing.write_sizes(path, dict(sizing.SIZES, common_mode_v=0.7))
+    assert json.loads(path.read_text())["sizes"]["common_mode_v"] == 0.7
+
+
+def test_size_and_check_takes_sizes_and_paths(made_up, tmp_path):
+    sizes = dict(sizing.SIZES, common_mode_v=0.7)
+    report = tmp_path / "attempts" / "low_cm.json"
+    unmet, checks, figures, found = sizing.size_and_check(sizes, report, tmp_path / "runs", 2)
+    assert made_up == [(sizes, tmp_path / "runs", 2)]
+    assert unmet == 0 and len(checks) == 13
+    written = json.loads(report.read_text())
+    assert written["sizes"]["common_mode_v"] == 0.7
+    assert written["problems"] == {}
+    assert figures["discharge ss -40 common mode 0.65 V code 0 ns"] == 2.0
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+def test_attempt_runs_into_its_own_folder_and_report(made_up, attempts, monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "RUNS", tmp_path / "sizing")
+    monkeypatch.setattr(sizing, "ATTEMPT_REPORTS", tmp_path / "attempts")
+    assert cli.main(["size", "--checks", "--attempt", "wide_pair", "--workers", "3"]) == 0
+    assert made_up == [(attempts.ATTEMPTS["wide_pair"], tmp_path / "sizing" / "wide_pair", 3)]
+    written = json.loads((tmp_path / "attempts" / "wide_pair.json").read_text())
+    assert written["sizes"]["pair_w"] == 2.0
+
+
+def test_without_an_attempt_the_chosen_sizes_are_run(made_up, monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "RUNS", tmp_path / "sizing")
+    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.json")
+    assert cli.main(["size", "--checks"]) == 0
+    assert made_up == [(sizing.SIZES, tmp_path / "sizing", None)]
+    assert json.loads((tmp_path / "sizing.json").read_text())["sizes"]["pair_w"] == 1.0
+
+
+def test_an_unknown_attempt_is_an_error(attempts, capsys):
+    assert cli.main(["size", "--checks", "--attempt", "nokit"]) == 2
+    assert "no attempt named nokit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("count", ["0", "-2", "three"])
+def test_worker_count_must_be_positive(count):
+    with pytest.raises(SystemExit):
+        cli.main(["size", "--checks", "--workers", count])
+
+
+def test_a_run_that_raised_fails_the_command(made_up, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.json")
+
+    def broken(sizes, folder, workers=None):
+        found = sizing_runs.results(sizes)
+        found[("trim", "ss", -40)] = Outcome(error="run.sp: Error: singular matrix", raised=True)
+        found[("delay", "ss", -40, 0)] = runs.not_run("no trip point at code 0 from trim ss -40")
+        return found
+
+    monkeypatch.setattr(runs, "run_all", broken)
+    assert cli.main(["size", "--checks"]) == 1
+    out = capsys.readouterr().out
+    assert "ERROR sizing run trim ss -40 failed: run.sp: Error: singular matrix" in out
+    assert "NOT RUN sizing run delay ss -40 0: no trip point at code 0" in out
+    assert "UNMET least reach" in out and "UNMET delay at ss, -40 C" in out
+    problems = json.loads((tmp_path / "sizing.json").read_text())["problems"]
+    assert set(problems) == {"trim ss -40", "delay ss -40 0"}
+
+
+def test_an_unmet_bound_alone_does_not_fail_the_command(made_up, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.json")
+    monkeypatch.setattr(sizing, "estimate_area", lambda sizes: Outcome(
+        figures=(("input pair", 300.0), ("total_um2", 2500.0))))
+    assert cli.main(["size", "--checks"]) == 0
+    assert "UNMET area estimate" in capsys.readouterr().out

@@ -1,133 +1,435 @@
 # ==============================================================================
-# test_sizing_checks.py    Quick-run checks and the ngspice runner
+# test_sizing_checks.py    Checks and figures from made-up run outcomes
 # ==============================================================================
 
 import math
+import sys
 
 import pytest
 
-from lustrum.comparator import sizing, spice
+import lustrum.comparator
+import sizing_runs
+from lustrum.comparator import runs, sizing
+from lustrum.comparator.runs import Outcome
+from sizing_runs import curve_from, energy, energy_split, results, sweep_lines, trim
+
+SIGMA = math.sqrt(30 / 29)
 
 
-def results(reach, step=0.3, discharge=2.0, energy=150.0):
-    """Quick-run results as run_checks returns them, with chosen figures."""
-    found = {}
-    for (corner, temp), value in zip(sizing.REACH_POINTS, reach):
-        found[("trim", corner, temp)] = [("reach_mv", value), ("msb_step_mv", step)]
-    for corner in ("ss", "fs"):
-        found[("discharge", corner, -40)] = [("discharge_ns", discharge)]
-    for corner, temp in (("ss", -40), ("ff", 125), ("tt", 27)):
-        found[("release", corner, temp)] = [("release_0_ps", 900.0), ("release_b_ps", 500.0),
-                                            ("release_32_ps", 500.0), ("release_63_ps", 450.0)]
-    found[("energy", "tt", 27)] = [("energy_fj", energy)]
+@pytest.fixture
+def budget(monkeypatch):
+    module = sizing_runs.budget_module()
+    monkeypatch.setitem(sys.modules, "lustrum.comparator.budget", module)
+    monkeypatch.setattr(lustrum.comparator, "budget", module, raising=False)
+    return module
+
+
+def checked(found):
+    checks, figures = sizing.checks_from(found)
+    return {check.name: check for check in checks}, figures
+
+
+def with_curve(curve, **options):
+    return results(curve=curve, **options)
+
+
+def test_made_up_runs_meet_every_check():
+    checks, figures = checked(results())
+    assert [name for name, check in checks.items() if not check.met] == []
+    assert len(checks) == 13
+
+
+# ==============================================================================
+# Trim reach
+# ==============================================================================
+
+@pytest.mark.parametrize("least_at", [runs.TRIM_POINTS[0], runs.TRIM_POINTS[-1]])
+def test_least_reach_wherever_it_lies(least_at):
+    found = results()
+    found[("trim",) + least_at] = trim(reach=20.0)
+    found[("trim", "ss", 27)] = trim(reach=25.0)
+    checks, figures = checked(found)
+    assert checks["least reach"].value == 20.0
+    assert checks["least reach"].note == f"least at {least_at[0]}, {least_at[1]} C"
+    assert figures["reach at tt over least reach"] == pytest.approx(130.0 / 20.0)
+
+
+@pytest.mark.parametrize("reach, met", [(17.99, False), (18.0, True)])
+def test_least_reach_just_past_its_bound(reach, met):
+    found = results()
+    found[("trim", "fs", -40)] = trim(reach=reach)
+    assert checked(found)[0]["least reach"].met is met
+
+
+def test_a_point_without_reach_is_unmet_not_skipped():
+    found = results()
+    found[("trim", "sf", 125)] = Outcome(figures=(("msb_step_mv", 0.5),),
+                                         lines=trim().lines)
+    found[("trim", "ff", -40)] = Outcome(error="run.sp: Error: singular matrix", raised=True)
+    checks, figures = checked(found)
+    assert math.isnan(checks["least reach"].value) and not checks["least reach"].met
+    assert "sf, 125 C" in checks["least reach"].note and "ff, -40 C" in checks["least reach"].note
+    assert math.isnan(figures["reach at tt over least reach"])
+    assert math.isnan(figures["trim ff -40 code 0 trip mV"])
+
+
+def test_side_reaches_are_figures_when_printed():
+    found = results()
+    found[("trim", "tt", 27)] = trim(reach_low_mv=130.0, reach_high_mv=135.0)
+    figures = checked(found)[1]
+    assert figures["trim tt 27 reach_low_mv"] == 130.0
+    assert figures["trim tt 27 reach_high_mv"] == 135.0
+    assert "trim ss 27 reach_low_mv" not in figures
+    assert figures["trim tt 27 code 63 trip mV"] == -130.0
+
+
+# ==============================================================================
+# Sweep curve and offset range
+# ==============================================================================
+
+def planted(big_at=25, other_at=40, big=2.0, other=1.5):
+    steps = [1.0] * 63
+    steps[big_at], steps[other_at] = big, other
+    return curve_from(steps)
+
+
+def test_usable_span_by_hand():
+    # Code 31 trips at +0.5 mV, code 32 at -0.5 mV, and every step is 1 mV
+    # except 2 mV from code 25 to 26 and 1.5 mV from code 40 to 41. The span
+    # about the crossing runs from code 26 to code 40: trip(26) = 0.5 + 5 =
+    # 5.5 mV and trip(40) = -0.5 - 8 = -8.5 mV.
+    checks, figures = checked(with_curve(planted()))
+    assert figures["usable reach high"] == pytest.approx(5.5)
+    assert figures["usable reach low"] == pytest.approx(8.5)
+    assert figures["largest step"] == pytest.approx(2.0)
+    assert figures["largest step from code"] == 25
+    assert checks["offset range above zero"].bound == pytest.approx(5.5)
+    assert checks["offset range below zero"].bound == pytest.approx(8.5)
+    assert sizing.usable_span(planted()) == ((26, 40), "")
+
+
+def test_largest_step_in_either_order():
+    figures = checked(with_curve(planted(big=1.5, other=2.0)))[1]
+    assert figures["largest step"] == pytest.approx(2.0)
+    assert figures["largest step from code"] == 40
+
+
+def test_no_crossing_leaves_no_usable_reach():
+    curve = [10.0 + 63 - code for code in range(64)]
+    checks, figures = checked(with_curve(curve))
+    assert math.isnan(figures["usable reach high"]) and math.isnan(figures["usable reach low"])
+    for name in ("offset range above zero", "offset range below zero"):
+        assert not checks[name].met and checks[name].as_dict()["bound"] is None
+        assert checks[name].note == "no pair of codes straddles zero input"
+
+
+def test_a_large_step_across_zero_leaves_no_usable_reach():
+    steps = [1.0] * 63
+    steps[31] = 1.34
+    checks, figures = checked(with_curve(curve_from(steps, above=0.67)))
+    assert math.isnan(figures["usable reach high"])
+    assert not checks["offset range above zero"].met
+
+
+@pytest.mark.parametrize("needed, met", [(5.49, True), (5.51, False)])
+def test_offset_range_just_past_the_usable_reach(needed, met):
+    # 15 seeds at +a and 15 at -a give a sample sigma of a sqrt(30 / 29)
+    level = needed / 3.5 / SIGMA
+    seeds = [level if seed % 2 else -level for seed in runs.SEEDS]
+    checks, figures = checked(results(curve=planted(), seeds=seeds))
+    assert checks["offset range above zero"].value == pytest.approx(needed)
+    assert checks["offset range above zero"].met is met
+    assert checks["offset range below zero"].met
+    assert figures["offset sigma mV"] == pytest.approx(needed / 3.5)
+
+
+def test_systematic_offset_is_a_figure_and_not_added_to_the_range():
+    found = results()
+    found[("trim", "tt", 27)] = trim(trips={0: 140.0, 31: 2.25, 32: 1.75, 63: -120.0})
+    checks, figures = checked(found)
+    assert figures["systematic offset"] == 1.75
+    assert figures["3.5 sigma plus systematic offset"] == pytest.approx(3.5 * SIGMA + 1.75)
+    assert checks["offset range above zero"].value == pytest.approx(3.5 * SIGMA)
+
+
+@pytest.mark.parametrize("step, met", [(1.33, True), (1.34, False)])
+def test_step_bracketing_the_needed_range_is_counted(step, met):
+    # The needed range is 3.5 sqrt(30 / 29) = 3.56 mV either side of zero.
+    # Code 35 trips at -3.5 mV, inside it, and the step to code 36 leaves it.
+    # The 2 mV step from code 25 to 26 lies beyond the range and is not counted.
+    steps = [1.0] * 63
+    steps[25], steps[35] = 2.0, step
+    checks = checked(with_curve(curve_from(steps)))[0]
+    check = checks["largest step over the needed codes"]
+    assert check.value == pytest.approx(step) and check.met is met
+    assert check.note.startswith("from code 35 to 36")
+
+
+def test_step_bracketing_the_upper_end_is_counted():
+    steps = [1.0] * 63
+    steps[27], steps[36] = 1.34, 1.2
+    check = checked(with_curve(curve_from(steps)))[0]["largest step over the needed codes"]
+    assert check.value == pytest.approx(1.34) and not check.met
+    assert check.note.startswith("from code 27 to 28")
+
+
+def sweep_broken(change):
+    found = results()
+    curve = curve_from([1.0] * 63)
+    lines = list(sweep_lines(curve, 0, 7))
+    change(lines)
+    found[("sweep", 0, 7)] = Outcome(lines=tuple(lines))
+    return checked(found)
+
+
+def assert_sweep_failed(checks, figures, words):
+    assert math.isnan(figures["usable reach high"]) and math.isnan(figures["largest step"])
+    for name in ("offset range above zero", "offset range below zero",
+                 "largest step over the needed codes"):
+        assert not checks[name].met
+        assert words in checks[name].note
+
+
+def test_a_missing_code_fails_the_sweep():
+    checks, figures = sweep_broken(lambda lines: lines.pop(5))
+    assert_sweep_failed(checks, figures, "code 5: no trip point")
+
+
+def test_a_repeated_code_fails_the_sweep():
+    checks, figures = sweep_broken(lambda lines: lines.append(lines[3]))
+    assert_sweep_failed(checks, figures, "code 3: trip point printed twice")
+
+
+def test_a_code_from_another_chunk_fails_the_sweep():
+    checks, figures = sweep_broken(lambda lines: lines.append("sweep: code 12 trip 19.5 mV"))
+    assert_sweep_failed(checks, figures, "code 12 printed again")
+
+
+def test_an_undecided_code_fails_the_sweep():
+    def change(lines):
+        lines[6] = "sweep: code 6 undecided at 0.0125 V"
+    checks, figures = sweep_broken(change)
+    assert_sweep_failed(checks, figures, "code 6: sweep: code 6 undecided")
+
+
+def test_a_garbled_trip_fails_the_sweep():
+    def change(lines):
+        lines[2] = "sweep: code 2 trip 2x.5 mV"
+    checks, figures = sweep_broken(change)
+    assert_sweep_failed(checks, figures, "code 2: unparsed trip point")
+
+
+def test_a_chunk_that_raised_fails_the_sweep():
+    found = results()
+    found[("sweep", 56, 63)] = Outcome(error="ngspice ran past 600 s", raised=True)
+    checks, figures = checked(found)
+    assert "sweep 56 63: ngspice ran past 600 s" in checks["offset range below zero"].note
+    assert not checks["offset range below zero"].met
+
+
+@pytest.mark.parametrize("broken", [
+    Outcome(lines=("sweep: code 32 does not decide at 0.2001 V",)),
+    Outcome(error="run.sp: Error: timestep too small", raised=True),
+    Outcome(lines=()),
+])
+def test_a_failed_seed_fails_the_offset_checks(broken):
+    found = results()
+    found[("offset", 12)] = broken
+    checks, figures = checked(found)
+    assert math.isnan(figures["offset sigma mV"]) and math.isnan(figures["offset seed 12 trip mV"])
+    for name in ("offset range above zero", "offset range below zero",
+                 "largest step over the needed codes"):
+        assert not checks[name].met
+        assert "seed 12" in checks[name].note
+
+
+# ==============================================================================
+# Energy
+# ==============================================================================
+
+@pytest.mark.parametrize("total, met", [(150.0, True), (150.01, False)])
+def test_energy_just_past_its_bound(total, met):
+    found = results()
+    found[("energy", "ff", 125, 31)] = energy(total)
+    found[("energy split", "ff", 125, 31)] = energy_split(total)
+    checks = checked(found)[0]
+    assert checks["energy at ff, 125 C"].value == total
+    assert checks["energy at ff, 125 C"].met is met
+    assert checks["energy at tt, 27 C"].met and checks["energy at fs, 125 C"].met
+
+
+@pytest.mark.parametrize("worst, other", [(0, 63), (63, 0)])
+def test_worst_energy_code_in_either_order(worst, other):
+    found = results()
+    for code, total in ((worst, 140.0), (other, 120.0)):
+        found[("energy", "fs", 125, code)] = energy(total)
+        found[("energy split", "fs", 125, code)] = energy_split(total)
+    check = checked(found)[0]["energy at fs, 125 C"]
+    assert check.value == 140.0 and check.note == f"worst at code {worst}"
+
+
+def test_decisions_that_did_not_alternate_fail_the_energy():
+    found = results()
+    found[("energy", "tt", 27, 32)] = energy(90.0, decisions=1)
+    checks, figures = checked(found)
+    assert math.isnan(checks["energy at tt, 27 C"].value) and not checks["energy at tt, 27 C"].met
+    assert "code 32: 1 of 2 decisions" in checks["energy at tt, 27 C"].note
+    assert not checks["energy split against single supply"].met
+    assert math.isnan(figures["fom_untrimmed_fj"])
+
+
+@pytest.mark.parametrize("split, met", [(101.0, True), (101.01, False), (98.99, False)])
+def test_split_against_single_supply_just_past_its_bound(split, met):
+    found = results()
+    found[("energy split", "tt", 27, 63)] = energy_split(split)
+    check = checked(found)[0]["energy split against single supply"]
+    assert check.value == pytest.approx(abs(split - 100.0))
+    assert check.met is met
+    assert check.note == "worst at tt 27 code 63"
+
+
+def test_worst_split_in_either_order():
+    for first, second in ((("tt", 27, 0), ("fs", 125, 63)), (("fs", 125, 63), ("tt", 27, 0))):
+        found = results()
+        found[("energy split",) + first] = energy_split(100.8)
+        found[("energy split",) + second] = energy_split(100.3)
+        check = checked(found)[0]["energy split against single supply"]
+        corner, temp, code = first
+        assert check.value == pytest.approx(0.8)
+        assert check.note == f"worst at {corner} {temp} code {code}"
+
+
+def test_energy_figures_and_figure_of_merit():
+    figures = checked(results())[1]
+    assert figures["energy ff 125 code 31 split precharge_fj"] == 40.0
+    assert figures["energy tt 27 code 32 energy_fj"] == 100.0
+    denob = figures["denob_untrimmed_bits"]
+    assert figures["fom_untrimmed_fj"] == pytest.approx(100.0 * 2**denob)
+
+
+# ==============================================================================
+# Delay and discharge
+# ==============================================================================
+
+def delay(high, low):
+    return Outcome(figures=(("delay_high_ns", high), ("delay_low_ns", low)))
+
+
+@pytest.mark.parametrize("time, met", [(1.3, True), (1.31, False)])
+def test_delay_just_past_its_bound(time, met):
+    found = results()
+    found[("delay", "sf", -40, 32)] = delay(0.9, time)
+    check = checked(found)[0]["delay at sf, -40 C"]
+    assert check.value == time and check.met is met
+
+
+@pytest.mark.parametrize("slow, fast, side", [
+    ((0, "high"), (63, "low"), "OUTP at vtrip + 5 mV"),
+    ((63, "low"), (0, "high"), "OUTN at vtrip - 5 mV"),
+])
+def test_worst_delay_code_and_sign_in_either_order(slow, fast, side):
+    found = results()
+    for (code, sign), time in ((slow, 1.2), (fast, 1.1)):
+        high, low = (time, 0.5) if sign == "high" else (0.5, time)
+        found[("delay", "ss", -40, code)] = delay(high, low)
+    check = checked(found)[0]["delay at ss, -40 C"]
+    assert check.value == 1.2
+    assert check.note == f"worst at code {slow[0]}, {side}"
+
+
+def test_a_stage_two_run_without_a_trip_point_is_unmet(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs, "netlist", lambda sizes, split=False: "* comparator\n")
+    found = results()
+    found[("trim", "ss", -40)] = trim(trips={0: 140.0, 31: 0.25, 32: -0.25})
+    jobs = runs.stage_two(sizing.SIZES, tmp_path, found)
+    assert isinstance(jobs[("delay", "ss", -40, 32)], runs.Job)
+    missing = runs.not_run("no trip point at code 63 from trim ss -40")
+    assert jobs[("delay", "ss", -40, 63)] == missing
+    found[("delay", "ss", -40, 63)] = jobs[("delay", "ss", -40, 63)]
+    check = checked(found)[0]["delay at ss, -40 C"]
+    assert math.isnan(check.value) and not check.met
+    assert "no trip point at code 63" in check.note
+
+
+@pytest.mark.parametrize("time, met", [(10.0, True), (10.01, False)])
+def test_discharge_just_past_its_bound(time, met):
+    found = results()
+    found[("discharge", "fs", -40, 0.85, 63)] = Outcome(figures=(("discharge_ns", time),))
+    check = checked(found)[0]["preamplifier discharge at 0.9 V, fs, -40 C"]
+    assert check.value == time and check.met is met
+    assert check.note == "worst at common mode 0.85 V, code 63"
+
+
+@pytest.mark.parametrize("slow, fast", [((0.75, 0), (0.85, 63)), ((0.85, 63), (0.75, 0))])
+def test_worst_discharge_in_either_order(slow, fast):
+    found = results()
+    found[("discharge", "ss", -40) + slow] = Outcome(figures=(("discharge_ns", 6.0),))
+    found[("discharge", "ss", -40) + fast] = Outcome(figures=(("discharge_ns", 4.0),))
+    check = checked(found)[0]["preamplifier discharge at 0.9 V, ss, -40 C"]
+    assert check.value == 6.0
+    assert check.note == f"worst at common mode {slow[0]} V, code {slow[1]}"
+
+
+def test_a_missing_discharge_run_is_unmet():
+    found = results()
+    del found[("discharge", "ss", -40, 0.75, 63)]
+    check = checked(found)[0]["preamplifier discharge at 0.9 V, ss, -40 C"]
+    assert math.isnan(check.value) and not check.met
+
+
+# ==============================================================================
+# Area and offset budget
+# ==============================================================================
+
+@pytest.mark.parametrize("total, met", [(2000.0, True), (2000.1, False)])
+def test_area_just_past_its_bound(total, met):
+    found = results()
+    found[("area",)] = Outcome(figures=(("input pair", 300.0), ("total_um2", total)))
+    checks, figures = checked(found)
+    assert checks["area estimate"].value == total and checks["area estimate"].met is met
+    assert figures["area input pair um2"] == 300.0
+
+
+def test_a_failed_area_estimate_is_unmet():
+    found = results()
+    found[("area",)] = Outcome(error="area estimate: 'latch_n_w'", raised=True)
+    check = checked(found)[0]["area estimate"]
+    assert math.isnan(check.value) and not check.met and "latch_n_w" in check.note
+
+
+def with_budget(found):
+    found[("budget shares",)] = sizing.budget_outcome(found, sizing.SIZES)
     return found
 
 
-def by_name(checks):
-    return {check.name: check for check in checks}
+def test_budget_figures_against_the_measured_sigma(budget):
+    # sensitivities (-10 - 0) / 10 = -1 and (2 - 0) / 10 = 0.2, so the shares
+    # are 1 and 0.2 mV and their root sum of squares is sqrt(1.04) mV
+    figures = checked(with_budget(results()))[1]
+    assert figures["budget pair sensitivity"] == pytest.approx(-1.0)
+    assert figures["budget latch_n share mV"] == pytest.approx(0.2)
+    assert figures["budget root sum of squares mV"] == pytest.approx(math.sqrt(1.04))
+    assert figures["budget over measured sigma"] == pytest.approx(math.sqrt(1.04) / SIGMA)
 
 
-def test_ratio_takes_the_least_reach_wherever_it_lies(tmp_path):
-    low_first = by_name(sizing.checks_from(results([30.0, 12.0, 20.0, 25.0, 28.0]), tmp_path)[0])
-    low_last = by_name(sizing.checks_from(results([30.0, 28.0, 25.0, 20.0, 12.0]), tmp_path)[0])
-    for checks in (low_first, low_last):
-        assert checks["least reach"].value == 12.0
-        assert checks["reach at tt over least reach"].value == pytest.approx(2.5)
+def test_a_failed_budget_run_leaves_no_budget_figures(budget):
+    found = results()
+    found[("budget", "latch_n")] = Outcome(lines=("sweep: code 32 undecided at 0.001 V",))
+    outcome = sizing.budget_outcome(found, sizing.SIZES)
+    assert outcome.raised and "latch_n" in outcome.error
+    found[("budget shares",)] = outcome
+    figures = checked(found)[1]
+    assert math.isnan(figures["budget root sum of squares mV"])
+    assert math.isnan(figures["budget over measured sigma"])
 
 
-def test_ratio_just_past_its_bound_is_unmet(tmp_path):
-    checks = by_name(sizing.checks_from(results([28.1, 10.0, 20.0, 25.0, 28.0]), tmp_path)[0])
-    assert checks["reach at tt over least reach"].value == pytest.approx(2.81)
-    assert not checks["reach at tt over least reach"].met
-
-
-def test_step_and_energy_bounds(tmp_path):
-    checks = by_name(sizing.checks_from(results([30.0] * 5, step=1.34, energy=200.1), tmp_path)[0])
-    assert not checks["trim step at tt, 27 C"].met
-    assert not checks["energy per decision at tt, 27 C"].met
-    checks = by_name(sizing.checks_from(results([30.0] * 5, step=1.33, energy=200.0), tmp_path)[0])
-    assert checks["trim step at tt, 27 C"].met
-    assert checks["energy per decision at tt, 27 C"].met
-
-
-def test_a_failed_run_is_unmet_not_a_pass(tmp_path):
-    found = results([30.0] * 5)
-    found[("trim", "fs", -40)] = "ngspice: Error: no such vector"
-    found[("discharge", "ss", -40)] = []
-    checks = by_name(sizing.checks_from(found, tmp_path)[0])
-    assert math.isnan(checks["least reach"].value) and not checks["least reach"].met
-    assert not checks["reach at tt over least reach"].met
-    assert not checks["preamplifier discharge at 0.9 V, ss, -40 C"].met
-
-
-def test_common_mode_rule():
-    assert sizing.common_mode(1.2) == 0.8
-    assert sizing.common_mode(0.8) == pytest.approx(0.7)
-
-
-def test_predicted_offset_by_hand():
-    fit = sizing.pelgrom.read()["sky130_fd_pr__nfet_01v8_lvt"]
-    figures = sizing.predictions()
-    # 4 um x 0.5 um a side, so A_VT / sqrt(2)
-    assert figures["offset_sigma_mv"] == pytest.approx(fit.a_vt_mv_um / math.sqrt(2.0))
-
-
-# runner
-
-def test_runner_reads_figures(tmp_path):
-    deck = "figures\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet current_ma = -1e3 * i(V1)\nprint current_ma\n.endc\n.end\n"
-    found = spice.run(deck, tmp_path)
-    assert spice.figure(found, "current_ma") == pytest.approx(1.0)
-
-
-def test_runner_fails_on_an_error_line(tmp_path):
-    deck = "broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nothere)\n.endc\n.end\n"
-    with pytest.raises(spice.SimulationError):
-        spice.run(deck, tmp_path)
-
-
-def test_missing_or_repeated_figure_fails():
-    with pytest.raises(spice.SimulationError, match="found 0"):
-        spice.figure([("a", 1.0)], "b")
-    with pytest.raises(spice.SimulationError, match="found 2"):
-        spice.figure([("a", 1.0), ("a", 2.0)], "a")
-
-
-def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(spice.SimulationError, match="unknown corner"):
-        spice.run("x\n.end\n", tmp_path, corner="nokit")
-
-
-def test_failed_runs_are_named():
-    found = results([30.0] * 5)
-    found[("energy", "tt", 27)] = "ngspice: Error: singular matrix"
-    assert sizing.failed_runs(found) == {("energy", "tt", 27): "ngspice: Error: singular matrix"}
-    assert sizing.failed_runs(results([30.0] * 5)) == {}
-
-
-def test_release_at_the_slowest_code_is_held_to_the_delay_row(tmp_path):
-    found = results([30.0] * 5)
-    found[("release", "ss", -40)] = [("release_0_ps", 1601.0), ("release_b_ps", 500.0),
-                                     ("release_32_ps", 500.0), ("release_63_ps", 450.0)]
-    check = by_name(sizing.checks_from(found, tmp_path)[0])["clock edge to release at code 0, ss, -40 C"]
-    assert check.value == pytest.approx(1.601) and not check.met
-
-
-def test_plain_sizing_keeps_the_checks_of_the_same_sizes(tmp_path):
-    path = tmp_path / "sizing.json"
-    sizing.write_report(path, dict(sizing.SIZES, common_mode_v=sizing.COMMON_MODE_V),
-                        [sizing.Check("least reach", 8.7, 15.0, "min", "mV")], {})
-    sizing.write_sizes(path)
-    assert '"least reach"' in path.read_text()
-    changed = dict(sizing.SIZES, pair_w=2.0)
-    sizing.write_sizes(path, changed)
-    assert '"least reach"' not in path.read_text()
-
-
-def test_every_deck_uses_the_common_mode_rule():
-    rule = (f".param vcm = {{min({sizing.COMMON_MODE_V}, "
-            f"vdd - {sizing.COMMON_MODE_HEADROOM_V})}}")
-    decks = [sizing.TRIM_DECK] + sorted(sizing.DECKS.glob("*.sp"))
-    for deck in decks:
-        lines = [line for line in deck.read_text().splitlines() if line.startswith(".param vcm")]
-        assert lines == [rule], deck
+def test_the_real_budget_gives_nan_shares_for_a_failed_run():
+    from lustrum.comparator import budget
+    found = {("budget", group): Outcome(lines=("sweep: code 32 trip 1.0 mV",))
+             for group in ["none"] + list(budget.GROUPS)}
+    found[("budget", "array")] = Outcome(error="run.sp: Error: singular matrix", raised=True)
+    outcome = sizing.budget_outcome(found, sizing.SIZES)
+    assert not outcome.failed
+    assert math.isnan(runs.figure(outcome, "array sensitivity"))
+    assert runs.figure(outcome, "pair sensitivity") == 0.0
+    assert math.isnan(runs.figure(outcome, "root sum of squares mV"))

@@ -2,6 +2,8 @@
 # test_trim_bench.py    Trim deck on a comparator with a known trip point
 # ==============================================================================
 
+import re
+
 import pytest
 
 from lustrum.comparator import spice
@@ -9,13 +11,25 @@ from spice import ROOT
 
 DECK = ROOT / "benches" / "trim.sp"
 FAKE = (ROOT / "tests" / "cases" / "fake_comparator.spice").read_text()
+FIGURES = ("reach_mv", "reach_high_mv", "reach_low_mv", "msb_step_mv")
+STEP_MV = 1000 * 0.4001 / 2**13
 
 
 def run(folder, **params):
     cells = FAKE
     for name, value in params.items():
-        cells = cells.replace(f".param {name} = ", f".param {name} = {value} $ was ")
+        cells, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", cells,
+                               flags=re.M)
+        assert count == 1, f"the fake comparator has no parameter {name}"
     return spice.run(DECK, folder, cells=[cells])
+
+
+def printed(found):
+    return [name for name, _ in found if name in FIGURES]
+
+
+def log(folder):
+    return (folder / "run.out").read_text()
 
 
 @pytest.mark.parametrize("early, late, reach", [
@@ -37,16 +51,91 @@ def test_step_just_past_the_bound_reads_past_it(tmp_path):
 
 def test_stuck_comparator_prints_no_figure(tmp_path):
     found = run(tmp_path, stuck=1)
-    assert [name for name, _ in found if name in ("reach_mv", "msb_step_mv")] == []
+    assert printed(found) == []
 
 
 def test_trip_beyond_the_window_prints_no_figure(tmp_path):
     # trip(0) = 32 * 7 = 224 mV lies outside the 200 mV window
     found = run(tmp_path, early=7.0, late=0.2)
-    assert [name for name, _ in found if name in ("reach_mv", "msb_step_mv")] == []
+    assert printed(found) == []
 
 
 def test_reversed_sense_prints_no_figure(tmp_path):
     # the trip point rises with the code: trip(0) = -6.4 mV, trip(63) = +15.5 mV
     found = run(tmp_path, early=-0.2, late=-0.5)
-    assert [name for name, _ in found if name in ("reach_mv", "msb_step_mv")] == []
+    assert printed(found) == []
+
+
+# ------------------------------------------------------------------------------
+# Reach on each side of zero input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("early, late, offset, high, low", [
+    # trip(0) = 32 * 0.5 = 16 mV, trip(63) = -31 * 0.2 = -6.2 mV
+    (0.5, 0.2, 0, 16.0, 6.2),
+    # trip(0) = 32 * 0.2 = 6.4 mV, trip(63) = -31 * 0.5 = -15.5 mV
+    (0.2, 0.5, 0, 6.4, 15.5),
+    # trip(0) = 16 + 3 = 19 mV, trip(63) = -15.5 + 3 = -12.5 mV
+    (0.5, 0.5, 3, 19.0, 12.5),
+    # trip(0) = 16 - 3 = 13 mV, trip(63) = -15.5 - 3 = -18.5 mV
+    (0.5, 0.5, -3, 13.0, 18.5),
+])
+def test_reach_sides_are_taken_from_zero_input(tmp_path, early, late, offset, high, low):
+    found = run(tmp_path, early=early, late=late, offset=offset)
+    assert spice.figure(found, "reach_high_mv") == pytest.approx(high, abs=0.03)
+    assert spice.figure(found, "reach_low_mv") == pytest.approx(low, abs=0.03)
+    assert spice.figure(found, "reach_mv") == pytest.approx(min(high, low), abs=0.03)
+
+
+# ------------------------------------------------------------------------------
+# MSB carry
+# ------------------------------------------------------------------------------
+# trip(31) = early and trip(32) = carry. The bisection reads a trip point as
+# the middle of its cell, and cell edges lie at -200 + k * 0.04884 mV, of
+# which 0.24536, 0.29420, 0.34304 and 0.39188 mV (k = 4100 to 4103) are used
+# below.
+
+@pytest.mark.parametrize("early, carry, step", [
+    # 0.20 and 0.23 mV share the cell from 0.19652 to 0.24536 mV
+    (0.2, 0.23, 0.0),
+    # 0.284 and 0.304 mV lie either side of 0.29420 mV, so they read exactly one step apart
+    (0.284, 0.304, STEP_MV),
+])
+def test_carry_within_one_step_prints_the_figures(tmp_path, early, carry, step):
+    found = run(tmp_path, early=early, carry=carry)
+    assert printed(found) == list(FIGURES)
+    assert spice.figure(found, "msb_step_mv") == pytest.approx(step, abs=0.002)
+
+
+@pytest.mark.parametrize("early, carry", [
+    # 5 mV above code 31
+    (0.5, 5.5),
+    # 0.15 mV above, three steps
+    (0.2, 0.35),
+    # 0.059 mV above, 0.289 in the cell below 0.29420 and 0.348 in the one
+    # above 0.34304, so the readings are two steps apart
+    (0.289, 0.348),
+])
+def test_carry_past_one_step_prints_no_figure(tmp_path, early, carry):
+    found = run(tmp_path, early=early, carry=carry)
+    assert printed(found) == []
+    assert "trim: code 32 trips more than one step above code 31" in log(tmp_path)
+
+
+def test_flat_lower_half_prints_no_figure(tmp_path):
+    # every code below 32 trips at 0 mV
+    found = run(tmp_path, early=0)
+    assert printed(found) == []
+    assert "trim: the trip point does not fall from code 0 to code 31" in log(tmp_path)
+
+
+def test_flat_upper_half_prints_no_figure(tmp_path):
+    # every code from 32 up trips at 0 mV
+    found = run(tmp_path, late=0)
+    assert printed(found) == []
+    assert "trim: the trip point does not fall from code 32 to code 63" in log(tmp_path)
+
+
+def test_missing_comparator_fails_the_run(tmp_path):
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        spice.run(DECK, tmp_path, cells=["* no comparator"])

@@ -11,6 +11,15 @@ TRIM_BITS = 6
 MID_CODE = 32
 PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "TRIM")
 
+# supply groups of the sizing-only split variant, each on a pin of its own
+SUPPLY_GROUPS = {
+    "VPRE": "precharge switches",
+    "VREL": "arrays and side inverters",
+    "VLAT": "latch tail",
+    "VBUF": "output buffers",
+    "VCLK": "clock inverter",
+}
+
 
 def inverter(name, n_w, p_w, l, fingers=1):
     """Inverter of `fingers` parallel fingers, each n_w and p_w wide."""
@@ -48,8 +57,14 @@ def repeat(parent, prefix, count, make, **connections):
         setattr(parent, f"{prefix}{index}", make(**connections))
 
 
-def module(sizes, name="comparator"):
-    """The comparator from a sizing dictionary (see sizing.py)."""
+def module(sizes, name="comparator", split=False):
+    """The comparator from a sizing dictionary (see sizing.py).
+
+    With split, each supply group of SUPPLY_GROUPS gets its own pin after the
+    ports of PORTS, so that an energy run can tell the groups apart. Bodies,
+    bit drivers and the LOW holder stay on VDD. The signed-off block is the
+    one without split.
+    """
     l = sizes["l"]
     top = h.Module(name=name)
     for port in PORTS:
@@ -57,72 +72,88 @@ def module(sizes, name="comparator"):
             top.TRIM = h.Input(width=TRIM_BITS)
         else:
             setattr(top, port, h.Inout())
+    if split:
+        for port in SUPPLY_GROUPS:
+            setattr(top, port, h.Inout())
     vdd, vss = top.VDD, top.VSS
+    vpre, vrel, vlat, vbuf, vclk = ([getattr(top, port) for port in SUPPLY_GROUPS] if split
+                                    else [vdd] * len(SUPPLY_GROUPS))
     for net in ("tail", "da", "db", "clkb", "pa", "pb", "ta", "tb", "xa", "xb", "xt", "ya", "yb",
                 "low"):
         setattr(top, net, h.Signal())
     top.bita = h.Signal(width=TRIM_BITS)
     top.bitb = h.Signal(width=TRIM_BITS)
+    top.trimn = h.Signal(width=TRIM_BITS)
 
     # preamplifier
     pair = diffpair.module(diffpair.Params("nfet", w=sizes["pair_w"], l=sizes["pair_l"],
                                            units=sizes["pair_units"]), name=f"{name}_pair")
     top.pair = pair(DA=top.da, DB=top.db, GA=top.INP, GB=top.INN, S=top.tail, B=vss)
-    repeat(top, "mtail", sizes["tail_fingers"], unit("nfet", sizes["tail_w"], l),
+    repeat(top, "mtail", sizes["tail_fingers"],
+           unit("nfet", sizes["tail_w"], sizes.get("tail_l", l)),
            d=top.tail, g=top.CLK, s=vss, b=vss)
     repeat(top, "mprea", sizes["precharge_fingers"], unit("pfet", sizes["precharge_w"], l),
-           d=top.da, g=top.pa, s=vdd, b=vdd)
+           d=top.da, g=top.pa, s=vpre, b=vdd)
     repeat(top, "mpreb", sizes["precharge_fingers"], unit("pfet", sizes["precharge_w"], l),
-           d=top.db, g=top.pb, s=vdd, b=vdd)
+           d=top.db, g=top.pb, s=vpre, b=vdd)
 
     # clock path and trimmed release
     clock = inverter(f"{name}_clock_inverter", sizes["clock_n_w"], sizes["clock_p_w"], l,
                      sizes["clock_fingers"])
-    top.clock = clock(A=top.CLK, Y=top.clkb, VDD=vdd, VSS=vss)
-    side = side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"], l)
+    top.clock = clock(A=top.CLK, Y=top.clkb, VDD=vclk, VSS=vss)
+    side = side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"],
+                         sizes.get("side_l", l))
     top.sidea = side(A=top.clkb, Y=top.pa, TOP=top.ta, VSS=vss, VDD=vdd)
     top.sideb = side(A=top.clkb, Y=top.pb, TOP=top.tb, VSS=vss, VDD=vdd)
     array = switcharray.module(switcharray.Params("pfet", w=sizes["array_w"], l=sizes["array_l"],
                                                   bits=TRIM_BITS, base_units=sizes["array_base"]),
                                name=f"{name}_trim_array")
-    top.arraya = array(COM=top.ta, TOP=vdd, BIT=top.bita, ON=top.low, B=vdd)
-    top.arrayb = array(COM=top.tb, TOP=vdd, BIT=top.bitb, ON=top.low, B=vdd)
+    top.arraya = array(COM=top.ta, TOP=vrel, BIT=top.bita, ON=top.low, B=vdd)
+    top.arrayb = array(COM=top.tb, TOP=vrel, BIT=top.bitb, ON=top.low, B=vdd)
 
-    # Trim bits are inverted, so that a higher code turns more units on and
-    # releases side A earlier. Every gate that is on, base group included,
-    # reaches ground through the one shared node LOW, so that the kick from
-    # the array's channel at each release moves all on-gates alike. With a
-    # driver of its own to ground, the 32-unit group was kicked harder than
-    # the five below it, and code 31 released side A earlier than code 32.
-    bit = bit_driver(f"{name}_bit_driver", 0.42, 0.42, l)
+    # Side A's array takes the inverted TRIM bits and side B's the bits
+    # themselves, through one more inverter of the same size, so code c turns
+    # c units on at side A and 63 - c at side B and every bit sees two equal
+    # gates. Every gate that is on, base groups included, reaches ground
+    # through the one shared node LOW, so that the kick from the array
+    # channels at each release moves all on-gates alike. With drivers of
+    # their own to ground, the 32-unit group was kicked harder than the five
+    # below it, and code 31 released side A earlier than code 32.
+    static_l = sizes.get("static_l", l)
+    bit = bit_driver(f"{name}_bit_driver", 0.42, 0.42, static_l)
+    complement = inverter(f"{name}_trim_inverter", 0.42, 0.42, static_l)
     for index in range(TRIM_BITS):
         setattr(top, f"bitinva{index}", bit(A=top.TRIM[index], Y=top.bita[index], LOW=top.low,
                                             VDD=vdd, VSS=vss))
-        level = vdd if (MID_CODE >> index) & 1 else vss
-        setattr(top, f"bitinvb{index}", bit(A=level, Y=top.bitb[index], LOW=top.low,
+        setattr(top, f"triminv{index}", complement(A=top.TRIM[index], Y=top.trimn[index],
+                                                   VDD=vdd, VSS=vss))
+        setattr(top, f"bitinvb{index}", bit(A=top.trimn[index], Y=top.bitb[index], LOW=top.low,
                                             VDD=vdd, VSS=vss))
     top.mlow = unit("nfet", sizes["low_w"], l)(d=top.low, g=vdd, s=vss, b=vss)
 
     # latch with its reset devices and tail
     nlatch = latchpair.module(latchpair.Params("nfet", w=sizes["latch_n_w"], l=l,
                                                units=sizes["latch_units"]), name=f"{name}_latch_n")
-    platch = latchpair.module(latchpair.Params("pfet", w=sizes["latch_p_w"], l=l,
+    platch = latchpair.module(latchpair.Params("pfet", w=sizes["latch_p_w"],
+                                               l=sizes.get("latch_p_l", l),
                                                units=sizes["latch_units"]), name=f"{name}_latch_p")
     top.nlatch = nlatch(DA=top.xa, DB=top.xb, S=vss, B=vss)
     top.platch = platch(DA=top.xa, DB=top.xb, S=top.xt, B=vdd)
-    repeat(top, "mltail", sizes["latch_tail_fingers"], unit("pfet", sizes["latch_tail_w"], l),
-           d=top.xt, g=top.clkb, s=vdd, b=vdd)
+    repeat(top, "mltail", sizes["latch_tail_fingers"],
+           unit("pfet", sizes["latch_tail_w"], sizes.get("latch_tail_l", l)),
+           d=top.xt, g=top.clkb, s=vlat, b=vdd)
     repeat(top, "mreseta", sizes["reset_fingers"], unit("nfet", sizes["reset_w"], l),
            d=top.xa, g=top.da, s=vss, b=vss)
     repeat(top, "mresetb", sizes["reset_fingers"], unit("nfet", sizes["reset_w"], l),
            d=top.xb, g=top.db, s=vss, b=vss)
 
     # output buffers, low during reset like the latch nodes
-    first = inverter(f"{name}_buffer_first", sizes["buffer_n_w"], sizes["buffer_p_w"], l)
+    first = inverter(f"{name}_buffer_first", sizes.get("first_n_w", sizes["buffer_n_w"]),
+                     sizes.get("first_p_w", sizes["buffer_p_w"]), l)
     second = inverter(f"{name}_buffer_second", sizes["buffer_n_w"], sizes["buffer_p_w"], l,
                       sizes["buffer_fingers"])
-    top.bufa1 = first(A=top.xa, Y=top.ya, VDD=vdd, VSS=vss)
-    top.bufb1 = first(A=top.xb, Y=top.yb, VDD=vdd, VSS=vss)
-    top.bufa2 = second(A=top.ya, Y=top.OUTP, VDD=vdd, VSS=vss)
-    top.bufb2 = second(A=top.yb, Y=top.OUTN, VDD=vdd, VSS=vss)
+    top.bufa1 = first(A=top.xa, Y=top.ya, VDD=vbuf, VSS=vss)
+    top.bufb1 = first(A=top.xb, Y=top.yb, VDD=vbuf, VSS=vss)
+    top.bufa2 = second(A=top.ya, Y=top.OUTP, VDD=vbuf, VSS=vss)
+    top.bufb2 = second(A=top.yb, Y=top.OUTN, VDD=vbuf, VSS=vss)
     return top

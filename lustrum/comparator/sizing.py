@@ -1,159 +1,38 @@
 # ==============================================================================
-# sizing.py    Comparator sizing from the paper's equations
+# sizing.py    Comparator sizes, bounds and checks from the runs
 # ==============================================================================
 
 import json
 import math
-from dataclasses import dataclass
+import statistics
 from pathlib import Path
 
-from lustrum.comparator import pelgrom
+from lustrum.comparator import pelgrom, runs
+from lustrum.comparator.equations import (denob, energy_fj, fom_fj, lsb_mv, number,  # noqa: F401
+                                          offset_sigma_mv)
+from lustrum.comparator.report import Check, finite, plain, write_report
+from lustrum.comparator.runs import (COMMON_MODE_HEADROOM_V, COMMON_MODE_V, DECKS,  # noqa: F401
+                                     LOW_SUPPLY_V, TRIM_DECK, common_mode, failed_runs,
+                                     netlist)
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build" / "sizing.json"
-
-
-def number(value, where, zero=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"{where} is {value!r}, not a number")
-    if not (math.isfinite(value) and (value > 0 or zero and value == 0)):
-        raise ValueError(f"{where} is {value!r}, must be {'at least' if zero else 'above'} zero")
-    return value
-
-
-# ==============================================================================
-# Paper equations
-# ==============================================================================
-
-def lsb_mv(bits=5, full_scale_v=1.2):
-    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
-        raise ValueError(f"bits is {bits!r}, not a positive integer")
-    number(full_scale_v, "full_scale_v")
-    return full_scale_v * 1e3 / 2**bits
-
-
-def denob(sigma_mv, lsb_mv):
-    """Loss of ENOB from input offset alone, equation (4)."""
-    number(sigma_mv, "sigma_mv", zero=True)
-    number(lsb_mv, "lsb_mv")
-    return 0.5 * math.log2(1 + 12 * (sigma_mv / lsb_mv) ** 2)
-
-
-def energy_fj(cap_ff, vdd, leak_ua=0.0, vt=0.0, swing_mv=1.0, fclk_hz=1.0):
-    """Energy per decision in fJ, equation (3), with vt in V."""
-    number(cap_ff, "cap_ff", zero=True)
-    number(vdd, "vdd")
-    number(leak_ua, "leak_ua", zero=True)
-    if isinstance(vt, bool) or not isinstance(vt, (int, float)) or not math.isfinite(vt):
-        raise ValueError(f"vt is {vt!r}, not a finite number")
-    number(swing_mv, "swing_mv")
-    number(fclk_hz, "fclk_hz")
-
-    # The paper writes exp(-VT/S), so swing_mv is the e-fold slope of the
-    # leakage (n kT/q), not the usual mV per decade.
-    switched = cap_ff * vdd**2
-    leakage = vdd * leak_ua * 1e-6 * math.exp(-vt / (swing_mv * 1e-3)) / fclk_hz * 1e15
-    return switched + leakage
-
-
-def fom_fj(ec_fj, denob_bits):
-    """Figure of merit in fJ per conversion step, equation (2)."""
-    number(ec_fj, "ec_fj", zero=True)
-    number(denob_bits, "denob_bits", zero=True)
-    return ec_fj * 2**denob_bits
-
-
-# ==============================================================================
-# Mismatch
-# ==============================================================================
-
-def offset_sigma_mv(a_vt_mv_um, w, l):
-    """Offset sigma of a pair of W by L um, from the pair coefficient."""
-    number(a_vt_mv_um, "a_vt_mv_um")
-    number(w, "w")
-    number(l, "l")
-    return pelgrom.sigma_pair_mv(a_vt_mv_um, w, l)
-
-
-# ==============================================================================
-# Checks
-# ==============================================================================
-
-def finite(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
-
-
-@dataclass(frozen=True)
-class Check:
-    name: str
-    value: float
-    bound: float
-    kind: str
-    unit: str
-    note: str = ""
-
-    def __post_init__(self):
-        if self.kind not in ("max", "min"):
-            raise ValueError(f"check {self.name}: kind is {self.kind!r}, not 'max' or 'min'")
-
-    @property
-    def met(self):
-        if not (finite(self.value) and finite(self.bound)):
-            return False
-        if self.kind == "max":
-            return self.value <= self.bound
-        return self.value >= self.bound
-
-    def as_dict(self):
-        # A NaN or infinite value is written as null to keep the file plain JSON.
-        return {
-            "name":  self.name,
-            "value": self.value if finite(self.value) else None,
-            "bound": self.bound if finite(self.bound) else None,
-            "kind":  self.kind,
-            "unit":  self.unit,
-            "met":   self.met,
-            "note":  self.note,
-        }
-
-
-# ==============================================================================
-# Report
-# ==============================================================================
-
-def plain(data):
-    if isinstance(data, dict):
-        return {str(key): plain(value) for key, value in data.items()}
-    if isinstance(data, (list, tuple)):
-        return [plain(value) for value in data]
-    if isinstance(data, float) and not math.isfinite(data):
-        return None
-    return data
-
-
-def write_report(path, sizes, checks, figures):
-    """Sizes, checks and figures as JSON; returns the count of unmet checks."""
-    report = {
-        "sizes":   plain(sizes),
-        "checks":  [check.as_dict() for check in checks],
-        "figures": plain(figures),
-    }
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(report, indent=2, allow_nan=False) + "\n")
-    return sum(not check.met for check in checks)
-
+RUNS = ROOT / "build" / "sizing"
+ATTEMPT_REPORTS = ROOT / "build" / "attempts"
 
 # ==============================================================================
 # Chosen sizes
 # ==============================================================================
-# Widths and lengths in um, one finger each unless a count is given. The
-# precharge switch and the long, weak trim units are set by the trim's reach,
-# which the energy row then limits (see doc/sizing.md).
+# Widths and lengths in um, one finger each unless a count is given. The input
+# pair, reset devices and latch pfets are sized for offset at a 0.75 V common
+# mode. The precharge switch is large against the charge stored behind the
+# side inverter, and the base group of 16 flattens the trim curve (see the
+# Comparator Sizing report). The static bit drivers are 1 um long, because
+# at 125 C short ones leak about 20 fJ a decision.
 
 SIZES = {
     "l":                  0.35,
-    "pair_w":             1.0,
+    "pair_w":             2.0,
     "pair_l":             0.5,
     "pair_units":         2,
     "tail_w":             1.0,
@@ -166,36 +45,48 @@ SIZES = {
     "side_n_w":           0.42,
     "side_p_w":           1.0,
     "array_w":            0.42,
-    "array_l":            2.0,
-    "array_base":         4,
+    "array_l":            1.5,
+    "array_base":         16,
     "low_w":              0.42,
+    "static_l":           1.0,
     "latch_n_w":          1.0,
-    "latch_p_w":          1.0,
+    "latch_p_w":          2.0,
     "latch_units":        1,
     "latch_tail_w":       1.0,
     "latch_tail_fingers": 2,
-    "reset_w":            0.42,
-    "reset_fingers":      1,
+    "reset_w":            1.0,
+    "reset_fingers":      2,
     "buffer_n_w":         0.42,
     "buffer_p_w":         0.84,
-    "buffer_fingers":     2,
+    "buffer_fingers":     1,
+    "common_mode_v":      0.75,
 }
 
-# input common mode, the same rule in every bench
-COMMON_MODE_V = 0.8
-COMMON_MODE_HEADROOM_V = 0.1
+# ==============================================================================
+# Bounds
+# ==============================================================================
 
-LOW_SUPPLY_V = 0.9
-STEP_BOUND_MV = 1.33
-REACH_RATIO_BOUND = 2.8
-REACH_BOUND_MV = 15.0
+REACH_BOUND_MV     = 18.0
+STEP_BOUND_MV      = 1.33
+ENERGY_BOUND_FJ    = 150.0
+SPLIT_BOUND_PCT    = 1.0
+DELAY_BOUND_NS     = 1.3
 DISCHARGE_BOUND_NS = 10.0
-ENERGY_BOUND_FJ = 200.0
-DELAY_BUDGET_NS = 1.6
+AREA_BOUND_UM2     = 2000.0
+OFFSET_SIGMAS      = 3.5
+DECISIONS          = 2
+
+ENERGY_GROUPS = ("precharge_fj", "release_fj", "latch_fj", "buffer_fj", "clock_inverter_fj",
+                 "other_fj", "clock_fj")
 
 
-def common_mode(vdd):
-    return min(COMMON_MODE_V, vdd - COMMON_MODE_HEADROOM_V)
+def with_common_mode(sizes):
+    return dict(sizes, common_mode_v=sizes.get("common_mode_v", COMMON_MODE_V))
+
+
+def where(point):
+    corner, temp = point
+    return f"{corner}, {temp} C"
 
 
 def predictions(sizes=SIZES):
@@ -208,115 +99,303 @@ def predictions(sizes=SIZES):
 
 
 # ==============================================================================
-# Quick schematic runs
+# Trip-point curve
 # ==============================================================================
 
-DECKS = ROOT / "lustrum" / "comparator" / "decks"
-TRIM_DECK = ROOT / "benches" / "trim.sp"
-REACH_POINTS = [("tt", 27), ("ss", -40), ("fs", -40), ("ff", 125), ("sf", -40)]
+def sweep_curve(results):
+    """Trip point in mV of every code at tt, 27 C, or None and the reasons."""
+    trips, problems = {}, []
+    for first, last in runs.chunks():
+        key = ("sweep", first, last)
+        outcome = results.get(key, runs.NO_RESULT)
+        if outcome.failed:
+            problems.append(f"{runs.name(key)}: {outcome.error}")
+            continue
+        found, failed = runs.read_trips(outcome.lines, "sweep")
+        problems += [f"code {code}: {why}" for code, why in sorted(failed.items())]
+        for code, trip in sorted(found.items()):
+            if not first <= code <= last or code in trips:
+                problems.append(f"code {code} printed again by {runs.name(key)}")
+                trips.pop(code, None)
+                continue
+            trips[code] = trip
+        missing = [code for code in range(first, last + 1)
+                   if code not in found and code not in failed]
+        problems += [f"code {code}: no trip point" for code in missing]
+    if problems:
+        return None, problems
+    return [trips[code] for code in range(runs.CODES)], []
 
 
-def netlist(sizes=SIZES):
-    import io
-
-    import hdl21 as h
-
-    from lustrum.comparator import schematic
-    buffer = io.StringIO()
-    h.netlist(schematic.module(sizes), buffer, fmt="spice")
-    return buffer.getvalue()
+def steps(curve):
+    return [abs(curve[code] - curve[code + 1]) for code in range(len(curve) - 1)]
 
 
-def simulate(job):
-    from lustrum.comparator import spice
-    deck, folder, cells, corner, temp, vdd = job
-    try:
-        return spice.run(deck, folder, cells=cells, corner=corner, temp=temp, vdd=vdd)
-    except spice.SimulationError as error:
-        return str(error)
+def usable_span(curve, bound=STEP_BOUND_MV):
+    """First and last code of the usable span, or None and the reason.
+
+    The span is the longest run of codes about a pair that straddles zero
+    input in which no step is above the bound.
+    """
+    gaps = steps(curve)
+    best = None
+    crossings = [code for code in range(len(gaps))
+                 if min(curve[code], curve[code + 1]) <= 0 <= max(curve[code], curve[code + 1])]
+    if not crossings:
+        return None, "no pair of codes straddles zero input"
+    for code in crossings:
+        if gaps[code] > bound:
+            continue
+        low, high = code, code + 1
+        while low > 0 and gaps[low - 1] <= bound:
+            low -= 1
+        while high < len(curve) - 1 and gaps[high] <= bound:
+            high += 1
+        if best is None or high - low > best[1] - best[0]:
+            best = (low, high)
+    if best is None:
+        return None, f"the step across zero input is above {bound} mV"
+    return best, ""
 
 
-def value(found, name):
-    """A figure of a run, or NaN when the run failed or did not print it."""
-    if isinstance(found, str):
-        return math.nan
-    values = [number for key, number in found if key == name]
-    return values[0] if len(values) == 1 else math.nan
+def largest(values):
+    """Index and value of the largest entry (first of a tie), or (None, NaN)."""
+    if not values:
+        return None, math.nan
+    index = max(range(len(values)), key=lambda item: values[item])
+    return index, values[index]
 
 
-def run_checks(sizes=SIZES, folder=ROOT / "build" / "sizing", workers=None):
-    import concurrent.futures
-    import os
+# ==============================================================================
+# Checks from the runs
+# ==============================================================================
 
-    cells = [netlist(sizes)]
-    jobs = {}
-    for corner, temp in REACH_POINTS:
-        jobs[("trim", corner, temp)] = (TRIM_DECK, folder / f"trim_{corner}_{temp}", cells, corner, temp, 1.2)
-    for corner in ("ss", "fs"):
-        jobs[("discharge", corner, -40)] = (DECKS / "discharge.sp", folder / f"discharge_{corner}",
-                                            cells, corner, -40, LOW_SUPPLY_V)
-    for corner, temp in (("ss", -40), ("ff", 125), ("tt", 27)):
-        jobs[("release", corner, temp)] = (DECKS / "release.sp", folder / f"release_{corner}_{temp}",
-                                           cells, corner, temp, 1.2)
-    jobs[("energy", "tt", 27)] = (DECKS / "energy.sp", folder / "energy_tt_27", cells, "tt", 27, 1.2)
-    workers = workers or len(os.sched_getaffinity(0))
-    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-        results = dict(zip(jobs, pool.map(simulate, jobs.values())))
-    return results
+def trim_checks(results, checks, figures):
+    """Figures of the 15 trim points and the least reach; returns the trips."""
+    reach, trips = {}, {}
+    for point in runs.TRIM_POINTS:
+        outcome = results.get(("trim",) + point, runs.NO_RESULT)
+        label = "trim " + runs.name(point)
+        for figure in ("reach_mv", "reach_low_mv", "reach_high_mv", "msb_step_mv"):
+            if figure in ("reach_mv", "msb_step_mv") or runs.printed(outcome, figure):
+                figures[f"{label} {figure}"] = runs.figure(outcome, figure)
+        reach[point] = figures[f"{label} reach_mv"]
+        trips[point] = {} if outcome.failed else runs.read_trips(outcome.lines, "trim")[0]
+        for code in runs.TRIM_CODES:
+            figures[f"{label} code {code} trip mV"] = trips[point].get(code, math.nan)
+
+    short = [point for point, value in reach.items() if not finite(value)]
+    if short:
+        least = math.nan
+        note = "no reach printed at " + "; ".join(map(where, short))
+    else:
+        point = min(reach, key=reach.get)
+        least = reach[point]
+        note = f"least at {where(point)}"
+    checks.append(Check("least reach", least, REACH_BOUND_MV, "min", "mV", note))
+    figures["reach at tt over least reach"] = (reach[("tt", 27)] / least
+                                               if finite(least) and least > 0 else math.nan)
+    return trips
 
 
-def checks_from(results, folder):
-    """Check records and figures from the quick runs; a failed run is unmet."""
-    figures = {}
-    reach = {}
-    for corner, temp in REACH_POINTS:
-        found = results[("trim", corner, temp)]
-        reach[f"{corner} {temp}"] = value(found, "reach_mv")
-        figures[f"trim {corner} {temp} reach_mv"] = reach[f"{corner} {temp}"]
-        figures[f"trim {corner} {temp} msb_step_mv"] = value(found, "msb_step_mv")
-    typical = reach["tt 27"]
-    least = min(reach.values()) if all(finite(item) for item in reach.values()) else math.nan
-    checks = [
-        Check("trim step at tt, 27 C", figures["trim tt 27 msb_step_mv"], STEP_BOUND_MV, "max", "mV",
-              "step from code 31 to 32 only"),
-        Check("reach at tt over least reach", typical / least if finite(least) and least > 0 else math.nan,
-              REACH_RATIO_BOUND, "max", "",
-              "least over " + ", ".join(f"{c} {t} C" for c, t in REACH_POINTS)),
-        Check("least reach", least, REACH_BOUND_MV, "min", "mV", "the trim range row's own limit"),
-    ]
-    for corner in ("ss", "fs"):
-        time = value(results[("discharge", corner, -40)], "discharge_ns")
-        figures[f"discharge {corner} -40 ns"] = time
-        checks.append(Check(f"preamplifier discharge at 0.9 V, {corner}, -40 C", time,
-                            DISCHARGE_BOUND_NS, "max", "ns",
-                            f"common mode {common_mode(LOW_SUPPLY_V):.2f} V only; the window ends are not run"))
-    for corner, temp in (("ss", -40), ("ff", 125), ("tt", 27)):
-        found = results[("release", corner, temp)]
-        for code in ("0", "32", "63", "b"):
-            figures[f"release {corner} {temp} code {code} ps"] = value(found, f"release_{code}_ps")
-        skew = figures[f"release {corner} {temp} code 0 ps"] - figures[f"release {corner} {temp} code 32 ps"]
-        log = Path(folder) / f"trim_{corner}_{temp}" / "run.out"
-        trips = trip_points(log) if ("trim", corner, temp) in results and log.is_file() else {}
-        if 0 in trips and 32 in trips and finite(skew) and skew > 0:
-            figures[f"trim sensitivity {corner} {temp} mV/ps"] = (trips[0] - trips[32]) / skew
-    slowest = figures["release ss -40 code 0 ps"] * 1e-3
-    checks.append(Check("clock edge to release at code 0, ss, -40 C", slowest, DELAY_BUDGET_NS, "max",
-                        "ns", "the release alone, against the whole delay row"))
-    energy = value(results[("energy", "tt", 27)], "energy_fj")
-    figures["energy tt 27 fJ"] = energy
-    checks.append(Check("energy per decision at tt, 27 C", energy, ENERGY_BOUND_FJ, "max", "fJ",
-                        "quick run at the mid code, not the energy bench"))
+def offset_samples(results, figures):
+    """Sample sigma and mean of the untrimmed trip point, NaN on any failed seed."""
+    samples, failed = [], []
+    for seed in runs.SEEDS:
+        trip, why = runs.only_trip(results.get(("offset", seed), runs.NO_RESULT), runs.MID_CODE)
+        figures[f"offset seed {seed} trip mV"] = trip
+        if why:
+            failed.append(f"seed {seed}: {why}")
+        samples.append(trip)
+    if failed:
+        sigma = mean = math.nan
+    else:
+        sigma, mean = statistics.stdev(samples), statistics.mean(samples)
+    figures["offset sigma mV"] = sigma
+    figures["offset mean mV"] = mean
+    return sigma, failed
+
+
+def curve_checks(results, trips, checks, figures):
+    """Usable reach, offset range and the steps the range needs."""
+    curve, problems = sweep_curve(results)
+    sigma, failed_seeds = offset_samples(results, figures)
+    systematic = trips.get(runs.SWEEP_POINT, {}).get(runs.MID_CODE, math.nan)
+
+    # curve and usable span
+    high = low = math.nan
+    span_note = "sweep failed: " + "; ".join(problems) if problems else ""
+    if curve:
+        for code, trip in enumerate(curve):
+            figures[f"sweep code {code} trip mV"] = trip
+        code, step = largest(steps(curve))
+        figures["largest step"] = step
+        figures["largest step from code"] = code
+        span, why = usable_span(curve)
+        if span:
+            high = max(curve[span[0]:span[1] + 1])
+            low = -min(curve[span[0]:span[1] + 1])
+            span_note = f"usable span codes {span[0]} to {span[1]}"
+        else:
+            span_note = why
+    else:
+        figures["largest step"] = figures["largest step from code"] = math.nan
+    figures["usable reach high"] = high
+    figures["usable reach low"] = low
+
+    # offset range
+    # The nominal curve is measured about zero input and already holds the
+    # systematic offset, so the range needed is 3.5 sigma either side of zero
+    # and the systematic offset is not added a second time.
+    needed = OFFSET_SIGMAS * sigma
+    figures["systematic offset"] = systematic
+    figures["3.5 sigma plus systematic offset"] = needed + abs(systematic)
+    seed_note = "; failed " + "; ".join(failed_seeds) if failed_seeds else ""
+    note = span_note + seed_note
+    checks.append(Check("offset range above zero", needed, high, "max", "mV", note))
+    checks.append(Check("offset range below zero", needed, low, "max", "mV", note))
+
+    # largest step over the needed codes
+    value, note = math.nan, span_note if not curve else "no offset sigma" + seed_note
+    if curve and finite(needed):
+        inside = [code for code in range(len(curve) - 1)
+                  if min(curve[code], curve[code + 1]) <= needed
+                  and max(curve[code], curve[code + 1]) >= -needed]
+        if inside:
+            index, value = largest([abs(curve[code] - curve[code + 1]) for code in inside])
+            note = (f"from code {inside[index]} to {inside[index] + 1}, "
+                    f"over {needed:.3g} mV either side of zero")
+        else:
+            note = "no step lies in the needed range"
+    checks.append(Check("largest step over the needed codes", value, STEP_BOUND_MV, "max", "mV",
+                        note))
+    return sigma
+
+
+def energy_of(outcome):
+    """energy_fj of a run whose two decisions alternated, or (NaN, why)."""
+    if outcome.failed:
+        return math.nan, outcome.error
+    decisions = runs.figure(outcome, "decisions")
+    if not finite(decisions):
+        return math.nan, "no decisions figure"
+    if decisions != DECISIONS:
+        return math.nan, f"{decisions:g} of {DECISIONS} decisions"
+    energy = runs.figure(outcome, "energy_fj")
+    return energy, "" if finite(energy) else "no energy_fj"
+
+
+def worst_of(values):
+    """Label, value and note of the largest of (value, why) pairs.
+
+    Any value that is not finite gives (None, NaN) and a note naming it.
+    """
+    bad = [label for label, (value, _) in values.items() if not finite(value)]
+    if bad:
+        return None, math.nan, "; ".join(f"{label}: {values[label][1] or 'no figure'}"
+                                         for label in bad)
+    label = max(values, key=lambda item: values[item][0])
+    return label, values[label][0], ""
+
+
+def energy_checks(results, checks, figures):
+    ratios = {}
+    for point in runs.ENERGY_POINTS:
+        label = "energy " + runs.name(point)
+        single = {}
+        for code in runs.ENERGY_CODES:
+            energy, why = energy_of(results.get(("energy",) + point + (code,), runs.NO_RESULT))
+            single[f"code {code}"] = (energy, why)
+            figures[f"{label} code {code} energy_fj"] = energy
+            outcome = results.get(("energy split",) + point + (code,), runs.NO_RESULT)
+            total, split_why = energy_of(outcome)
+            for group in ENERGY_GROUPS:
+                figures[f"{label} code {code} split {group}"] = runs.figure(outcome, group)
+            figures[f"{label} code {code} split energy_fj"] = total
+            ratio = 100 * abs(total - energy) / energy if finite(energy) and energy else math.nan
+            ratios[f"{runs.name(point)} code {code}"] = (ratio, split_why or why)
+        code, worst, note = worst_of(single)
+        checks.append(Check(f"energy at {where(point)}", worst, ENERGY_BOUND_FJ, "max", "fJ",
+                            note or f"worst at {code}"))
+    label, worst, note = worst_of(ratios)
+    checks.append(Check("energy split against single supply", worst, SPLIT_BOUND_PCT, "max", "%",
+                        note or f"worst at {label}"))
+
+
+def delay_checks(results, checks, figures):
+    sides = {"delay_high_ns": "OUTP at vtrip + 5 mV", "delay_low_ns": "OUTN at vtrip - 5 mV"}
+    for point in runs.DELAY_POINTS:
+        values = {}
+        for code in runs.DELAY_CODES:
+            outcome = results.get(("delay",) + point + (code,), runs.NO_RESULT)
+            for figure, side in sides.items():
+                delay = runs.figure(outcome, figure)
+                figures[f"delay {runs.name(point)} code {code} {figure}"] = delay
+                if not outcome.failed:
+                    values[f"code {code}, {side}"] = (delay, "")
+            if outcome.failed:
+                values[f"code {code}"] = (math.nan, outcome.error)
+        label, worst, note = worst_of(values)
+        checks.append(Check(f"delay at {where(point)}", worst, DELAY_BOUND_NS, "max", "ns",
+                            note or f"worst at {label}"))
+
+
+def discharge_checks(results, sizes, checks, figures):
+    for point in runs.DISCHARGE_POINTS:
+        values = {}
+        for level in runs.window(sizes):
+            for code in runs.DISCHARGE_CODES:
+                outcome = results.get(("discharge",) + point + (level, code), runs.NO_RESULT)
+                time = runs.figure(outcome, "discharge_ns")
+                label = f"discharge {runs.name(point)} common mode {level:g} V code {code} ns"
+                figures[label] = time
+                values[f"common mode {level:g} V, code {code}"] = (time, outcome.error)
+        label, worst, note = worst_of(values)
+        checks.append(Check(f"preamplifier discharge at {LOW_SUPPLY_V} V, {where(point)}", worst,
+                            DISCHARGE_BOUND_NS, "max", "ns", note or f"worst at {label}"))
+
+
+def budget_figures(results, sigma, figures):
+    outcome = results.get(("budget shares",), runs.NO_RESULT)
+    for name, value in outcome.figures:
+        figures[f"budget {name}"] = value
+    total = runs.figure(outcome, "root sum of squares mV")
+    figures["budget root sum of squares mV"] = total
+    figures["budget over measured sigma"] = total / sigma if finite(sigma) and sigma else math.nan
+
+
+def area_checks(results, checks, figures):
+    outcome = results.get(("area",), runs.NO_RESULT)
+    total = runs.figure(outcome, "total_um2")
+    for part, value in outcome.figures:
+        if part != "total_um2":
+            figures[f"area {part} um2"] = value
+    figures["area total um2"] = total
+    checks.append(Check("area estimate", total, AREA_BOUND_UM2, "max", "um2",
+                        outcome.error or "drawn primitives and rows, plus the wiring share"))
+
+
+def checks_from(results, sizes=SIZES):
+    """Check records and figures from the runs; a failed run is unmet."""
+    checks, figures = [], {}
+    trips = trim_checks(results, checks, figures)
+    sigma = curve_checks(results, trips, checks, figures)
+    energy_checks(results, checks, figures)
+    delay_checks(results, checks, figures)
+    discharge_checks(results, sizes, checks, figures)
+    area_checks(results, checks, figures)
+    budget_figures(results, sigma, figures)
+
+    figures.update(predictions(sizes))
+    energy = figures[f"energy {runs.name(runs.SWEEP_POINT)} code {runs.MID_CODE} energy_fj"]
+    figures["fom_untrimmed_fj"] = (fom_fj(energy, figures["denob_untrimmed_bits"])
+                                   if finite(energy) else math.nan)
     return checks, figures
 
 
-def trip_points(log):
-    """Trip point of each code from a trim run's log."""
-    import re
-    trips = {}
-    for match in re.finditer(r"^trim: code (\d+) trip ([-+0-9.eE]+) mV$", log.read_text(), re.M):
-        trips[int(match.group(1))] = float(match.group(2))
-    return trips
-
+# ==============================================================================
+# Report
+# ==============================================================================
 
 def write_sizes(path=REPORT, sizes=SIZES):
     """Sizes and the equation figures, with no simulation.
@@ -324,7 +403,7 @@ def write_sizes(path=REPORT, sizes=SIZES):
     A report of the same sizes is left as it is, so that the checks of an
     earlier run with --checks survive the next build.
     """
-    sizes = dict(sizes, common_mode_v=COMMON_MODE_V)
+    sizes = with_common_mode(sizes)
     path = Path(path)
     if path.is_file():
         try:
@@ -335,18 +414,44 @@ def write_sizes(path=REPORT, sizes=SIZES):
     return write_report(path, sizes, [], predictions(sizes))
 
 
-def failed_runs(results):
-    """Quick runs that raised, by key, with their messages."""
-    return {key: found for key, found in results.items() if isinstance(found, str)}
+def estimate_area(sizes):
+    """The area estimate as an outcome, so that a failure is named like a run's."""
+    try:
+        from lustrum.comparator import area
+        total, parts = area.estimate_um2(sizes)
+    except Exception as error:
+        return runs.Outcome(error=f"area estimate: {error}", raised=True)
+    return runs.Outcome(figures=tuple(parts.items()) + (("total_um2", total),))
 
 
-def size_and_check(path=REPORT, sizes=SIZES, folder=ROOT / "build" / "sizing"):
-    results = run_checks(sizes, folder)
-    failed = failed_runs(results)
-    checks, figures = checks_from(results, folder)
-    figures.update(predictions(sizes))
-    energy = figures["energy tt 27 fJ"]
-    if finite(energy):
-        figures["fom_untrimmed_fj"] = fom_fj(energy, figures["denob_untrimmed_bits"])
-    unmet = write_report(path, dict(sizes, common_mode_v=COMMON_MODE_V), checks, figures)
-    return unmet, checks, figures, failed
+def budget_outcome(results, sizes):
+    """Shares of the offset budget from its runs, named like a run of its own.
+
+    A failed budget run gives NaN shares. An error of the arithmetic itself
+    is kept as a failure, so that it does not cost the report of every run.
+    """
+    try:
+        from lustrum.comparator import budget
+        trips = {group: runs.only_trip(results.get(("budget", group), runs.NO_RESULT),
+                                       runs.MID_CODE)[0]
+                 for group in ["none"] + list(budget.GROUPS)}
+        shares = budget.shares(trips, sizes, pelgrom.read(), budget.SHIFT_V)
+        total = budget.root_sum_of_squares(shares)
+    except Exception as error:
+        return runs.Outcome(error=f"offset budget: {error}", raised=True)
+    figures = []
+    for group, share in shares.items():
+        figures += [(f"{group} sensitivity", share["sensitivity"]),
+                    (f"{group} share mV", share["share_mv"])]
+    return runs.Outcome(figures=tuple(figures) + (("root sum of squares mV", total),))
+
+
+def size_and_check(sizes=SIZES, path=REPORT, folder=RUNS, workers=None):
+    """Every run, check and figure of the sizes; returns the unmet count too."""
+    results = runs.run_all(sizes, folder, workers)
+    results[("area",)] = estimate_area(sizes)
+    results[("budget shares",)] = budget_outcome(results, sizes)
+    checks, figures = checks_from(results, sizes)
+    problems = {runs.name(key): outcome.error for key, outcome in results.items() if outcome.failed}
+    unmet = write_report(path, with_common_mode(sizes), checks, figures, problems)
+    return unmet, checks, figures, results

@@ -2,11 +2,14 @@ comparator preamplifier discharge time for sizing
 * ==============================================================================
 * discharge.sp    Clock edge to the slower preamplifier node at half supply
 * ==============================================================================
-* One evaluate phase at 50 MHz (10 ns) with +10 mV of input at the mid code.
-* A node that does not cross half the supply leaves no figure.
+* One evaluate phase at 50 MHz (10 ns) with +10 mV of input at the given
+* code. A node that does not cross half the supply fails the measure and the
+* run.
 
-.param vcm = {min(0.8, vdd - 0.1)}
+.param vcm = {min(0.75, vdd - 0.1)}
+.param code = 32
 
+* supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VDDCLK vddclk 0 {vdd}
@@ -14,15 +17,16 @@ VCLKIN clkin 0 pulse({vdd} 0 0.2n 20p 20p 9.98n 20n)
 XCN clk clkin 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 XCP clk clkin vddclk vddclk sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 
+* inputs about the common mode, and the trim code
 VCM cm 0 {vcm}
 VIDP inp cm 0.005
 VIDN cm inn 0.005
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 0
-VT4 trim4 0 0
-VT5 trim5 0 {vdd}
+VT0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
+VT1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+VT2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+VT3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+VT4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+VT5 trim5 0 {vdd * floor(code / 32)}
 
 XDUT vdd vss clk inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 comparator
 COUTP outp 0 10f

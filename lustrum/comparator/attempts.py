@@ -1,0 +1,81 @@
+# ==============================================================================
+# attempts.py    Recorded size sets of the comparator sizing
+# ==============================================================================
+# Each attempt is run whole by 'python -m lustrum size --checks --attempt NAME'
+# and its figures are kept in the Comparator Sizing report with the commit.
+
+# first sizing, one trimmed side, before both sides were trimmed
+FIRST_SIZING = {
+    "l":                  0.35,
+    "pair_w":             1.0,
+    "pair_l":             0.5,
+    "pair_units":         2,
+    "tail_w":             1.0,
+    "tail_fingers":       2,
+    "precharge_w":        2.0,
+    "precharge_fingers":  5,
+    "clock_n_w":          1.0,
+    "clock_p_w":          2.0,
+    "clock_fingers":      1,
+    "side_n_w":           0.42,
+    "side_p_w":           1.0,
+    "array_w":            0.42,
+    "array_l":            2.0,
+    "array_base":         4,
+    "low_w":              0.42,
+    "latch_n_w":          1.0,
+    "latch_p_w":          1.0,
+    "latch_units":        1,
+    "latch_tail_w":       1.0,
+    "latch_tail_fingers": 2,
+    "reset_w":            0.42,
+    "reset_fingers":      1,
+    "buffer_n_w":         0.42,
+    "buffer_p_w":         0.84,
+    "buffer_fingers":     2,
+    "common_mode_v":      0.8,
+}
+
+# the study's variant G, both sides trimmed
+STUDY_G = {
+    "precharge_fingers":  2,
+    "array_l":            1.0,
+    "latch_tail_fingers": 1,
+    "buffer_fingers":     1,
+}
+
+# core sized for offset: lower common mode, larger pair, reset devices and
+# latch pfets, long static drivers against leakage at 125 C
+OFFSET_CORE = dict(STUDY_G, **{
+    "common_mode_v":      0.75,
+    "pair_w":             2.0,
+    "reset_w":            1.0,
+    "reset_fingers":      2,
+    "latch_p_w":          2.0,
+    "latch_tail_fingers": 2,
+    "precharge_fingers":  3,
+    "static_l":           1.0,
+})
+
+# the offset core with a flatter trim curve: larger base group, larger
+# precharge switch and longer units to win back the reach per code
+FLAT_TRIM = dict(OFFSET_CORE, **{
+    "array_base":         16,
+    "precharge_fingers":  5,
+    "array_l":            1.5,
+})
+
+# the flat trim with a stronger latch tail and buffers skewed for speed
+FAST_LATCH = dict(FLAT_TRIM, **{
+    "latch_tail_fingers": 3,
+    "first_n_w":          1.0,
+    "first_p_w":          0.42,
+    "buffer_p_w":         1.0,
+})
+
+ATTEMPTS = {
+    "study_g":     dict(FIRST_SIZING, **STUDY_G),
+    "offset_core": dict(FIRST_SIZING, **OFFSET_CORE),
+    "flat_trim":   dict(FIRST_SIZING, **FLAT_TRIM),
+    "fast_latch":  dict(FIRST_SIZING, **FAST_LATCH),
+}

@@ -1,0 +1,9 @@
+# ==============================================================================
+# budget_more_fingers.toml    Sizes with more fingers, laid over SIZES
+# ==============================================================================
+
+pair_units        = 4
+reset_fingers     = 3
+precharge_fingers = 7
+latch_units       = 2
+array_base        = 8

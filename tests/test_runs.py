@@ -1,0 +1,226 @@
+# ==============================================================================
+# test_runs.py    Sizing job table, log readers and deck runs on fakes
+# ==============================================================================
+
+import concurrent.futures
+import math
+import re
+import sys
+
+import pytest
+
+import lustrum.comparator
+import sizing_runs
+from lustrum.comparator import runs, sizing, spice
+from lustrum.comparator.runs import Job, Outcome
+from spice import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def quick(monkeypatch):
+    """Netlists as short text and the stand-in budget, for the job table."""
+    module = sizing_runs.budget_module()
+    monkeypatch.setitem(sys.modules, "lustrum.comparator.budget", module)
+    monkeypatch.setattr(lustrum.comparator, "budget", module, raising=False)
+    monkeypatch.setattr(runs, "netlist",
+                        lambda sizes, split=False: "* split\n" if split else "* plain\n")
+    return module
+
+
+# ==============================================================================
+# Log readers
+# ==============================================================================
+
+def test_trip_lines_are_read_by_code():
+    lines = ["sweep: code 30 trip 1.00049 mV", "sweep: code 31 trip 0.5 mV",
+             "sweep: code 32 trip -1.2e-02 mV", "trim: code 33 trip 9 mV"]
+    trips, failed = runs.read_trips(lines, "sweep")
+    assert trips == {30: 1.00049, 31: 0.5, 32: -0.012} and failed == {}
+
+
+@pytest.mark.parametrize("lines, reason", [
+    (["sweep: code 4 does not decide at 0.2001 V"], "does not decide"),
+    (["sweep: code 4 trip 2.0 mV", "sweep: code 4 undecided at -0.0125 V"], "undecided"),
+    (["sweep: code 4 trip 1.5 volts"], "unparsed line"),
+    (["sweep: code 4 trip nan mV"], "unparsed trip point"),
+    (["sweep: code 4 trip 1..5 mV"], "unparsed trip point"),
+    (["sweep: code 4 trip 2.0 mV", "sweep: code 4 trip 2.0 mV"], "printed twice"),
+])
+def test_a_failed_or_garbled_code_has_no_trip_point(lines, reason):
+    trips, failed = runs.read_trips(lines + ["sweep: code 5 trip 1 mV"], "sweep")
+    assert trips == {5: 1.0}
+    assert reason in failed[4]
+
+
+def test_a_trim_code_named_undecided_has_no_trip_point():
+    # the trim bench prints a trip line even for a code that failed
+    lines = ["trim: code 63 undecided at -0.1 V", "trim: code 63 trip -130.8 mV",
+             "trim: code 0 trip 130.9 mV", "trim: the trip point does not fall from code 0 to 63"]
+    trips, failed = runs.read_trips(lines, "trim")
+    assert trips == {0: 130.9} and list(failed) == [63]
+
+
+def test_only_trip_wants_exactly_the_one_code():
+    assert runs.only_trip(Outcome(lines=("sweep: code 32 trip 3 mV",)), 32) == (3.0, "")
+    for outcome in (Outcome(lines=()), Outcome(lines=("sweep: code 31 trip 3 mV",)),
+                    Outcome(error="exit 1", raised=True),
+                    Outcome(lines=("sweep: code 32 undecided at 0.001 V",))):
+        trip, why = runs.only_trip(outcome, 32)
+        assert math.isnan(trip) and why
+
+
+def test_a_missing_or_repeated_figure_is_nan():
+    outcome = Outcome(figures=(("a", 1.0), ("b", 2.0), ("b", 3.0)))
+    assert runs.figure(outcome, "a") == 1.0
+    assert math.isnan(runs.figure(outcome, "b")) and math.isnan(runs.figure(outcome, "c"))
+    assert math.isnan(runs.figure(Outcome(figures=(("a", 1.0),), error="x"), "a"))
+
+
+def test_raised_and_unstarted_runs_are_told_apart():
+    found = {("trim", "tt", 27): Outcome(error="Error: singular matrix", raised=True),
+             ("delay", "ss", -40, 0): runs.not_run("no trip point at code 0 from trim ss -40"),
+             ("energy", "tt", 27, 0): sizing_runs.energy()}
+    assert runs.failed_runs(found) == {("trim", "tt", 27): "Error: singular matrix"}
+    assert list(runs.missing_runs(found)) == [("delay", "ss", -40, 0)]
+
+
+# ==============================================================================
+# Job table
+# ==============================================================================
+
+def test_stage_one_holds_every_run(quick, tmp_path):
+    jobs = runs.stage_one(sizing.SIZES, tmp_path)
+    kinds = [key[0] for key in jobs]
+    assert {kind: kinds.count(kind) for kind in set(kinds)} == {
+        "sweep": 8, "trim": 15, "budget": 3, "offset": 30, "discharge": 8}
+    assert all(isinstance(job, Job) for job in jobs.values())
+
+    sweeps = [dict(jobs[key].params) for key in jobs if key[0] == "sweep"]
+    assert [(item["code_first"], item["code_last"]) for item in sweeps] == runs.chunks()
+    assert runs.chunks()[0] == (0, 7) and runs.chunks()[-1] == (56, 63)
+    assert {(job.corner, job.temp) for key, job in jobs.items() if key[0] == "trim"} == \
+        set(runs.TRIM_POINTS) and len(runs.TRIM_POINTS) == 15
+
+    seeds = [jobs[key] for key in jobs if key[0] == "offset"]
+    assert [job.seed for job in seeds] == list(range(1, 31))
+    assert all(dict(job.params) == {"code_first": 32, "code_last": 32} for job in seeds)
+    assert jobs[("budget", "pair")].cells == ("* pair shifted\n",)
+    assert jobs[("budget", "none")].cells == ("* plain\n",)
+    assert jobs[("budget", "none")].seed is None
+
+    discharge = {key: job for key, job in jobs.items() if key[0] == "discharge"}
+    assert {(key[3], dict(job.params)["vcm"], dict(job.params)["code"], job.vdd)
+            for key, job in discharge.items()} == {
+        (0.75, 0.75, 0, 0.9), (0.75, 0.75, 63, 0.9), (0.85, 0.85, 0, 0.9), (0.85, 0.85, 63, 0.9)}
+    assert all("vcm" not in dict(job.params) for key, job in jobs.items() if key[0] != "discharge")
+    assert len({job.folder for job in jobs.values()}) == len(jobs)
+
+
+def test_a_carried_common_mode_goes_to_every_run(quick, tmp_path):
+    sizes = dict(sizing.SIZES, common_mode_v=0.7)
+    jobs = runs.stage_one(sizes, tmp_path)
+    assert all(dict(job.params)["vcm"] == 0.7 for key, job in jobs.items() if key[0] != "discharge")
+    assert runs.window(sizes) == (0.65, 0.75)
+    # at 0.9 V the rule caps it at 0.8 V
+    assert runs.window(dict(sizing.SIZES, common_mode_v=0.85)) == (0.75, 0.85)
+
+
+def test_a_budget_netlist_that_raises_is_a_failed_run(quick, tmp_path):
+    def broken(sizes, group, shift_v=0.01):
+        raise ValueError(f"no devices of {group}")
+    quick.shifted_netlist = broken
+    jobs = runs.stage_one(sizing.SIZES, tmp_path)
+    assert jobs[("budget", "latch_n")].raised
+    assert "no devices of latch_n" in jobs[("budget", "latch_n")].error
+
+
+def test_stage_two_runs_about_each_trip_point(quick, tmp_path):
+    found = sizing_runs.results()
+    found[("trim", "fs", 125)] = sizing_runs.trim(trips={0: 40.0, 31: 0.3, 32: -0.2, 63: -50.5})
+    jobs = runs.stage_two(sizing.SIZES, tmp_path, found)
+    assert len(jobs) == 30
+    split = jobs[("energy split", "fs", 125, 63)]
+    assert split.deck.name == "energy_split.sp" and split.cells == ("* split\n",)
+    assert dict(split.params) == {"code": 63, "vtrip": pytest.approx(-0.0505)}
+    delay = jobs[("delay", "sf", -40, 0)]
+    assert delay.deck.name == "delay.sp" and dict(delay.params)["vtrip"] == pytest.approx(0.135)
+
+
+def test_stage_two_after_a_failed_trim_run_starts_nothing_there(quick, tmp_path):
+    found = sizing_runs.results()
+    found[("trim", "tt", 27)] = Outcome(error="Error: timestep too small", raised=True)
+    jobs = runs.stage_two(sizing.SIZES, tmp_path, found)
+    for code in runs.ENERGY_CODES:
+        assert jobs[("energy", "tt", 27, code)].failed
+        assert not jobs[("energy", "tt", 27, code)].raised
+    assert isinstance(jobs[("energy", "ff", 125, 0)], Job)
+
+
+def test_execute_keeps_outcomes_that_are_already_made(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs, "simulate", lambda job: Outcome(figures=(("seed", job.seed),)))
+    jobs = {("offset", 1): Job(runs.DECKS / "sweep.sp", tmp_path, (), "tt", 27, seed=1),
+            ("delay", "ss", -40, 0): runs.not_run("no trip point")}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        found = runs.execute(jobs, pool)
+    assert found[("offset", 1)].figures == (("seed", 1),)
+    assert found[("delay", "ss", -40, 0)] == runs.not_run("no trip point")
+
+
+def test_split_netlist_brings_out_the_supply_groups():
+    plain = runs.netlist(sizing.SIZES)
+    split = runs.netlist(sizing.SIZES, split=True)
+    for text, extra in ((plain, []), (split, ["VPRE", "VREL", "VLAT", "VBUF", "VCLK"])):
+        lines = text.splitlines()
+        ports = lines[lines.index(".SUBCKT comparator") + 1].split()[1:]
+        assert ports[:7] == ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN"]
+        assert len(ports) == 13 + len(extra) and ports[13:] == extra
+
+
+# ==============================================================================
+# Decks on stand-in comparators
+# ==============================================================================
+
+def test_sweep_deck_lines_on_the_fake_comparator(tmp_path):
+    # early = 0.5 mV and late = 0.2 mV a code: codes 30 to 33 trip at 1.0,
+    # 0.5, 0 and -0.2 mV, each within one bisection step of 0.05 mV
+    job = Job(runs.DECKS / "sweep.sp", tmp_path, ((CASES / "fake_comparator.spice").read_text(),),
+              "tt", 27, params=(("code_first", 30), ("code_last", 33)))
+    outcome = runs.simulate(job)
+    trips, failed = runs.read_trips(outcome.lines, "sweep")
+    assert failed == {} and sorted(trips) == [30, 31, 32, 33]
+    for code, trip in zip((30, 31, 32, 33), (1.0, 0.5, 0.0, -0.2)):
+        assert trips[code] == pytest.approx(trip, abs=0.05)
+
+
+def test_sweep_deck_names_a_stuck_comparator(tmp_path):
+    cells = re.sub(r"^\.param stuck\s*=", ".param stuck = 1 $ was ",
+                   (CASES / "fake_comparator.spice").read_text(), flags=re.M)
+    assert "stuck = 1" in cells
+    job = Job(runs.DECKS / "sweep.sp", tmp_path, (cells,), "tt", 27,
+              params=(("code_first", 32), ("code_last", 32)))
+    trip, why = runs.only_trip(runs.simulate(job), 32)
+    assert math.isnan(trip) and "does not decide" in why
+
+
+def test_energy_of_a_known_clock_load(tmp_path):
+    # 100 fF at 1.2 V takes C VDD^2 = 144 fJ per decision through the CLK pin
+    cells = (CASES / "energy_capacitor.spice").read_text()
+    found = spice.run(runs.DECKS / "energy.sp", tmp_path, cells=[cells])
+    assert spice.figure(found, "decisions") == 2
+    assert spice.figure(found, "clock_fj") == pytest.approx(144.0, rel=0.03)
+    assert spice.figure(found, "energy_fj") - spice.figure(found, "clock_fj") == \
+        pytest.approx(0.0, abs=0.5)
+
+
+def test_energy_by_group_of_a_known_load(tmp_path):
+    # the 1 Mohm on VPRE takes 1.2^2 / 1e6 x 4 ns = 5.76 fJ per decision
+    cells = (CASES / "energy_capacitor_split.spice").read_text()
+    found = spice.run(runs.DECKS / "energy_split.sp", tmp_path, cells=[cells])
+    assert spice.figure(found, "clock_fj") == pytest.approx(144.0, rel=0.03)
+    assert spice.figure(found, "precharge_fj") == pytest.approx(5.76, rel=0.01)
+    for group in ("release_fj", "latch_fj", "buffer_fj", "clock_inverter_fj", "other_fj"):
+        assert spice.figure(found, group) == pytest.approx(0.0, abs=0.5)
+    assert spice.figure(found, "energy_fj") == pytest.approx(
+        spice.figure(found, "clock_fj") + 5.76, rel=0.01)
