@@ -9,16 +9,18 @@ The comparator is a double-tail latched comparator built only from the
 library's primitives. Its input offset is trimmed by a PMOS-type variable
 delay on the preamplifier clock, after "A 0.5 V, 1.2 mW, 160 fJ, 600 MS/s
 5 bit Flash ADC", Section III.B. Each preamplifier output node has its own
-precharge switch, driven by its own clock inverter. The pull-up of the side A
+precharge switch, driven by its own side inverter. The pull-up of each side
 inverter reaches VDD through a 6-bit binary-weighted array of PMOS units and
-an always-on base group, so TRIM[5:0] sets the strength of the edge that
-releases node A. Side B carries the same array wired to code 32 (the
-architecture, Section 5.2). The 6-bit up/down counter that finds the code is a
-model in the benches only.
+an always-on base group, so the code sets the strength of the edge that
+releases each node. Both sides are trimmed, in opposite directions: code c
+turns c units on at side A and 63 - c at side B (the architecture, Section
+5.2). The 6-bit up/down counter that finds the code is a model in the benches
+only.
 
-The comparator's schematic, its sizing and the trim bench exist, and the trim
-row is run on the schematic. No other comparator bench has been built yet. Where the covering test or run
-does not exist, the table says so.
+The comparator's schematic, its sizing with its checks and the trim bench
+exist, and the trim row is met on the schematic at all 15 points. No other
+comparator bench has been built yet. Where the covering test or run does not
+exist, the table says so.
 
 2. Findings of the Design Review
 ================================
@@ -49,9 +51,9 @@ now holds and the state of their cover.
        ends of its window at 0.9 V, ss and fs, -40 C, and the datasheet states
        the window.
      - The sizing check of preamplifier discharge at 0.9 V, ss and fs,
-       -40 C, at the common mode of 0.8 V only: 1.31 and 1.33 ns against
-       10 ns. Not run yet: the ends of the common-mode window. Not built
-       yet: the lowvdd bench.
+       -40 C, at both ends of the common-mode window (0.70 and 0.80 V) and at
+       codes 0 and 63: at most 1.88 ns against 10 ns. Not built yet: the
+       lowvdd bench.
    * - R2
      - The trim reach spreads by 4 to 11 times over the corners, so reach,
        residual offset and step cannot all be met.
@@ -64,10 +66,11 @@ now holds and the state of their cover.
        one step plus 0.5 LSB of step error, so the step at tt is at most
        1.33 mV and the ratio of tt reach to least reach at most 2.8. The trim
        bench prints the MSB step at every corner.
-     - The sizing check of the reach ratio at tt, 27 C, ss, fs and sf at
-       -40 C and ff at 125 C (1.67, met), and the trim row on the schematic
-       at all 15 corner and temperature points, whose least reach is 8.7 mV
-       at fs, -40 C (unmet, see Section 6).
+     - The trim row on the schematic at all 15 corner and temperature
+       points, met with a least reach of 19.80 mV at fs, -40 C, and the
+       sizing's least reach check (18 mV, met). The reach at tt, 27 C over
+       the least reach is 1.51. The sizing's sweep of all 64 codes at tt,
+       27 C bounds the steps that the offset range needs (S3).
    * - R3
      - Trim arrays switched as capacitive loads break the energy row.
      - At code 32, 64 minimum PMOS units switched every cycle take 1.07 fC
@@ -77,8 +80,10 @@ now holds and the state of their cover.
      - The array is static and placed in series with the side inverter's
        pull-up, so its gates never switch and only junction charge is left
        (5 fJ in the energy budget).
-     - The sizing's quick energy run at tt, 27 C: 288 fJ against 200 fJ
-       (unmet, see Section 6). Not built yet: the energy bench.
+     - The sizing's energy check by supply group at codes 0, 31, 32 and 63:
+       the arrays and side inverters draw 64.6 fJ at tt, 27 C, against a
+       total of 346.6 fJ and a bound of 150 fJ (unmet, see Z3). Not built
+       yet: the energy bench.
    * - R4
      - An ideal clock source hides the charge drawn at CLK from the energy
        bench.
@@ -88,8 +93,10 @@ now holds and the state of their cover.
      - major
      - Every bench drives CLK through a transistor inverter on its own supply,
        and the energy bench counts both supplies.
-     - Not built yet: a test of the energy bench against C V\ :sup:`2` of a
-       known capacitor load at one point.
+     - The sizing's energy deck counts the CLK pin's charge over its rising
+       edge and high phase. A test with a 100 fF capacitor in place of the
+       comparator gives 144.08 fJ against C V\ :sup:`2` of 144 fJ at 1.2 V.
+       Not built yet: the same test of the energy bench.
    * - R5
      - CI cannot finish within 60 minutes on 2 cores.
      - About 180 runs on the extracted netlist, a reset after calibration that
@@ -145,8 +152,11 @@ The cases are listed in the table below.
      - The delay and energy benches run at codes 0, 32 and 63, each about its
        own trip point, and report the worst. The sizing budgets the clock path
        at its slowest code.
-     - Not built yet: the delay and energy benches at the three codes, and
-       the sizing check of the clock path at its slowest code.
+     - The sizing's delay check at codes 0, 32 and 63 and its energy check
+       at codes 0, 31, 32 and 63, each about the code's own trip point. Code
+       0 or 63 is the worst of both at every point run (1.741 ns and
+       346.6 fJ at the worst points, unmet, see Z3 and Z4). Not built yet:
+       the delay and energy benches.
    * - S2
      - The trim cancels the offset only at the common mode where the part was
        calibrated.
@@ -174,8 +184,10 @@ The cases are listed in the table below.
      - The 1.33 mV bound applies to the largest step over every code that the
        offset range needs, at every corner. The allowed reach ratio is derived
        from the measured delay curve, not from a straight line.
-     - Physics shown by ``trim_delay.sp`` at tt and 27 C (Section 4). Not
-       built yet: the sizing check of the largest needed step at every corner.
+     - Physics shown by ``trim_delay.sp`` at tt and 27 C (Section 4). The
+       sizing's sweep of all 64 codes at tt, 27 C checks the largest step
+       over the needed codes, bracketing steps included: 1.319 mV against
+       1.33 mV (met). At other corners the step is not bounded (T4).
    * - S4
      - The TRIM sense stated in the architecture, Section 5.2, is reversed for
        a PMOS array gated directly by the bits.
@@ -188,9 +200,10 @@ The cases are listed in the table below.
        well, so that side B still equals code 32. The port table states which
        way the INP - INN trip point moves as TRIM rises, and which way the
        counter counts when OUTP is high.
-     - Sense shown by ``trim_delay.sp`` at tt and 27 C (Section 4). Not built
-       yet: a trim bench check that the trip point moves the way the port
-       table states.
+     - Sense shown by ``trim_delay.sp`` at tt and 27 C (Section 4). The trim
+       bench prints no figure unless the trip points fall from code 0
+       through 31 and 32 to 63, and its tests include a behavioural
+       comparator of reversed sense.
 
 4. Trim Array Stand-in
 ======================
@@ -317,11 +330,14 @@ project yet, because the comparator is not built.
        early skew. A comparator stand-in stopped at -14 mV on the early side
        once side A was released before the tail turned on.
      - major
-     - The base group is sized from the curve at every corner, and side B's
-       release lags the tail by at least the early-side skew. The trim bench
-       prints the reach on each side.
-     - Not built yet: a sizing sweep of all 64 codes at every corner, and the
-       trim bench's reach on each side.
+     - Both sides are trimmed (B1 to B5), so the early side of one array is
+       the late side of the other and the curve is odd about codes 31 and
+       32. A base group of 16 flattens its ends. The trim bench prints the
+       reach on each side.
+     - The trim bench's ``reach_low_mv`` and ``reach_high_mv``, which agree
+       within 0.05 mV at all 15 points, and the sizing's sweep of all 64
+       codes at tt, 27 C (usable reach +/-21.12 mV of +/-29.82 mV). Not run:
+       the sweep at other corners.
    * - T2
      - The rules of S1, S2 and S4 push CI past its 60 minutes on 2 cores.
      - About 7 minutes more for three codes in the delay and energy benches.
@@ -364,7 +380,9 @@ project yet, because the comparator is not built.
      - minor
      - Both checks use the slowest code, and the search window covers the
        largest reach with margin.
-     - Not built yet: the sizing checks and the delay bench.
+     - The sizing's discharge check runs codes 0 and 63, and its delay check
+       codes 0, 32 and 63 about each code's own trip point. Not built yet:
+       the delay bench.
    * - T6
      - The trim sense must be shown by simulation, and the reset level of the
        outputs contradicts the port table (run).
@@ -388,8 +406,12 @@ project yet, because the comparator is not built.
      - Of 40 samples, one beyond 3 sigma turns up in about 10 % of draws.
      - minor
      - The range is the systematic offset plus 3.5 sigma, and the bound
-       applies to the nominal steps.
-     - Not built yet: the sizing.
+       applies to the nominal steps. The nominal curve is measured about
+       zero input and already holds the systematic offset, so the sizing
+       needs it usable over 3.5 sigma either side of zero.
+     - The sizing's checks of the offset range (20.15 mV against 21.12 mV of
+       usable reach on each side, met) and of the largest step over the
+       needed codes (1.319 mV, met), with sigma from 30 mismatch samples.
 
 The review found these parts sound: energy must be judged at the slowest code
 (a stand-in rose from 66.1 fJ at zero skew to 77.3 fJ at 600 ps), the two
@@ -435,22 +457,142 @@ the sizing report.
      - The trim bench fails a run whose trip points do not fall from code 0
        through 32 to 63. Not built yet: a step check over every code.
    * - Z3
-     - The reach and the energy row cannot both hold in this topology at
-       these sizes.
-     - The least reach is 8.7 mV (fs, -40 C) against 15 mV, while the quick
-       energy estimate at tt is already 288 fJ against 200 fJ. A smaller
-       precharge switch saves energy and loses reach (a 3 um switch gave
-       184 fJ and 2.4 mV of reach at tt).
+     - The energy row cannot hold at any size that meets the offset checks.
+     - The chosen sizes draw 346.6 fJ at tt, 27 C and 478.0 fJ at ff, 125 C
+       against 150 fJ. The held precharge switches (113 fJ at tt) and the
+       latch tail's current through the reset devices (102 fJ) both last
+       as long as the release delay, which the trim needs. The leanest
+       attempt (the study's variant G) drew 178.8 fJ at tt and 303.4 fJ at
+       fs, 125 C, with an offset sigma of 28 mV.
      - critical
-     - None yet. The plan must change, for example by placing side B's fixed
-       code at the delay midpoint, a larger base group with a stronger skew
-       source, or another release mechanism.
-     - The pending rows of the trim range on the schematic and of the
-       energy row.
+     - None found in this topology. Four attempts are recorded in the
+       Comparator Sizing report, and the row stays pending with its best
+       figures. The tail timing of the architecture (Section 5.4) would
+       remove part of the held-switch current and is not built.
+     - The sizing's energy checks at tt, 27 C and ff and fs, 125 C (unmet)
+       and the pending row of the sizing.
    * - Z4
-     - At the slowest code the release alone uses the delay budget.
-     - At code 0, ss, -40 C, side A is released 1.72 ns after the clock edge,
-       against the 1.6 ns delay row (case S1).
+     - The delay row is missed at every size tried.
+     - At ss, -40 C the chosen sizes decide in 1.741 ns at code 0 and
+       1.709 ns at code 32, against 1.3 ns on the schematic. A stronger
+       latch tail gave 1.54 ns and made the latch metastable near the trip
+       point (Z7).
      - major
-     - As for Z3.
-     - Not built yet: the delay bench at codes 0, 32 and 63.
+     - None found; as for Z3.
+     - The sizing's delay checks at ss and sf, -40 C (unmet).
+   * - Z5
+     - Short static drivers leak a large share of the energy at 125 C.
+     - The bit drivers and trim inverters of 0.42 by 0.35 um leaked about
+       4.5 uA at fs, 125 C, or 21.7 fJ a decision, counted on VDD.
+     - major
+     - The static drivers are 1 um long, and the share fell to about
+       1 fJ.
+     - The "bit drivers and LOW holder" group of the sizing's energy split.
+   * - Z6
+     - At fs, 125 C the chosen sizes make no decision within the 2 ns
+       evaluate phase at 250 MHz, while the sizing's delay points are cold.
+     - With 10 mV of input about the trip point, neither of two decisions
+       was made at any of codes 0, 31, 32 and 63. The slow pfets release the
+       large precharge gates late: side A's gate reached only 0.88 V 800 ps
+       after the clock edge in an exploratory run.
+     - critical
+     - The sizing's delay check also runs fs at 125 C and reports a phase
+       without a decision as unmet. No size that keeps the offset checks
+       was found to mend it.
+     - The sizing's energy check at fs, 125 C (no value, unmet) and its
+       delay check at fs, 125 C.
+   * - Z7
+     - A latch that is metastable for longer than the trim bench's 6 ns
+       window near the trip point leaves the row without a figure.
+     - With a latch tail of 3 fingers, steps within 0.05 mV of the trip
+       point stayed undecided at ff and fs, 125 C and at codes 26 and 44 of
+       the sweep at tt, 27 C, so the bench printed no reach.
+     - major
+     - That size set is not chosen. The bench still treats an undecided
+       step as a failed search, as the architecture requires, so a latch
+       this slow fails the row rather than passing it.
+     - The attempt ``fast_latch`` of the Comparator Sizing report.
+   * - Z8
+     - Twelve mismatch samples do not rank size sets.
+     - Over seeds 1 to 12, size sets that differ only in finger counts gave
+       sigmas from 3.3 to 8.7 mV, because the netlist's device count moves
+       the random draws between devices. With 30 seeds the chosen sizes
+       give 5.76 mV and the offset budget 7.31 mV.
+     - minor
+     - The sizing uses seeds 1 to 30 and reports the budget's root sum of
+       squares beside the measured sigma.
+     - The sizing's offset figures.
+
+7. Review of Both-Sided Trim
+============================
+
+The change of the trim to both sides (architecture, Section 5.2) was reviewed
+once against the specification and the plan, with short schematic runs of
+the study's variant G (Design Review of the Architecture, Section 5). Its
+findings are listed below with the test or run of this sizing that covers
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+   * - B1
+     - The offset range that sizes the trim came from the input pair alone,
+       about four to five times too small.
+     - Variant G's untrimmed sigma at tt, 27 C was 29.2 mV over 20 samples,
+       against 4.98 mV predicted from the pair. A 6-bit trim with steps of at
+       most 1.33 mV spans at most +/-42 mV.
+     - critical
+     - The sizing finds sigma from 30 mismatch samples of the whole
+       comparator and keeps a budget by device group. The second stage and
+       the preamplifier's gain into it were sized for offset.
+     - The sizing's offset run: 27.95 mV for variant G and 5.76 mV for the
+       chosen sizes, with a budget of 21.52 and 7.31 mV. The offset range
+       checks are met.
+   * - B2
+     - Energy was budgeted at tt, 27 C only.
+     - Variant G drew 174 fJ at tt, 27 C and 272 to 297 fJ at fs, 125 C,
+       counting the CLK pin's charge.
+     - critical
+     - The 150 fJ bound applies at tt, 27 C and at ff and fs, 125 C, at all
+       four codes, split by supply group.
+     - The sizing's energy checks (unmet, see Z3). The split matches the
+       single-supply run within 0.0012 % at tt and ff.
+   * - B3
+     - With both sides trimmed, the residual row does not catch the open-MSB
+       fault.
+     - Side A's MSB gates tied to VDD: code 31 at +0.07 mV, code 32 at
+       +31.9 mV, steps of at most 1.5 mV from +10.3 to -11.7 mV.
+     - major
+     - The trim bench's sense check spans the MSB carry and allows one step
+       of its bisection between codes 31 and 32.
+     - Tests of the trim bench with a behavioural comparator whose code 32
+       trips 5 mV, 0.15 mV and two steps above code 31 (no figure), and one
+       step above it (figures printed). Not built yet: the planted fault
+       and its three entries.
+   * - B4
+     - The steps near codes 0 and 63 are steep, so the usable reach is about
+       half the reach.
+     - Variant G at tt, 27 C: steps from code 0 of 4.30 mV down to 1.17 mV,
+       usable reach +/-17.2 mV out of +/-35.6 mV.
+     - major
+     - The step bound includes the steps that bracket each end of the
+       offset range, and a base group of 16 flattens the ends.
+     - The sizing's sweep of all 64 codes: usable reach +/-21.12 mV out of
+       +/-29.82 mV for the chosen sizes, and the largest needed step of
+       1.319 mV (met).
+   * - B5
+     - The CI budget overran its fault line.
+     - At 29.5 s a calibrate run, the MSB fault's 40 residual runs take
+       19.7 minutes on one core.
+     - major
+     - Calibrate transients end when their search converges, and the table
+       is measured again on the extracted netlist.
+     - Not built yet: the calibrate bench. The sizing's own checks add about
+       100 schematic runs to each CI run.

@@ -4,7 +4,7 @@
 
 import types
 
-from lustrum.comparator import runs
+from lustrum.comparator import runs, sizing
 from lustrum.comparator.runs import Outcome
 
 # ==============================================================================
@@ -48,6 +48,16 @@ def energy_split(total=100.0, decisions=2):
     return Outcome(figures=tuple(groups.items()) + (("energy_fj", total), ("decisions", decisions)))
 
 
+def delay(high=0.8, low=0.8):
+    """A delay run; None for a phase that did not decide, which prints no delay."""
+    found = []
+    for side, time in (("high", high), ("low", low)):
+        found.append((f"decided_{side}", 0.0 if time is None else 1.0))
+        if time is not None:
+            found.append((f"delay_{side}_ns", time))
+    return Outcome(figures=tuple(found))
+
+
 # ==============================================================================
 # Whole result sets
 # ==============================================================================
@@ -70,7 +80,7 @@ def results(sizes=None, curve=None, seeds=None, budget_groups=("pair", "latch_n"
     for group, trip in zip(("none",) + tuple(budget_groups), (0.0, -10.0, 2.0)):
         found[("budget", group)] = Outcome(lines=(f"sweep: code 32 trip {trip} mV",))
     for point in runs.DISCHARGE_POINTS:
-        for level in runs.window(sizes or {}):
+        for level in runs.window(sizes or sizing.SIZES):
             for code in runs.DISCHARGE_CODES:
                 found[("discharge",) + point + (level, code)] = Outcome(
                     figures=(("discharge_ns", 2.0),))
@@ -80,8 +90,7 @@ def results(sizes=None, curve=None, seeds=None, budget_groups=("pair", "latch_n"
             found[("energy split",) + point + (code,)] = energy_split()
     for point in runs.DELAY_POINTS:
         for code in runs.DELAY_CODES:
-            found[("delay",) + point + (code,)] = Outcome(
-                figures=(("delay_high_ns", 0.8), ("delay_low_ns", 0.8)))
+            found[("delay",) + point + (code,)] = delay()
     found[("area",)] = Outcome(figures=(("input pair", 300.0), ("total_um2", 1500.0)))
     return found
 

@@ -13,7 +13,7 @@ from lustrum.comparator.sizing import SIZES
 from spice import ROOT
 
 CASE = ROOT / "tests" / "cases" / "budget_more_fingers.toml"
-MORE_FINGERS = dict(SIZES, **tomllib.loads(CASE.read_text()))
+MORE_FINGERS = dict(FIRST_SIZING, **tomllib.loads(CASE.read_text()))
 
 
 def test_array_part_is_the_catalog_array():
@@ -68,6 +68,8 @@ def test_garbled_size_raises(key, value):
         area.estimate_um2(dict(SIZES, **{key: value}))
 
 
+# each value is above the first sizing's, and the reset devices share its
+# 0.42 um nfet row
 @pytest.mark.parametrize("key, value, part", [
     ("pair_units",        4,   "input pair"),
     ("latch_n_w",         2.0, "n latch"),
@@ -76,7 +78,8 @@ def test_garbled_size_raises(key, value):
     ("reset_fingers",     3,   "nfet row 0.42 by 0.35"),
 ])
 def test_larger_size_gives_larger_area(key, value, part):
-    total, parts = area.estimate_um2(SIZES)
-    larger_total, larger_parts = area.estimate_um2(dict(SIZES, **{key: value}))
+    assert value > FIRST_SIZING[key]
+    total, parts = area.estimate_um2(FIRST_SIZING)
+    larger_total, larger_parts = area.estimate_um2(dict(FIRST_SIZING, **{key: value}))
     assert larger_parts[part] > parts[part]
     assert larger_total > total

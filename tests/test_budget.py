@@ -10,18 +10,19 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lustrum.comparator import budget, pelgrom, schematic, spice
+from lustrum.comparator.attempts import FIRST_SIZING
 from lustrum.comparator.sizing import SIZES
 from spice import ROOT
 
 SWEEP = ROOT / "lustrum" / "comparator" / "decks" / "sweep.sp"
 CASE = ROOT / "tests" / "cases" / "budget_more_fingers.toml"
-MORE_FINGERS = dict(SIZES, **tomllib.loads(CASE.read_text()))
+MORE_FINGERS = dict(FIRST_SIZING, **tomllib.loads(CASE.read_text()))
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 FIT = {NFET: pelgrom.Fit(5.0, 0.1, ()), PFET: pelgrom.Fit(8.0, 0.1, ())}
 
 # moved devices by path prefix, their old gate nets, and their count at
-# SIZES and with more fingers
+# the first sizing and with more fingers
 EXPECTED = {
     "pair":      ("xpair/xma",   {"inp"},                                          4,  8),
     "reset":     ("xmreseta",    {"da"},                                           1,  3),
@@ -60,8 +61,8 @@ def moved_gates(sizes, group):
 # ==============================================================================
 
 @pytest.mark.parametrize("group", list(budget.GROUPS))
-@pytest.mark.parametrize("sizes, column", [(SIZES, 2), (MORE_FINGERS, 3)],
-                         ids=["sizes", "more_fingers"])
+@pytest.mark.parametrize("sizes, column", [(FIRST_SIZING, 2), (MORE_FINGERS, 3)],
+                         ids=["first_sizing", "more_fingers"])
 def test_only_the_group_moves(group, sizes, column):
     prefix, gates, *counts = EXPECTED[group]
     moved, added = moved_gates(sizes, group)
@@ -78,8 +79,8 @@ def test_only_the_group_moves(group, sizes, column):
 
 
 def test_check_names_the_devices_it_moved():
-    module, moved = budget.shifted_module(SIZES, "precharge")
-    found = budget.check_shift(plain_text(SIZES), budget.spice_text(module), moved)
+    module, moved = budget.shifted_module(FIRST_SIZING, "precharge")
+    found = budget.check_shift(plain_text(FIRST_SIZING), budget.spice_text(module), moved)
     assert found == [f"xmprea{finger}" for finger in range(5)]
 
 
@@ -109,7 +110,7 @@ def test_count_other_than_the_sizes_raises(monkeypatch):
     shape = budget.shape
     monkeypatch.setattr(budget, "shape", lambda sizes, group: shape(sizes, group)._replace(fingers=6))
     with pytest.raises(budget.BudgetError, match="found 5 devices"):
-        budget.shifted_netlist(SIZES, "precharge")
+        budget.shifted_netlist(FIRST_SIZING, "precharge")
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -122,12 +123,13 @@ def test_count_other_than_the_sizes_raises(monkeypatch):
     (lambda text: text.replace("+ dc '0.01'", "+ dc '0.01"), "line"),
 ])
 def test_wrong_edit_raises(edit, message):
-    module, moved = budget.shifted_module(SIZES, "reset")
+    # the edits are written against the first sizing's one reset finger a side
+    module, moved = budget.shifted_module(FIRST_SIZING, "reset")
     text = budget.spice_text(module)
     garbled = edit(text)
     assert garbled != text
     with pytest.raises(budget.BudgetError, match=message):
-        budget.check_shift(plain_text(SIZES), garbled, moved)
+        budget.check_shift(plain_text(FIRST_SIZING), garbled, moved)
 
 
 def test_another_group_edit_raises():
@@ -150,7 +152,7 @@ def test_another_group_edit_raises():
     ("array",   1.4547859),
 ])
 def test_group_sigma(group, sigma):
-    assert budget.group_sigma_mv(SIZES, group, FIT) == pytest.approx(sigma, rel=1e-6)
+    assert budget.group_sigma_mv(FIRST_SIZING, group, FIT) == pytest.approx(sigma, rel=1e-6)
 
 
 def test_group_sigma_with_more_fingers():
@@ -177,7 +179,7 @@ def made_up_trips(pair_trip, latch_trip, reverse=False):
     (19.75, -10.25, 7.0710678, 9.5618289, 11.8923745),
 ])
 def test_shares_by_hand(reverse, pair_trip, latch_trip, pair_share, latch_share, total):
-    found = budget.shares(made_up_trips(pair_trip, latch_trip, reverse), SIZES, FIT)
+    found = budget.shares(made_up_trips(pair_trip, latch_trip, reverse), FIRST_SIZING, FIT)
     assert list(found) == list(budget.GROUPS)
     assert found["pair"]["sensitivity"] == pytest.approx((pair_trip + 0.25) / 10)
     assert found["pair"]["share_mv"] == pytest.approx(pair_share, rel=1e-6)
@@ -205,12 +207,12 @@ def test_garbled_trips_raise(key, value):
 
 @pytest.mark.parametrize("failed", [None, math.nan])
 def test_failed_run_gives_nan(failed):
-    found = budget.shares(dict(made_up_trips(-10.25, 19.75), reset=failed), SIZES, FIT)
+    found = budget.shares(dict(made_up_trips(-10.25, 19.75), reset=failed), FIRST_SIZING, FIT)
     assert math.isnan(found["reset"]["share_mv"])
     assert found["pair"]["share_mv"] == pytest.approx(3.5355339, rel=1e-6)
     assert math.isnan(budget.root_sum_of_squares(found))
 
-    found = budget.shares(dict(made_up_trips(-10.25, 19.75), none=failed), SIZES, FIT)
+    found = budget.shares(dict(made_up_trips(-10.25, 19.75), none=failed), FIRST_SIZING, FIT)
     assert all(math.isnan(share["share_mv"]) for share in found.values())
 
 

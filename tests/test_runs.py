@@ -17,6 +17,10 @@ from spice import ROOT
 
 CASES = ROOT / "tests" / "cases"
 
+# The chosen sizes carry a common mode, which every job would be given. The
+# job table is checked on sizes without one, so the decks' own rule holds.
+DECK_RULE_SIZES = {key: value for key, value in sizing.SIZES.items() if key != "common_mode_v"}
+
 
 @pytest.fixture
 def quick(monkeypatch):
@@ -91,7 +95,7 @@ def test_raised_and_unstarted_runs_are_told_apart():
 # ==============================================================================
 
 def test_stage_one_holds_every_run(quick, tmp_path):
-    jobs = runs.stage_one(sizing.SIZES, tmp_path)
+    jobs = runs.stage_one(DECK_RULE_SIZES, tmp_path)
     kinds = [key[0] for key in jobs]
     assert {kind: kinds.count(kind) for kind in set(kinds)} == {
         "sweep": 8, "trim": 15, "budget": 3, "offset": 30, "discharge": 8}
@@ -110,10 +114,13 @@ def test_stage_one_holds_every_run(quick, tmp_path):
     assert jobs[("budget", "none")].cells == ("* plain\n",)
     assert jobs[("budget", "none")].seed is None
 
+    # 50 mV either side of the common mode, which is capped at 0.8 V at 0.9 V
+    centre = min(runs.COMMON_MODE_V, 0.8)
+    low, high = round(centre - 0.05, 6), round(centre + 0.05, 6)
     discharge = {key: job for key, job in jobs.items() if key[0] == "discharge"}
     assert {(key[3], dict(job.params)["vcm"], dict(job.params)["code"], job.vdd)
             for key, job in discharge.items()} == {
-        (0.75, 0.75, 0, 0.9), (0.75, 0.75, 63, 0.9), (0.85, 0.85, 0, 0.9), (0.85, 0.85, 63, 0.9)}
+        (low, low, 0, 0.9), (low, low, 63, 0.9), (high, high, 0, 0.9), (high, high, 63, 0.9)}
     assert all("vcm" not in dict(job.params) for key, job in jobs.items() if key[0] != "discharge")
     assert len({job.folder for job in jobs.values()}) == len(jobs)
 
@@ -139,13 +146,21 @@ def test_a_budget_netlist_that_raises_is_a_failed_run(quick, tmp_path):
 def test_stage_two_runs_about_each_trip_point(quick, tmp_path):
     found = sizing_runs.results()
     found[("trim", "fs", 125)] = sizing_runs.trim(trips={0: 40.0, 31: 0.3, 32: -0.2, 63: -50.5})
-    jobs = runs.stage_two(sizing.SIZES, tmp_path, found)
-    assert len(jobs) == 30
+    jobs = runs.stage_two(DECK_RULE_SIZES, tmp_path, found)
+    assert len(jobs) == 33
     split = jobs[("energy split", "fs", 125, 63)]
     assert split.deck.name == "energy_split.sp" and split.cells == ("* split\n",)
     assert dict(split.params) == {"code": 63, "vtrip": pytest.approx(-0.0505)}
     delay = jobs[("delay", "sf", -40, 0)]
     assert delay.deck.name == "delay.sp" and dict(delay.params)["vtrip"] == pytest.approx(0.135)
+
+    # delay also at fs, 125 C, about that point's own trip points
+    hot = {key[-1]: job for key, job in jobs.items() if key[:3] == ("delay", "fs", 125)}
+    assert sorted(hot) == [0, 32, 63]
+    assert {code: dict(job.params)["vtrip"] for code, job in hot.items()} == {
+        0: pytest.approx(0.04), 32: pytest.approx(-0.0002), 63: pytest.approx(-0.0505)}
+    assert all(job.deck.name == "delay.sp" and job.cells == ("* plain\n",)
+               and (job.corner, job.temp) == ("fs", 125) for job in hot.values())
 
 
 def test_stage_two_after_a_failed_trim_run_starts_nothing_there(quick, tmp_path):

@@ -13,6 +13,7 @@ import lustrum.comparator
 import sizing_runs
 from lustrum import cli
 from lustrum.comparator import runs, sizing
+from lustrum.comparator.attempts import FIRST_SIZING
 from lustrum.comparator.runs import Outcome
 
 
@@ -43,7 +44,8 @@ def made_up(monkeypatch):
 @pytest.fixture
 def attempts(monkeypatch):
     module = types.ModuleType("lustrum.comparator.attempts")
-    module.ATTEMPTS = {"wide_pair": dict(sizing.SIZES, pair_w=2.0, common_mode_v=0.7)}
+    module.ATTEMPTS = {"wide_pair": dict(sizing.SIZES, pair_w=2 * sizing.SIZES["pair_w"],
+                                         common_mode_v=0.7)}
     monkeypatch.setitem(sys.modules, "lustrum.comparator.attempts", module)
     monkeypatch.setattr(lustrum.comparator, "attempts", module, raising=False)
     return module
@@ -54,9 +56,15 @@ def attempts(monkeypatch):
 # ==============================================================================
 
 def test_common_mode_rule():
-    assert sizing.common_mode(1.2) == 0.8
-    assert sizing.common_mode(0.8) == pytest.approx(0.7)
+    level, headroom = sizing.COMMON_MODE_V, sizing.COMMON_MODE_HEADROOM_V
+    assert level < 1.2 - headroom
+    assert sizing.common_mode(1.2) == level
+    assert sizing.common_mode(level) == pytest.approx(level - headroom)
     assert sizing.common_mode(1.2, 0.7) == 0.7
+
+    # either side of the supply where the headroom starts to cap the level
+    assert sizing.common_mode(level + headroom + 0.01) == level
+    assert sizing.common_mode(level + headroom - 0.01) == pytest.approx(level - 0.01)
 
 
 def test_every_deck_uses_the_common_mode_rule():
@@ -75,7 +83,7 @@ def test_every_deck_runs_on_one_thread():
 
 def test_predicted_offset_by_hand():
     fit = sizing.pelgrom.read()["sky130_fd_pr__nfet_01v8_lvt"]
-    figures = sizing.predictions()
+    figures = sizing.predictions(FIRST_SIZING)
     # 4 um x 0.5 um a side, so A_VT / sqrt(2)
     assert figures["offset_sigma_mv"] == pytest.approx(fit.a_vt_mv_um / math.sqrt(2.0))
 
@@ -92,11 +100,12 @@ def test_names_stay_importable_from_sizing():
 
 def test_plain_sizing_keeps_the_checks_of_the_same_sizes(tmp_path):
     path = tmp_path / "sizing.json"
-    sizing.write_report(path, dict(sizing.SIZES, common_mode_v=sizing.COMMON_MODE_V),
-                        [sizing.Check("least reach", 8.7, 18.0, "min", "mV")], {})
+    # a common mode carried by the sizes wins over the default
+    same = dict({"common_mode_v": sizing.COMMON_MODE_V}, **sizing.SIZES)
+    sizing.write_report(path, same, [sizing.Check("least reach", 8.7, 18.0, "min", "mV")], {})
     sizing.write_sizes(path)
     assert '"least reach"' in path.read_text()
-    changed = dict(sizing.SIZES, pair_w=2.0)
+    changed = dict(sizing.SIZES, pair_w=2 * sizing.SIZES["pair_w"])
     sizing.write_sizes(path, changed)
     assert '"least reach"' not in path.read_text()
 
@@ -112,7 +121,7 @@ def test_size_and_check_takes_sizes_and_paths(made_up, tmp_path):
     report = tmp_path / "attempts" / "low_cm.json"
     unmet, checks, figures, found = sizing.size_and_check(sizes, report, tmp_path / "runs", 2)
     assert made_up == [(sizes, tmp_path / "runs", 2)]
-    assert unmet == 0 and len(checks) == 13
+    assert unmet == 0 and len(checks) == 14
     written = json.loads(report.read_text())
     assert written["sizes"]["common_mode_v"] == 0.7
     assert written["problems"] == {}
@@ -129,7 +138,7 @@ def test_attempt_runs_into_its_own_folder_and_report(made_up, attempts, monkeypa
     assert cli.main(["size", "--checks", "--attempt", "wide_pair", "--workers", "3"]) == 0
     assert made_up == [(attempts.ATTEMPTS["wide_pair"], tmp_path / "sizing" / "wide_pair", 3)]
     written = json.loads((tmp_path / "attempts" / "wide_pair.json").read_text())
-    assert written["sizes"]["pair_w"] == 2.0
+    assert written["sizes"]["pair_w"] == 2 * sizing.SIZES["pair_w"]
 
 
 def test_without_an_attempt_the_chosen_sizes_are_run(made_up, monkeypatch, tmp_path):
@@ -137,7 +146,8 @@ def test_without_an_attempt_the_chosen_sizes_are_run(made_up, monkeypatch, tmp_p
     monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.json")
     assert cli.main(["size", "--checks"]) == 0
     assert made_up == [(sizing.SIZES, tmp_path / "sizing", None)]
-    assert json.loads((tmp_path / "sizing.json").read_text())["sizes"]["pair_w"] == 1.0
+    assert json.loads((tmp_path / "sizing.json").read_text())["sizes"]["pair_w"] == \
+        sizing.SIZES["pair_w"]
 
 
 def test_an_unknown_attempt_is_an_error(attempts, capsys):

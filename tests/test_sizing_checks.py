@@ -11,9 +11,12 @@ import lustrum.comparator
 import sizing_runs
 from lustrum.comparator import runs, sizing
 from lustrum.comparator.runs import Outcome
-from sizing_runs import curve_from, energy, energy_split, results, sweep_lines, trim
+from sizing_runs import curve_from, delay, energy, energy_split, results, sweep_lines, trim
 
 SIGMA = math.sqrt(30 / 29)
+
+# both ends of the common-mode window of the chosen sizes at 0.9 V
+LOW, HIGH = runs.window(sizing.SIZES)
 
 
 @pytest.fixture
@@ -34,9 +37,9 @@ def with_curve(curve, **options):
 
 
 def test_made_up_runs_meet_every_check():
-    checks, figures = checked(results())
+    checks, figures = checked(results(sizing.SIZES))
     assert [name for name, check in checks.items() if not check.met] == []
-    assert len(checks) == 13
+    assert len(checks) == 14
 
 
 # ==============================================================================
@@ -311,10 +314,6 @@ def test_energy_figures_and_figure_of_merit():
 # Delay and discharge
 # ==============================================================================
 
-def delay(high, low):
-    return Outcome(figures=(("delay_high_ns", high), ("delay_low_ns", low)))
-
-
 @pytest.mark.parametrize("time, met", [(1.3, True), (1.31, False)])
 def test_delay_just_past_its_bound(time, met):
     found = results()
@@ -337,6 +336,92 @@ def test_worst_delay_code_and_sign_in_either_order(slow, fast, side):
     assert check.note == f"worst at code {slow[0]}, {side}"
 
 
+def test_delay_is_checked_where_the_release_is_slowest():
+    assert runs.DELAY_POINTS == (("ss", -40), ("sf", -40), ("fs", 125))
+    found = results()
+    found[("delay", "fs", 125, 0)] = delay(1.31, 0.9)
+    checks, figures = checked(found)
+    check = checks["delay at fs, 125 C"]
+    assert check.value == 1.31 and not check.met
+    assert check.note == "worst at code 0, OUTP at vtrip + 5 mV"
+    assert figures["delay fs 125 code 0 decided_high"] == 1
+    assert figures["delay fs 125 code 0 delay_high_ns"] == 1.31
+    assert checks["delay at ss, -40 C"].met
+
+
+# ------------------------------------------------------------------------------
+# Undecided phases and failed reads
+# ------------------------------------------------------------------------------
+
+UNDECIDED = "no decision within the evaluate phase"
+
+
+@pytest.mark.parametrize("undecided, decided", [(0, 63), (63, 0)])
+@pytest.mark.parametrize("side, phase", [
+    ("high", "OUTP at vtrip + 5 mV"),
+    ("low", "OUTN at vtrip - 5 mV"),
+])
+def test_an_undecided_phase_is_unmet_in_either_order(undecided, decided, side, phase):
+    found = results()
+    found[("delay", "fs", 125, undecided)] = delay(**{side: None})
+    found[("delay", "fs", 125, decided)] = delay(1.2, 1.2)
+    checks, figures = checked(found)
+    check = checks["delay at fs, 125 C"]
+    assert math.isnan(check.value) and not check.met
+    assert check.note == f"code {undecided}, {phase}: {UNDECIDED}"
+    assert figures[f"delay fs 125 code {undecided} decided_{side}"] == 0
+    assert math.isnan(figures[f"delay fs 125 code {undecided} delay_{side}_ns"])
+    assert figures[f"delay fs 125 code {decided} delay_{side}_ns"] == 1.2
+    assert checks["delay at ss, -40 C"].met and checks["delay at sf, -40 C"].met
+
+
+def test_undecided_at_every_code_names_each_phase():
+    found = results()
+    for code in runs.DELAY_CODES:
+        found[("delay", "fs", 125, code)] = delay(None, None)
+    check = checked(found)[0]["delay at fs, 125 C"]
+    assert math.isnan(check.value) and not check.met
+    assert check.note.count(UNDECIDED) == 6
+    assert "code 32, OUTN at vtrip - 5 mV: " + UNDECIDED in check.note
+
+
+def test_an_undecided_phase_is_not_a_failed_run():
+    found = results()
+    found[("delay", "fs", 125, 32)] = delay(None, None)
+    assert runs.failed_runs(found) == {} and runs.missing_runs(found) == {}
+
+
+@pytest.mark.parametrize("figures, why", [
+    ((), "failed read, neither decided_high nor delay_high_ns"),
+    ((("delay_high_ns", 0.8),), "failed read, no single decided_high"),
+    ((("decided_high", 1.0), ("decided_high", 1.0), ("delay_high_ns", 0.8)),
+     "failed read, no single decided_high"),
+    ((("decided_high", 1.0), ("decided_high", 1.0)), "failed read, no single decided_high"),
+    ((("decided_high", 0.5), ("delay_high_ns", 0.8)), "failed read, decided_high of 0.5"),
+    ((("decided_high", 1.0),), "failed read, decided but no single delay_high_ns"),
+    ((("decided_high", 1.0), ("delay_high_ns", 0.8), ("delay_high_ns", 0.9)),
+     "failed read, decided but no single delay_high_ns"),
+    ((("decided_high", 0.0), ("delay_high_ns", 0.8)),
+     "failed read, delay_high_ns of an undecided phase"),
+])
+def test_a_garbled_delay_log_is_a_failed_read(figures, why):
+    found = results()
+    found[("delay", "sf", -40, 63)] = Outcome(
+        figures=figures + (("decided_low", 1.0), ("delay_low_ns", 0.8)))
+    check = checked(found)[0]["delay at sf, -40 C"]
+    assert math.isnan(check.value) and not check.met
+    assert check.note == f"code 63, OUTP at vtrip + 5 mV: {why}"
+
+
+def test_a_delay_run_that_raised_is_a_failed_run():
+    found = results()
+    found[("delay", "fs", 125, 32)] = Outcome(error="run.sp: Error: unknown subckt", raised=True)
+    check = checked(found)[0]["delay at fs, 125 C"]
+    assert math.isnan(check.value) and not check.met
+    assert check.note == "code 32: run.sp: Error: unknown subckt"
+    assert list(runs.failed_runs(found)) == [("delay", "fs", 125, 32)]
+
+
 def test_a_stage_two_run_without_a_trip_point_is_unmet(monkeypatch, tmp_path):
     monkeypatch.setattr(runs, "netlist", lambda sizes, split=False: "* comparator\n")
     found = results()
@@ -353,26 +438,26 @@ def test_a_stage_two_run_without_a_trip_point_is_unmet(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("time, met", [(10.0, True), (10.01, False)])
 def test_discharge_just_past_its_bound(time, met):
-    found = results()
-    found[("discharge", "fs", -40, 0.85, 63)] = Outcome(figures=(("discharge_ns", time),))
+    found = results(sizing.SIZES)
+    found[("discharge", "fs", -40, HIGH, 63)] = Outcome(figures=(("discharge_ns", time),))
     check = checked(found)[0]["preamplifier discharge at 0.9 V, fs, -40 C"]
     assert check.value == time and check.met is met
-    assert check.note == "worst at common mode 0.85 V, code 63"
+    assert check.note == f"worst at common mode {HIGH:g} V, code 63"
 
 
-@pytest.mark.parametrize("slow, fast", [((0.75, 0), (0.85, 63)), ((0.85, 63), (0.75, 0))])
+@pytest.mark.parametrize("slow, fast", [((LOW, 0), (HIGH, 63)), ((HIGH, 63), (LOW, 0))])
 def test_worst_discharge_in_either_order(slow, fast):
-    found = results()
+    found = results(sizing.SIZES)
     found[("discharge", "ss", -40) + slow] = Outcome(figures=(("discharge_ns", 6.0),))
     found[("discharge", "ss", -40) + fast] = Outcome(figures=(("discharge_ns", 4.0),))
     check = checked(found)[0]["preamplifier discharge at 0.9 V, ss, -40 C"]
     assert check.value == 6.0
-    assert check.note == f"worst at common mode {slow[0]} V, code {slow[1]}"
+    assert check.note == f"worst at common mode {slow[0]:g} V, code {slow[1]}"
 
 
 def test_a_missing_discharge_run_is_unmet():
-    found = results()
-    del found[("discharge", "ss", -40, 0.75, 63)]
+    found = results(sizing.SIZES)
+    del found[("discharge", "ss", -40, LOW, 63)]
     check = checked(found)[0]["preamplifier discharge at 0.9 V, ss, -40 C"]
     assert math.isnan(check.value) and not check.met
 

@@ -73,6 +73,9 @@ FAST_LATCH = dict(FLAT_TRIM, **{
     "buffer_p_w":         1.0,
 })
 
+# the attempt whose sizes are the chosen SIZES of sizing.py
+CHOSEN = "flat_trim"
+
 ATTEMPTS = {
     "study_g":     dict(FIRST_SIZING, **STUDY_G),
     "offset_core": dict(FIRST_SIZING, **OFFSET_CORE),

@@ -38,7 +38,9 @@ TRIM_POINTS = tuple((corner, temp) for corner in ("tt", "ss", "ff", "sf", "fs")
 SWEEP_POINT = ("tt", 27)
 ENERGY_POINTS = (("tt", 27), ("ff", 125), ("fs", 125))
 ENERGY_CODES = (0, 31, 32, 63)
-DELAY_POINTS = (("ss", -40), ("sf", -40))
+# The chosen sizes release slowest with slow pfets hot, so fs, 125 C is run
+# beside the two cold points.
+DELAY_POINTS = (("ss", -40), ("sf", -40), ("fs", 125))
 DELAY_CODES = (0, 32, 63)
 DISCHARGE_POINTS = (("ss", -40), ("fs", -40))
 DISCHARGE_CODES = (0, 63)

@@ -20,6 +20,26 @@ SUPPLY_GROUPS = {
     "VCLK": "clock inverter",
 }
 
+# size names, the optional ones defaulting to l or to the buffer's widths
+REQUIRED_SIZES = {
+    "l", "pair_w", "pair_l", "pair_units", "tail_w", "tail_fingers", "precharge_w",
+    "precharge_fingers", "clock_n_w", "clock_p_w", "clock_fingers", "side_n_w", "side_p_w",
+    "array_w", "array_l", "array_base", "low_w", "latch_n_w", "latch_p_w", "latch_units",
+    "latch_tail_w", "latch_tail_fingers", "reset_w", "reset_fingers", "buffer_n_w", "buffer_p_w",
+    "buffer_fingers",
+}
+OPTIONAL_SIZES = {"tail_l", "side_l", "static_l", "latch_p_l", "latch_tail_l", "first_n_w",
+                  "first_p_w", "common_mode_v"}
+
+
+def check_sizes(sizes):
+    """Raise on a missing or unknown size name, so that a misspelled one is not run."""
+    missing = sorted(REQUIRED_SIZES - set(sizes))
+    unknown = sorted(set(sizes) - REQUIRED_SIZES - OPTIONAL_SIZES)
+    if missing or unknown:
+        raise KeyError(f"sizes: missing {', '.join(missing) or 'none'}; "
+                       f"unknown {', '.join(unknown) or 'none'}")
+
 
 def inverter(name, n_w, p_w, l, fingers=1):
     """Inverter of `fingers` parallel fingers, each n_w and p_w wide."""
@@ -65,6 +85,7 @@ def module(sizes, name="comparator", split=False):
     bit drivers and the LOW holder stay on VDD. The signed-off block is the
     one without split.
     """
+    check_sizes(sizes)
     l = sizes["l"]
     top = h.Module(name=name)
     for port in PORTS:

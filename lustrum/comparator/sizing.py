@@ -59,7 +59,7 @@ SIZES = {
     "buffer_n_w":         0.42,
     "buffer_p_w":         0.84,
     "buffer_fingers":     1,
-    "common_mode_v":      0.75,
+    "common_mode_v":      COMMON_MODE_V,
 }
 
 # ==============================================================================
@@ -322,17 +322,46 @@ def energy_checks(results, checks, figures):
                         note or f"worst at {label}"))
 
 
+def delay_of(outcome, side):
+    """Delay in ns of one evaluate phase ("high" or "low"), or (NaN, why).
+
+    A phase whose output never rose gives NaN, so the check is unmet. A log
+    without a clean decided figure, or with a delay that does not match it,
+    is a failed read.
+    """
+    if outcome.failed:
+        return math.nan, outcome.error
+    decided = runs.figure(outcome, f"decided_{side}")
+    delay = runs.figure(outcome, f"delay_{side}_ns")
+    printed = runs.printed(outcome, f"delay_{side}_ns")
+    if not finite(decided):
+        if printed or runs.printed(outcome, f"decided_{side}"):
+            return math.nan, f"failed read, no single decided_{side}"
+        return math.nan, f"failed read, neither decided_{side} nor delay_{side}_ns"
+    if decided not in (0, 1):
+        return math.nan, f"failed read, decided_{side} of {decided:g}"
+    if decided == 0:
+        if printed:
+            return math.nan, f"failed read, delay_{side}_ns of an undecided phase"
+        return math.nan, "no decision within the evaluate phase"
+    if not finite(delay):
+        return math.nan, f"failed read, decided but no single delay_{side}_ns"
+    return delay, ""
+
+
 def delay_checks(results, checks, figures):
-    sides = {"delay_high_ns": "OUTP at vtrip + 5 mV", "delay_low_ns": "OUTN at vtrip - 5 mV"}
+    sides = {"high": "OUTP at vtrip + 5 mV", "low": "OUTN at vtrip - 5 mV"}
     for point in runs.DELAY_POINTS:
         values = {}
         for code in runs.DELAY_CODES:
             outcome = results.get(("delay",) + point + (code,), runs.NO_RESULT)
-            for figure, side in sides.items():
-                delay = runs.figure(outcome, figure)
-                figures[f"delay {runs.name(point)} code {code} {figure}"] = delay
+            label = f"delay {runs.name(point)} code {code}"
+            for side, phase in sides.items():
+                delay, why = delay_of(outcome, side)
+                figures[f"{label} decided_{side}"] = runs.figure(outcome, f"decided_{side}")
+                figures[f"{label} delay_{side}_ns"] = delay
                 if not outcome.failed:
-                    values[f"code {code}, {side}"] = (delay, "")
+                    values[f"code {code}, {phase}"] = (delay, why)
             if outcome.failed:
                 values[f"code {code}"] = (math.nan, outcome.error)
         label, worst, note = worst_of(values)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# budget_more_fingers.toml    Sizes with more fingers, laid over SIZES
+# budget_more_fingers.toml    More fingers, laid over the first sizing
 # ==============================================================================
 
 pair_units        = 4

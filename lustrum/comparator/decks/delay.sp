@@ -4,8 +4,10 @@ comparator clock-to-output delay beyond a given trip point
 * ==============================================================================
 * Two evaluate phases as at 250 MHz: the first at vtrip + overdrive, so OUTP
 * rises, the second at vtrip - overdrive, so OUTN rises. The input moves in
-* the middle of the reset phase. An output that does not rise within its
-* phase fails the measure and the run.
+* the middle of the reset phase. Each output's level is read 10 ps before the
+* clock input rises and printed as decided_high or decided_low (1 or 0). A
+* delay is measured and printed only for a phase that decided, so a phase in
+* which the output never rises prints no delay and no error.
 
 .param vcm = {min(0.75, vdd - 0.1)}
 .param code = 32
@@ -42,12 +44,28 @@ set num_threads=1
 tran 5p 6.2n
 let half = 0.5 * v(vdd)[0]
 meas tran edge_high when v(clk)=half rise=1
-meas tran rise_high when v(outp)=half rise=1 from=0.2n to=2.2n
 meas tran edge_low when v(clk)=half rise=2
-meas tran rise_low when v(outn)=half rise=1 from=4.2n to=6.2n
-let delay_high_ns = 1e9 * (rise_high - edge_high)
-let delay_low_ns = 1e9 * (rise_low - edge_low)
-print delay_high_ns
-print delay_low_ns
+
+* level at the end of each phase
+meas tran level_high find v(outp) at=2.19n
+meas tran level_low find v(outn) at=6.19n
+let decided_high = level_high gt half
+let decided_low = level_low gt half
+print decided_high
+print decided_low
+
+* crossings of the decided phases
+* A crossing is looked for only where the output ended high, because a
+* failed measure prints an error line and the run would be lost.
+if decided_high
+  meas tran rise_high when v(outp)=half rise=1 from=0.2n to=2.19n
+  let delay_high_ns = 1e9 * (rise_high - edge_high)
+  print delay_high_ns
+end
+if decided_low
+  meas tran rise_low when v(outn)=half rise=1 from=4.2n to=6.19n
+  let delay_low_ns = 1e9 * (rise_low - edge_low)
+  print delay_low_ns
+end
 .endc
 .end

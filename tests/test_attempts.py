@@ -1,0 +1,30 @@
+# ==============================================================================
+# test_attempts.py    Recorded size sets against the chosen sizes
+# ==============================================================================
+
+import pytest
+
+from lustrum.comparator import attempts, runs, sizing
+
+
+def test_every_attempt_builds_and_the_chosen_sizes_are_an_attempt():
+    assert attempts.ATTEMPTS
+    for name, sizes in attempts.ATTEMPTS.items():
+        for split in (False, True):
+            try:
+                text = runs.netlist(sizes, split=split)
+            except Exception as error:
+                pytest.fail(f"attempt {name} builds no netlist: {error!r}")
+            assert ".SUBCKT comparator" in text.splitlines(), name
+
+    # a set that lost a size must not build
+    with pytest.raises(KeyError, match="pair_w"):
+        runs.netlist({key: value for key, value in sizing.SIZES.items() if key != "pair_w"})
+
+    assert attempts.ATTEMPTS[attempts.CHOSEN] == sizing.SIZES
+
+
+def test_a_misspelled_size_does_not_build():
+    sizes = dict(sizing.SIZES, static_len=1.0)
+    with pytest.raises(KeyError, match="static_len"):
+        runs.netlist(sizes)

@@ -90,13 +90,13 @@ The ports are listed below.
 |---|---|---|
 | VDD, VSS | supply | Supply and the one ground |
 | CLK | input | Evaluate while high, reset while low |
-| INP, INN | input | Differential input about the common mode min(0.8 V, VDD - 0.1 V) |
+| INP, INN | input | Differential input about the common mode min(0.75 V, VDD - 0.1 V) |
 | OUTP, OUTN | output | OUTP high when INP - INN is above the trip point, both low during reset |
-| TRIM_5 .. TRIM_0 | input | Static trim code, 32 at mid scale |
+| TRIM_5 .. TRIM_0 | input | Static trim code, zero skew between codes 31 and 32 |
 
-The TRIM bits are inverted before they gate the PMOS trim array, so a higher code releases side A earlier and the trip point falls as TRIM rises. A calibrating counter must therefore count down when OUTP is high. The trim bench (`benches/trim.sp`) finds the trip point at codes 0, 31, 32 and 63 by bisection and prints `reach_mv` and `msb_step_mv`. It prints nothing when the trip points do not fall in that order, when either end of its window fails to decide, or when a step is undecided.
+Both sides are trimmed. Side A's PMOS trim array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises and zero skew lies between codes 31 and 32. A calibrating counter must therefore count down when OUTP is high. The trim bench (`benches/trim.sp`) finds the trip point at codes 0, 31, 32 and 63 by bisection and prints `reach_mv`, the lesser of `reach_high_mv` (the trip point at code 0) and `reach_low_mv` (minus the trip point at code 63), and `msb_step_mv`. It prints none of them when the trip points do not fall from code 0 through 31 and 32 to 63, when either end of its window fails to decide, or when a step is undecided. Between codes 31 and 32 it allows one step of its bisection (0.05 mV).
 
-`python -m lustrum size --checks` (run by `make test`) adds the quick schematic checks of the sizing to `build/sizing.json`. A check outside its bound is written as unmet.
+`python -m lustrum size --checks` (run by `make test`) adds the schematic checks of the sizing to `build/sizing.json`: the trim row at its 15 points, a sweep of all 64 codes, the untrimmed offset of 30 mismatch samples with its budget by device group, energy by supply group, delay beyond the trip point, discharge at 0.9 V and an area estimate. A check outside its bound is written as unmet, and a run that fails makes the command exit 1. `--attempt NAME` runs a recorded size set of `lustrum/comparator/attempts.py` into `build/attempts/NAME.json`, and `--workers N` sets the number of parallel runs.
 
 ## 5. Own Checks
 

@@ -2,116 +2,189 @@
 
 ## 1. Design
 
-The comparator is the double-tail latched comparator of the architecture (Section 5), built in Hdl21 from the library's primitives. The preamplifier is an NMOS input pair with a clocked NMOS tail. Its nodes DA and DB are precharged to VDD by PMOS switches while CLK is low. Each switch is released by its own side inverter, driven by the inverted clock, and the pull-up of each side inverter reaches VDD through a 6-bit PMOS trim array with an always-on base group of 4 units. The TRIM bits are inverted by bit drivers before they reach side A's array, so a higher code turns more units on and releases side A earlier, and the trip point falls as TRIM rises. Side B's array is driven by the same kind of bit drivers with their inputs tied to code 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, which is held low by one NMOS. The second stage is a cross-coupled latch with a PMOS tail on the inverted clock and NMOS reset devices gated by DA and DB, which hold both latch nodes low during reset. Each latch node is buffered by two inverters, so OUTP and OUTN are both low during reset.
+The comparator is the double-tail latched comparator of the architecture (Section 5), built in Hdl21 from the library's primitives. The preamplifier is an NMOS input pair with a clocked NMOS tail. Its nodes DA and DB are precharged to VDD by PMOS switches while CLK is low. Each switch is released by its own side inverter, driven by the inverted clock, and the pull-up of each side inverter reaches VDD through a 6-bit PMOS trim array with an always-on base group. The second stage is a cross-coupled latch with a PMOS tail on the inverted clock and NMOS reset devices gated by DA and DB, which hold both latch nodes low during reset. Each latch node is buffered by two inverters, so OUTP and OUTN are both low during reset.
 
-The chosen sizes are listed below. Every device is an lvt device, widths are per finger, and the trim units are separate instances.
+Both sides are trimmed, in opposite directions. Side A's array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B and every TRIM bit drives two equal gates. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises, and zero skew lies between codes 31 and 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, held low by one NMOS. The bit drivers and the trim inverters are static and 1 um long, because 0.35 um drivers leaked about 4.5 uA at fs, 125 C, or 21.7 fJ a decision.
 
-| Group            | Device                           | W (um)      | L (um) | Fingers                |
-|------------------|----------------------------------|-------------|--------|------------------------|
-| Input pair       | nfet, each side                  | 1.0         | 0.5    | 4                      |
-| Tail             | nfet                             | 1.0         | 0.35   | 2                      |
-| Precharge switch | pfet, each side                  | 2.0         | 0.35   | 5                      |
-| Clock inverter   | nfet / pfet                      | 1.0 / 2.0   | 0.35   | 1                      |
-| Side inverter    | nfet / pfet, each side           | 0.42 / 1.0  | 0.35   | 1                      |
-| Trim array       | pfet unit, each side             | 0.42        | 2.0    | 67 (63 binary, 4 base) |
-| Trim array       | bit driver nfet / pfet, 6 a side | 0.42 / 0.42 | 0.35   | 1                      |
-| Trim array       | LOW holder nfet                  | 0.42        | 0.35   | 1                      |
-| Latch            | nfet pair, each side             | 1.0         | 0.35   | 2                      |
-| Latch            | pfet pair, each side             | 1.0         | 0.35   | 2                      |
-| Latch            | pfet tail                        | 1.0         | 0.35   | 2                      |
-| Latch            | reset nfet, each side            | 0.42        | 0.35   | 1                      |
-| Buffer           | first inverter nfet / pfet       | 0.42 / 0.84 | 0.35   | 1                      |
-| Buffer           | second inverter nfet / pfet      | 0.42 / 0.84 | 0.35   | 2                      |
+The chosen sizes are listed below. They are the attempt `flat_trim` of Section 9. Every device is an lvt device, widths are per finger, and every finger and trim unit is an instance of its own.
 
-The input common mode is min(0.8 V, VDD - 0.1 V), and every bench uses the same rule. It is 0.8 V at both 1.2 V and 0.9 V. The common-mode window is 50 mV either side of this level.
+| Group            | Device                                       | W (um)      | L (um) | Fingers                  |
+|------------------|----------------------------------------------|-------------|--------|--------------------------|
+| Input pair       | nfet, each side                              | 2.0         | 0.5    | 4                        |
+| Tail             | nfet                                         | 1.0         | 0.35   | 2                        |
+| Precharge switch | pfet, each side                              | 2.0         | 0.35   | 5                        |
+| Clock inverter   | nfet / pfet                                  | 1.0 / 2.0   | 0.35   | 1                        |
+| Side inverter    | nfet / pfet, each side                       | 0.42 / 1.0  | 0.35   | 1                        |
+| Trim array       | pfet unit, each side                         | 0.42        | 1.5    | 79 (63 binary, 16 base)  |
+| Trim array       | bit driver nfet / pfet, 6 a side             | 0.42 / 0.42 | 1.0    | 1                        |
+| Trim array       | trim inverter nfet / pfet, 6 on side B       | 0.42 / 0.42 | 1.0    | 1                        |
+| Trim array       | LOW holder nfet                              | 0.42        | 0.35   | 1                        |
+| Latch            | nfet pair, each side                         | 1.0         | 0.35   | 2                        |
+| Latch            | pfet pair, each side                         | 2.0         | 0.35   | 2                        |
+| Latch            | pfet tail                                    | 1.0         | 0.35   | 2                        |
+| Latch            | reset nfet, each side                        | 1.0         | 0.35   | 2                        |
+| Buffer           | first and second inverter nfet / pfet        | 0.42 / 0.84 | 0.35   | 1                        |
+
+The input common mode is min(0.75 V, VDD - 0.1 V), and every bench and sizing deck uses the same rule. It is 0.75 V at both 1.2 V and 0.9 V. The common-mode window of the discharge check is 50 mV either side of this level.
 
 ## 2. Paper Equations
 
 The pair coefficient of the nfet from the Pelgrom fit is A_VT = 7.044 mV um, fitted on single devices at tt and 27 C. The figures from the paper's equations are listed below.
 
-| Figure                  | Value     | Basis                                   |
-|-------------------------|-----------|-----------------------------------------|
-| Offset sigma, untrimmed | 4.98 mV   | A_VT / sqrt(W L), 4 um by 0.5 um a side |
-| LSB                     | 37.5 mV   | 1.2 V full scale, 5 bits                |
-| dENOB, untrimmed        | 0.139 bit | offset sigma against the LSB            |
-| Ec                      | 288.5 fJ  | quick energy run at tt, 27 C, code 32   |
-| FoM, untrimmed          | 317.6 fJ  | Ec 2^dENOB                              |
+| Figure                              | Value     | Basis                                          |
+|-------------------------------------|-----------|------------------------------------------------|
+| Offset sigma of the input pair      | 3.52 mV   | A_VT / sqrt(W L), 8 um by 0.5 um a side        |
+| Offset sigma of the whole comparator| 5.76 mV   | mismatch run, Section 4                        |
+| LSB                                 | 37.5 mV   | 1.2 V full scale, 5 bits                       |
+| dENOB, input pair only              | 0.073 bit | pair sigma against the LSB                     |
+| Ec                                  | 338.4 fJ  | energy run at tt, 27 C, code 32                |
+| FoM, input pair only                | 355.9 fJ  | Ec 2^dENOB                                     |
 
-Ec is taken from the quick energy run, not from the switched-capacitance equation. The trimmed dENOB and FoM need the residual offset, which no run gives yet.
+The pair's sigma is only the pair's share of the offset. The comparator's own sigma is that of the mismatch run, and the trimmed dENOB and FoM need the residual offset, which no run gives yet.
 
 ## 3. Checks
 
-The checks of the sizing run are listed below.
+The checks of the sizing run on the chosen sizes are listed below. Every run is on the schematic netlist at 1.2 V unless the check names 0.9 V.
 
-| Check                                      | Value    | Bound       | State | Note                                                       |
-|--------------------------------------------|----------|-------------|-------|------------------------------------------------------------|
-| Trim step at tt, 27 C                      | 0.293 mV | max 1.33 mV | met   | step from code 31 to 32 only                               |
-| Reach at tt over least reach               | 1.665    | max 2.8     | met   | least over tt 27 C, ss -40 C, fs -40 C, ff 125 C, sf -40 C |
-| Least reach                                | 8.67 mV  | min 15 mV   | unmet | the trim range row's own limit                             |
-| Preamplifier discharge at 0.9 V, ss, -40 C | 1.31 ns  | max 10 ns   | met   | common mode 0.80 V only                                    |
-| Preamplifier discharge at 0.9 V, fs, -40 C | 1.33 ns  | max 10 ns   | met   | common mode 0.80 V only                                    |
-| Clock edge to release at code 0, ss, -40 C | 1.72 ns  | max 1.6 ns  | unmet | the release alone, against the whole delay row             |
-| Energy per decision at tt, 27 C            | 288.5 fJ | max 200 fJ  | unmet | quick run at the mid code, not the energy bench            |
+| Check                                        | Value           | Bound        | State | Note                                               |
+|----------------------------------------------|-----------------|--------------|-------|----------------------------------------------------|
+| Least reach over the 15 trim points          | 19.80 mV        | min 18 mV    | met   | at fs, -40 C                                       |
+| Offset range above zero (3.5 sigma)          | 20.15 mV        | max 21.12 mV | met   | bound is the usable reach, codes 5 to 58           |
+| Offset range below zero (3.5 sigma)          | 20.15 mV        | max 21.12 mV | met   | as above                                           |
+| Largest step over the needed codes           | 1.319 mV        | max 1.33 mV  | met   | code 6 to 7, bracketing steps included             |
+| Energy at tt, 27 C                           | 346.6 fJ        | max 150 fJ   | unmet | worst at codes 0 and 63                            |
+| Energy at ff, 125 C                          | 478.0 fJ        | max 150 fJ   | unmet | worst at code 63                                   |
+| Energy at fs, 125 C                          | no value        | max 150 fJ   | unmet | 0 of 2 decisions within the phase at every code    |
+| Energy split against single supply           | no value        | max 1 %      | unmet | 0.0012 % at tt and ff, no value at fs, 125 C       |
+| Delay at ss, -40 C                           | 1.741 ns        | max 1.3 ns   | unmet | code 0, OUTP                                       |
+| Delay at sf, -40 C                           | 1.582 ns        | max 1.3 ns   | unmet | code 0, OUTN                                       |
+| Delay at fs, 125 C                           | no value        | max 1.3 ns   | unmet | no decision within the evaluate phase              |
+| Preamplifier discharge at 0.9 V, ss, -40 C   | 1.832 ns        | max 10 ns    | met   | common mode 0.70 V, code 63                        |
+| Preamplifier discharge at 0.9 V, fs, -40 C   | 1.877 ns        | max 10 ns    | met   | common mode 0.70 V, code 63                        |
+| Area estimate                                | 3657 um2        | max 2000 um2 | unmet | the two trim arrays are 2139 um2 of it             |
 
-Three checks are unmet. The least reach is 8.7 mV at fs, -40 C, against 15 mV, and ss, -40 C and tt, 27 C also fall short. The quick energy estimate is 288 fJ against 200 fJ, so it already exceeds the whole budget of the architecture (Section 8.4), which keeps 70 fJ of that for extracted wiring.
+Seven checks are unmet. Energy, delay and area were missed by every attempt of Section 9, and Section 10 gives the reasons. The offset range and the largest needed step are met with little margin, and the budget of Section 4 predicts a larger sigma than the mismatch run, so these two checks are close to their bounds.
 
-The trim figures at each point are listed below. The reach is the lesser of the trip point at code 0 and minus the trip point at code 63. Code 32 trips at -0.02 mV at every point.
+## 4. Offset
 
-| Point     | Trip at code 0 (mV) | Trip at code 63 (mV) | reach_mv | msb_step_mv |
-|-----------|---------------------|----------------------|----------|-------------|
-| tt, 27 C  | 122.4               | -14.43               | 14.43    | 0.293       |
-| ss, -40 C | 108.5               | -11.99               | 11.99    | 0.195       |
-| fs, -40 C | 73.9                | -8.67                | 8.67     | 0.195       |
-| ff, 125 C | 117.8               | -16.24               | 16.24    | 0.440       |
-| sf, -40 C | 132.9               | -16.58               | 16.58    | 0.195       |
+The untrimmed trip point at code 32 was found for mismatch samples with seeds 1 to 30 at tt, 27 C. Their sample standard deviation is 5.76 mV, and their mean is +1.23 mV. The nominal trip point at code 32 is -0.17 mV, so the systematic offset is small. A sample's trip point at code c is the nominal trip point at c plus its own offset, so the nominal curve must be usable over 3.5 sigma either side of zero input, or 20.15 mV. The curve is measured about zero input, so it already holds the systematic offset and the check does not add it a second time. The largest sample offset is +12.04 mV (seed 20).
 
-The release delays of side A from the clock edge are listed below, with side B for reference. The trim sensitivity is the trip-point shift from code 0 to code 32 divided by the release shift between the same codes, so it describes the late side.
+The offset budget shifts the gate of side A's devices in one matched group by 10 mV, finds the trip point at code 32 at tt, 27 C, and multiplies the sensitivity by the group's pair threshold sigma from the Pelgrom fit. The shares are listed below.
 
-| Point     | Code 0 (ps) | Code 32 (ps) | Code 63 (ps) | Side B (ps) | Sensitivity (mV/ps) |
-|-----------|-------------|--------------|--------------|-------------|---------------------|
-| ss, -40 C | 1720.5      | 735.3        | 682.5        | 733.5       | 0.110               |
-| ff, 125 C | 1683.5      | 709.1        | 658.9        | 705.4       | 0.121               |
-| tt, 27 C  | 1681.1      | 713.8        | 663.2        | 712.7       | 0.127               |
+| Group                     | Sensitivity (mV/mV) | Group sigma (mV) | Share (mV) |
+|---------------------------|---------------------|------------------|------------|
+| Input pair                | -1.001              | 3.52             | 3.53       |
+| Side inverter pfet        | 0.244               | 20.64            | 5.04       |
+| Latch pfet pair           | 0.337               | 10.32            | 3.48       |
+| Precharge switches        | -0.225              | 6.53             | 1.47       |
+| Reset devices             | 0.142               | 8.42             | 1.19       |
+| Trim array                | 0.015               | 2.22             | 0.03       |
+| Latch nfet pair           | 0.005               | 8.42             | 0.04       |
+| Side inverter nfet        | 0.000               | 18.37            | 0.00       |
+| Root sum of squares       |                     |                  | 7.31       |
 
-The release at code 0 at ss, -40 C comes 1.72 ns after the clock edge. This alone is beyond the 1.6 ns of the delay row, so the delay row cannot hold at the slowest code (case S1 of the design review table). The sizing holds it to the delay row as a check.
+The input pair's sensitivity of -1.001 agrees with the hand value of -1, since a 10 mV stronger side A input device moves the trip point down by 10 mV. The budget's root sum of squares is 7.31 mV, 1.27 times the measured sigma. The budget holds threshold shifts only, and 30 samples leave the measured sigma uncertain by about 13 %, so the two agree within what either can tell. With 7.31 mV the offset range would be 25.6 mV, beyond the usable reach. The side inverter's pfet now has the largest share, because the trim is a release timing and a threshold shift of that device moves the release like a code change. A larger side pfet was tried in the exploratory runs and cut the reach by half, because the charge stored behind it then sets the release (Section 10).
 
-The discharge check ran at the 0.8 V common mode only, not at both ends of the window. The step check covers the step from code 31 to 32 only, not the largest step over the codes that the offset range needs (case S3). Steps grow toward code 0, where the fewest units are on.
+## 5. Trim Curve
 
-## 4. Findings of the Sizing
+The trim row was run at every corner at -40, 27 and 125 C. The reach is the lesser of the trip point at code 0 and minus the trip point at code 63, and the two sides agree within 0.05 mV at every point. The reach at each point is listed below.
 
-The findings below come from exploratory runs made while sizing. Those runs are not kept in the repository.
+| Corner | -40 C (mV) | 27 C (mV) | 125 C (mV) |
+|--------|------------|-----------|------------|
+| tt     | 23.81      | 29.82     | 37.09      |
+| ss     | 20.05      | 25.22     | 32.11      |
+| ff     | 29.08      | 35.24     | 39.83      |
+| sf     | 30.94      | 34.55     | 38.02      |
+| fs     | 19.80      | 28.69     | 33.04      |
 
-### 4.1 Charge Reservoir Behind the Side Inverter
+The reach at tt, 27 C over the least reach is 1.51. Code 31 trips at +0.17 mV and code 32 at -0.17 mV at tt, 27 C.
 
-The node between the array and the side inverter's PMOS sits at VDD during reset, and the array's on-channels and junctions store charge there. When the side inverter turns on, this charge flows into the precharge switch's gate before the array has to supply any current. With a small precharge gate the release edge was set by this charge sharing and hardly by the code. First trials with a 1 um precharge switch gave about +0.7 mV and -0.2 mV of reach at tt with a 0.65 V common mode. Reach came only with a large precharge switch (10 um a side) and long, weak trim units (L of 2 um, base group of 4 units). The two large switch gates are charged on every cycle, and this costs the energy of Section 3.
+The sweep of all 64 codes at tt, 27 C gives the trip points below. The steps grow towards codes 0 and 63, where the fewest units are on at one side. Every step from code 5 to code 58 is at most 1.33 mV, so the usable reach is +21.12 mV and -21.12 mV out of +/-29.82 mV. The largest step is 2.10 mV, from code 0 to 1.
 
-### 4.2 Release Delay Against Units On
+| Code | 0     | 4     | 5     | 6     | 7     | 8     | 16    | 31   | 32    | 48     | 56     | 58     | 63     |
+|------|-------|-------|-------|-------|-------|-------|-------|------|-------|--------|--------|--------|--------|
+| mV   | 29.82 | 22.64 | 21.12 | 19.81 | 18.49 | 17.46 | 10.04 | 0.17 | -0.17 | -10.67 | -18.48 | -21.12 | -29.82 |
 
-The array sets the pull-up strength, so the release delay goes roughly as the inverse of the units on, base group included. At tt, 27 C side A releases 1681 ps after the edge at code 0 (4 units on), 714 ps at code 32 (36 units) and 663 ps at code 63 (67 units). The early side (codes above 32) therefore moves the trip point about eight times less than the late side (14.4 mV against 122.4 mV), and the early side sets the reach at every point run.
+## 6. Energy
 
-### 4.3 Shared LOW Node
+Energy is counted over two alternating decisions at 250 MHz, with the input 10 mV either side of each code's own trip point. It is the charge from VDD and the charge into the CLK pin over its rising edge and high phase, times VDD, per decision. A sizing-only variant of the schematic gives each supply group its own pin, and the groups' sum matched the single-supply run within 0.0012 % at tt and ff. The groups at codes 32 and 63 are listed below in fJ.
 
-When each bit driver pulled its gates straight to ground, code 31 released side A earlier than code 32. The 32-unit group's gate was kicked harder at each release than the five smaller groups. With every on-gate on the one node LOW, the kick moves all on-gates alike. The trip points at codes 0, 31, 32 and 63 then fall in that order at all five points run.
+| Supply group                 | Budget | tt 27 C, 32 | tt 27 C, 63 | ff 125 C, 32 | ff 125 C, 63 | fs 125 C, 63 |
+|------------------------------|--------|-------------|-------------|--------------|--------------|--------------|
+| Precharge switches           | 40     | 112.7       | 117.2       | 155.5        | 164.4        | 138.7        |
+| Arrays and side inverters    | 20     | 64.6        | 64.6        | 81.8         | 81.7         | 84.6         |
+| Latch tail                   | 30     | 102.2       | 105.9       | 148.6        | 155.4        | 183.9        |
+| Output buffers               | 20     | 22.6        | 22.6        | 31.6         | 31.6         | 35.4         |
+| Clock inverter               | 15     | 20.4        | 20.4        | 26.7         | 26.6         | 28.5         |
+| Bit drivers and LOW holder   |        | 0.0         | 0.0         | 0.3          | 0.5          | 1.1          |
+| Charge drawn at CLK          | 25     | 15.9        | 15.9        | 17.9         | 17.9         | 17.3         |
+| Total                        | 150    | 338.4       | 346.6       | 462.4        | 478.0        | no decision  |
 
-### 4.4 Bias-Generated Gate Level
+At fs, 125 C neither decision was made within the 2 ns evaluate phase, so that column shows the charge of the cycles without a decision and no energy figure is taken from it.
 
-A trial took the on-gate level from a bias generator (a PMOS diode fed by a long NMOS sink). It gave more reach at tt, 27 C (+50.2 mV and -16.3 mV), but it lost the trim at hot and fast points (tt and ff at 125 C, and fs). At tt, 125 C the reach was only about +1.6 mV and -1.0 mV. The bias was dropped.
+## 7. Delay and Discharge
 
-## 5. Changes the Plan Needs
+The delay is the clock edge to the output crossing half supply, with the input 5 mV beyond the trip point of the same code and point, on both sides. The delays at the two cold points are listed below in ns. At fs, 125 C no output rose within either evaluate phase at any of the three codes.
 
-The reach row and the energy row cannot both hold in this topology at these sizes. Reach needs the large precharge switch and weak units of Section 4.1, which put the quick energy at 288 fJ, and the least reach is still 8.7 mV. The slowest code also breaks the delay row (Section 3). The next design issue must weigh the options below, and this report chooses none of them:
+| Point     | Code 0 OUTP | Code 0 OUTN | Code 32 OUTP | Code 32 OUTN | Code 63 OUTP | Code 63 OUTN |
+|-----------|-------------|-------------|--------------|--------------|--------------|--------------|
+| ss, -40 C | 1.741       | 1.739       | 1.709        | 1.708        | 1.739        | 1.741        |
+| sf, -40 C | 1.579       | 1.582       | 1.564        | 1.561        | 1.579        | 1.575        |
 
-- Tie side B's array to the code at the midpoint of the release delay instead of code 32, so that the early and late sides span equal delay. The zero-skew code and the counter's start code then move with it.
-- Use a larger base group, which flattens the inverse curve and evens the two sides, with a stronger skew source to win back the reach per code.
-- Use a different release mechanism, whose edge is not set by the charge stored behind the side inverter.
+The discharge at 0.9 V is the clock edge to the slower preamplifier node at half supply in one 10 ns evaluate phase with 10 mV of input. It is at most 1.88 ns at both ends of the common-mode window and at codes 0 and 63, against 10 ns.
 
-## 6. Run
+## 8. Area
 
-The figures come from `.venv/bin/python -m lustrum size --checks`, which writes them to `build/sizing.json`. The figures are those of the run at commit dfc395d, and the same command at that commit in a clean clone under `.ci/run` gave the same checks. The check of the release at code 0 was added two commits later, from the same release figure, and `make test` with it gave the same seven results. Every run is a quick transient on the schematic netlist with the kit's corner models and no mismatch. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
+The area estimate draws the input pair, both latch pairs and both trim arrays with their own generators, each in its guard ring, and the other devices as rows grouped by kind and finger size, each in its ring, and adds 30 % for wiring. The rows are an estimate until the comparator layout exists. The estimate is 3657 um2, of which the two trim arrays of 79 units at 1.5 um are 1069.5 um2 each before the wiring share, because the generator draws each array as one row.
 
-| Run       | Points                                          | Supply | Codes and input                              |
-|-----------|-------------------------------------------------|--------|----------------------------------------------|
-| Trim      | tt 27 C, ss -40 C, fs -40 C, ff 125 C, sf -40 C | 1.2 V  | 0, 31, 32, 63, trip point by bisection       |
-| Release   | ss -40 C, ff 125 C, tt 27 C                     | 1.2 V  | 0, 32, 63 and side B, +10 mV                 |
-| Discharge | ss -40 C, fs -40 C                              | 0.9 V  | 32, +10 mV, one evaluate phase at 50 MHz     |
-| Energy    | tt 27 C                                         | 1.2 V  | 32, +10 mV and -10 mV alternating at 250 MHz |
+## 9. Attempts
+
+Four size sets were run whole by the sizing command and are kept in `lustrum/comparator/attempts.py`. Each is given below as its changes from the first sizing (the sizes of commit e31fd5f, one side trimmed, common mode 0.8 V).
+
+| Attempt       | Sizes changed from the first sizing                                                                                                                                 |
+|---------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `study_g`     | the study's variant G: precharge 2 fingers, trim units 1 um long, latch tail and second buffer 1 finger                                                            |
+| `offset_core` | as `study_g`, with common mode 0.75 V, input pair 2 um fingers, reset devices 2 x 1 um, latch pfets 2 um, latch tail 2 fingers, precharge 3 fingers, static drivers 1 um long |
+| `flat_trim`   | as `offset_core`, with base group 16, precharge 5 fingers, trim units 1.5 um long (chosen)                                                                          |
+| `fast_latch`  | as `flat_trim`, with latch tail 3 fingers, first buffer 1.0 / 0.42 um and second buffer pfet 1.0 um                                                                 |
+
+The figures of the four attempts are listed below. Sigma is over seeds 1 to 30, energy is the worst code, and "none" marks a check whose runs gave no value.
+
+| Attempt       | Sigma (mV) | Budget (mV) | Least reach (mV) | Usable reach (mV) | 3.5 sigma (mV) | Needed step (mV) | Energy tt / ff 125 / fs 125 (fJ) | Delay ss / sf -40 C (ns) | Area (um2) |
+|---------------|------------|-------------|------------------|-------------------|----------------|------------------|----------------------------------|--------------------------|------------|
+| `study_g`     | 27.95      | 21.52       | 27.5 (ss, -40 C) | 17.2 / 14.7       | 97.8           | 4.30             | 178.8 / 277.5 / 303.4            | 1.92 / 1.79              | 2349       |
+| `offset_core` | 4.97       | 6.45        | 30.5 (ss, -40 C) | 14.2 / 14.2       | 17.4           | 1.61             | 288.4 / 397.3 / 419.1            | 1.57 / 1.42              | 2580       |
+| `flat_trim`   | 5.76       | 7.31        | 19.8 (fs, -40 C) | 21.1 / 21.1       | 20.1           | 1.32             | 346.6 / 478.0 / none             | 1.74 / 1.58              | 3657       |
+| `fast_latch`  | 5.08       | none        | none             | none              | 17.8           | none             | 374.4 / none / none              | 1.54 / 1.41              | 3660       |
+
+`study_g` reproduced the study's figures on the project's own checks and showed the latch pfet pair setting 19.7 mV of its 21.5 mV budget. `offset_core` sized the core for offset and cut the sigma by a factor of 5.6, but its trim curve was too steep at the ends, so its usable reach fell short of 3.5 sigma. `flat_trim` flattened the curve with a base group of 16 and won the reach back with a larger precharge switch, and meets every offset and reach check. `fast_latch` took 200 ps off the delay at ss, -40 C, but its latch at ff and fs, 125 C and at two codes of the sweep stayed undecided for more than 6 ns within 0.05 mV of the trip point, so the trim bench printed no reach there and the sweep failed. It is not chosen.
+
+Before these attempts, exploratory runs from a scratch script that is not kept tried other common modes (0.65 to 0.8 V), reset devices of 4 x 1 um, latch pfets 0.7 um long, side inverter pfets 1.5 to 2 um wide and 0.4 to 0.7 um long, base groups of 8 and 12, and a tail of 3 and 4 fingers. Their figures are not quoted here, and they led to the sets above.
+
+## 10. Unmet Checks
+
+**Energy.** No attempt came within 150 fJ at any of the three points, and the sizes that meet the offset checks draw more than the others. At tt, 27 C the precharge switches and the latch tail draw 113 and 102 fJ, against 40 and 30 fJ of budget. The precharge share is mostly the current that flows through the held switches and the input pair from the tail's turn-on to each side's release, and the latch share is the current of the latch tail through the reset devices until DA and DB fall. Both grow with the release delay, and the trim needs that delay. The reach comes from a large precharge gate that keeps the release from being set by the charge stored behind the side inverter, and the same gate is charged every cycle. The untrimmed core of the architecture (Section 5.4) already draws 127.5 fJ at fs, 125 C, which leaves about 22 fJ for the release path, while the release group alone drew 29 to 85 fJ in every attempt. The 150 fJ bound is therefore out of reach in this topology at any size that meets the offset checks. The tail timing of the architecture (Section 5.4) would remove part of the held-switch current, but not the latch tail's share, and it is not built.
+
+**Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.24 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all, because the slow pfets release the large precharge gates late. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
+
+**Area.** The two trim arrays are drawn as single rows of 79 units 1.5 um long, 1069.5 um2 each, so the estimate is 3657 um2. `offset_core`, with 67 units 1 um long, estimated 2580 um2, and `study_g` 2349 um2. A smaller array loses the flat curve that the offset range needs. Folding each array into two rows in the generator would cut the ring and dummy overhead, and is left to the comparator layout.
+
+## 11. Runs
+
+The figures of Sections 2 to 9 come from the command below at commit b0149ea, except the delay at fs, 125 C, which that commit did not run and which comes from `make test` at the commit that added it, one command for each attempt, run four at a time on 8 cores with two parallel runs each. Each took 12 to 15 minutes.
+
+```
+.venv/bin/python -m lustrum size --checks --attempt NAME --workers 2
+```
+
+The chosen sizes are `flat_trim`, so `python -m lustrum size --checks` (run by `make test`) repeats its figures into `build/sizing.json`. Every run is a transient on the schematic netlist with the kit's corner models, and the mismatch runs load the tt_mm section with a fixed seed. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
+
+| Run       | Points                                                  | Supply | Codes and input                                               |
+|-----------|---------------------------------------------------------|--------|---------------------------------------------------------------|
+| Trim      | every corner at -40, 27 and 125 C                       | 1.2 V  | 0, 31, 32, 63, trip point by bisection to 0.05 mV             |
+| Sweep     | tt, 27 C                                                | 1.2 V  | all 64 codes in 8 parallel runs, trip point by bisection      |
+| Offset    | tt, 27 C, seeds 1 to 30                                 | 1.2 V  | 32, trip point by bisection                                   |
+| Budget    | tt, 27 C, one run per group and one unshifted           | 1.2 V  | 32, trip point by bisection                                   |
+| Energy    | tt 27 C, ff 125 C, fs 125 C, split and single supply    | 1.2 V  | 0, 31, 32, 63, 10 mV either side of the trip point, 250 MHz   |
+| Delay     | ss -40 C, sf -40 C, fs 125 C                            | 1.2 V  | 0, 32, 63, 5 mV either side of the trip point                 |
+| Discharge | ss -40 C, fs -40 C, both ends of the common-mode window | 0.9 V  | 0 and 63, 10 mV, one evaluate phase at 50 MHz                 |
