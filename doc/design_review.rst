@@ -526,11 +526,11 @@ the sizing report.
 7. Review of Both-Sided Trim
 ============================
 
-The change of the trim to both sides (architecture, Section 5.2) was reviewed
-once against the specification and the plan, with short schematic runs of
-the study's variant G (Design Review of the Architecture, Section 5). Its
-findings are listed below with the test or run of this sizing that covers
-them.
+The change of the trim to both sides (architecture, Section 5.2) was given
+to one further review that saw only the specification, the plan and the
+study, and ran short schematic simulations of the study's variant G (Design
+Review of the Architecture, Section 5). Its findings are listed below with
+the test or run of this sizing that covers them.
 
 .. list-table::
    :header-rows: 1

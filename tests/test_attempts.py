@@ -24,6 +24,11 @@ def test_every_attempt_builds_and_the_chosen_sizes_are_an_attempt():
     assert attempts.ATTEMPTS[attempts.CHOSEN] == sizing.SIZES
 
 
+def test_the_chosen_common_mode_is_the_decks_rule():
+    # every deck carries COMMON_MODE_V in its vcm line (test_sizing ties them)
+    assert sizing.SIZES["common_mode_v"] == runs.COMMON_MODE_V
+
+
 def test_a_misspelled_size_does_not_build():
     sizes = dict(sizing.SIZES, static_len=1.0)
     with pytest.raises(KeyError, match="static_len"):

@@ -7,7 +7,7 @@ import math
 import statistics
 from pathlib import Path
 
-from lustrum.comparator import pelgrom, runs
+from lustrum.comparator import attempts, pelgrom, runs
 from lustrum.comparator.equations import (denob, energy_fj, fom_fj, lsb_mv, number,  # noqa: F401
                                           offset_sigma_mv)
 from lustrum.comparator.report import Check, finite, plain, write_report
@@ -23,44 +23,14 @@ ATTEMPT_REPORTS = ROOT / "build" / "attempts"
 # ==============================================================================
 # Chosen sizes
 # ==============================================================================
-# Widths and lengths in um, one finger each unless a count is given. The input
-# pair, reset devices and latch pfets are sized for offset at a 0.75 V common
-# mode. The precharge switch is large against the charge stored behind the
-# side inverter, and the base group of 16 flattens the trim curve (see the
-# Comparator Sizing report). The static bit drivers are 1 um long, because
-# at 125 C short ones leak about 20 fJ a decision.
+# Widths and lengths in um, one finger each unless a count is given. The
+# chosen sizes are one recorded attempt, so that no size is typed twice. The
+# input pair, reset devices and latch pfets are sized for offset at a 0.75 V
+# common mode. The precharge switch is large against the charge stored
+# behind the side inverter, and the base group of 16 flattens the trim curve
+# (see the Comparator Sizing report).
 
-SIZES = {
-    "l":                  0.35,
-    "pair_w":             2.0,
-    "pair_l":             0.5,
-    "pair_units":         2,
-    "tail_w":             1.0,
-    "tail_fingers":       2,
-    "precharge_w":        2.0,
-    "precharge_fingers":  5,
-    "clock_n_w":          1.0,
-    "clock_p_w":          2.0,
-    "clock_fingers":      1,
-    "side_n_w":           0.42,
-    "side_p_w":           1.0,
-    "array_w":            0.42,
-    "array_l":            1.5,
-    "array_base":         16,
-    "low_w":              0.42,
-    "static_l":           1.0,
-    "latch_n_w":          1.0,
-    "latch_p_w":          2.0,
-    "latch_units":        1,
-    "latch_tail_w":       1.0,
-    "latch_tail_fingers": 2,
-    "reset_w":            1.0,
-    "reset_fingers":      2,
-    "buffer_n_w":         0.42,
-    "buffer_p_w":         0.84,
-    "buffer_fingers":     1,
-    "common_mode_v":      COMMON_MODE_V,
-}
+SIZES = dict(attempts.ATTEMPTS[attempts.CHOSEN])
 
 # ==============================================================================
 # Bounds
