@@ -73,6 +73,11 @@ FAST_LATCH = dict(FLAT_TRIM, **{
     "buffer_p_w":         1.0,
 })
 
+# the flat trim with the side inverters' pfets, the largest share of the
+# offset budget, twice and four times as wide
+WIDE_SIDE = dict(FLAT_TRIM, side_p_w=2.0)
+WIDER_SIDE = dict(FLAT_TRIM, side_p_w=4.0)
+
 # the attempt whose sizes are the chosen SIZES of sizing.py
 CHOSEN = "flat_trim"
 
@@ -81,4 +86,6 @@ ATTEMPTS = {
     "offset_core": dict(FIRST_SIZING, **OFFSET_CORE),
     "flat_trim":   dict(FIRST_SIZING, **FLAT_TRIM),
     "fast_latch":  dict(FIRST_SIZING, **FAST_LATCH),
+    "wide_side":   dict(FIRST_SIZING, **WIDE_SIDE),
+    "wider_side":  dict(FIRST_SIZING, **WIDER_SIDE),
 }

@@ -15,10 +15,28 @@ class SimulationError(RuntimeError):
     pass
 
 
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech"
+
+
 def models():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    path = kit() / "combined/sky130.lib.spice"
     if not path.is_file():
         raise SimulationError(f"no model library at {path}")
+    return path
+
+
+def init():
+    """The kit's ngspice settings, which every run of the kit's models takes.
+
+    They select the compatibility mode (ngbehavior=hsa) in which the kit's
+    models read nf and W. The mode also sets the order in which the mismatch
+    parameters are drawn, so a run without it gives other samples for the
+    same seed than signoff's runs do.
+    """
+    path = kit() / "ngspice/spinit"
+    if not path.is_file():
+        raise SimulationError(f"no ngspice settings at {path}")
     return path
 
 
@@ -37,8 +55,9 @@ def run(deck, folder, cells=(), corner="tt", temp=27, vdd=1.2, seed=None, params
     """Run a deck with the kit's models in `folder`; returns the figures.
 
     The deck's first line is its title. Models, temperature, supply, cells and
-    other parameters go in after it, as signoff would put them. With a seed the
-    mismatch section of the corner is loaded. Any error line, a non-zero exit
+    other parameters go in after it, as signoff would put them, and the kit's
+    ngspice settings go in the folder's .spiceinit. With a seed the mismatch
+    section of the corner is loaded. Any error line, a non-zero exit
     or a time-out raises SimulationError.
     """
     if corner not in CORNERS:
@@ -48,6 +67,8 @@ def run(deck, folder, cells=(), corner="tt", temp=27, vdd=1.2, seed=None, params
     lines = Path(deck).read_text().splitlines() if isinstance(deck, Path) else deck.splitlines()
     section = f"{corner}_mm" if seed is not None else corner
     header = [f".lib {models()} {section}", f".temp {temp}", f".param vdd={vdd}"]
+    # ngspice reads .spiceinit from the folder that it runs in
+    (folder / ".spiceinit").write_text(init().read_text())
     # given parameters go after the deck's own, which they override
     overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
     body = lines[1:]

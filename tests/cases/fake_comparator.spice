@@ -1,27 +1,52 @@
 * ==============================================================================
 * fake_comparator.spice    Behavioural comparator with a known trip point
 * ==============================================================================
-* Decides while CLK is high, OUTP high when INP - INN is above the trip
-* point. The trip point is early * (32 - code) mV for the codes below 32 and
-* late * (32 - code) mV from code 32 up, so every figure of the trim bench
-* can be worked out by hand. Every code from 32 up trips carry mV higher,
-* which plants a fault at the MSB carry, and every code trips offset mV
-* higher, as a systematic offset would. With stuck = 1 neither output ever
-* rises.
+* Decides while CLK is above half the supply, OUTP high when INP - INN is
+* above the trip point. The trip point is early * (32 - code) mV for the codes
+* below 32 and late * (32 - code) mV from code 32 up, so every figure of the
+* trim and offset benches can be worked out by hand. Every code from 32 up
+* trips carry mV higher, which plants a fault at the MSB carry, and every code
+* trips offset mV higher, as a systematic offset would. With stuck = 1 neither
+* output ever rises.
+*
+* Each output is charged from an ideal step through a behavioural resistor
+* into cint and the testbench's 10 fF, so its delay from the clock crossing
+* half the supply is r (cint + 10 fF) ln 2, with r = routp for OUTP and routn
+* for OUTN, each times 1 + tilt (code - 32) / 32. CCLK loads the CLK pin, which
+* then takes cclk VDD^2 per decision, and a behavioural load from VDD to VSS
+* draws v(VDD) / rleak times 1 + etilt (code - 32) / 32. The outputs draw
+* nothing from VDD. The defaults leave the outputs practically ideal.
 
 .param early  = 0.5
 .param late   = 0.2
 .param carry  = 0
 .param offset = 0
 .param stuck  = 0
+.param routp  = 1
+.param routn  = 1
+.param tilt   = 0
+.param cint   = 1f
+.param cclk   = 1f
+.param rleak  = 1e12
+.param etilt  = 0
 
 .subckt comparator VDD VSS CLK INP INN OUTP OUTN TRIM_5 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0
 BCODE code 0 V = (v(TRIM_0) > 0.6) + 2 * (v(TRIM_1) > 0.6) + 4 * (v(TRIM_2) > 0.6)
 + + 8 * (v(TRIM_3) > 0.6) + 16 * (v(TRIM_4) > 0.6) + 32 * (v(TRIM_5) > 0.6)
 BTRIP trip 0 V = 1e-3 * ((32 - v(code)) * (v(code) < 31.5 ? early : late)
 + + (v(code) > 31.5 ? carry : 0) + offset)
-BP OUTP 0 V = (1 - stuck) * v(VDD) * (v(CLK) > 0.6) * (v(INP) - v(INN) > v(trip))
-BN OUTN 0 V = (1 - stuck) * v(VDD) * (v(CLK) > 0.6) * (v(INP) - v(INN) <= v(trip))
+BP drivep 0 V = (1 - stuck) * v(VDD) * (v(CLK) > 0.5 * v(VDD)) * (v(INP) - v(INN) > v(trip))
+BN driven 0 V = (1 - stuck) * v(VDD) * (v(CLK) > 0.5 * v(VDD)) * (v(INP) - v(INN) <= v(trip))
 RCODE code 0 1meg
 RTRIP trip 0 1meg
+
+* outputs behind code-dependent resistors
+BRP drivep OUTP I = (v(drivep) - v(OUTP)) / (routp * (1 + tilt * (v(code) - 32) / 32))
+BRN driven OUTN I = (v(driven) - v(OUTN)) / (routn * (1 + tilt * (v(code) - 32) / 32))
+CP OUTP VSS {cint}
+CN OUTN VSS {cint}
+
+* clock pin and supply loads
+CCLK CLK VSS {cclk}
+BLEAK VDD VSS I = v(VDD) / rleak * (1 + etilt * (v(code) - 32) / 32)
 .ends

@@ -1,0 +1,206 @@
+# ==============================================================================
+# test_benches.py    Delay, energy and offset benches on a known comparator
+# ==============================================================================
+# The behavioural comparator of tests/cases/fake_comparator.spice has a trip
+# point, output delay, clock load and supply load that are worked out by hand
+# in each case below.
+
+import math
+import re
+
+import pytest
+
+from lustrum.comparator import spice
+from spice import ROOT
+
+BENCHES = ROOT / "benches"
+FAKE = (ROOT / "tests" / "cases" / "fake_comparator.spice").read_text()
+VDD = 1.2
+BENCH_LOAD = 10e-15
+STEP_MV = 1000 * 0.4001 / 2**13
+DELAYS = ("delay_5mv_ns", "delay_1mv_ns", "delay_10mv_ns", "delay_50mv_ns")
+ENERGIES = ("energy_fj", "clock_fj")
+OFFSETS = ("offset_mv", "offset_31_mv", "ramp_offset_mv", "ramp_band_mv")
+
+
+def fake(**values):
+    text = FAKE
+    for name, value in values.items():
+        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
+                              flags=re.M)
+        assert count == 1, f"the fake comparator has no parameter {name}"
+    return text
+
+
+def run(bench, folder, deck=None, **values):
+    return spice.run(deck or BENCHES / f"{bench}.sp", folder, cells=[fake(**values)])
+
+
+def printed(found, names):
+    return [name for name, _ in found if name in names]
+
+
+def rc_ns(resistance, capacitance=1e-15):
+    return 1e9 * resistance * (capacitance + BENCH_LOAD) * math.log(2)
+
+
+def planted(bench, millivolts):
+    """The bench with a source of `millivolts` in series with its INP pin."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    text, count = re.subn(r"^XDUT vdd vss clk inp ", "XDUT vdd vss clk inplant ", text, flags=re.M)
+    assert count == 1
+    return text.replace("\n.control\n", f"\nVPLANT inplant inp {millivolts}m\n.control\n", 1)
+
+
+# ==============================================================================
+# Delay
+# ==============================================================================
+
+@pytest.mark.parametrize("rout", [20e3, 40e3])
+def test_delay_is_the_rc_of_the_rising_output(tmp_path, rout):
+    # 20 kOhm * 11 fF * ln 2 = 152.5 ps; 40 kOhm doubles it
+    found = run("delay", tmp_path, routp=rout, routn=rout)
+    for name in DELAYS:
+        assert spice.figure(found, name) == pytest.approx(rc_ns(rout), abs=0.01)
+
+
+@pytest.mark.parametrize("routp, routn", [(20e3, 40e3), (40e3, 20e3)])
+def test_delay_at_5mv_is_the_worse_sign_in_either_order(tmp_path, routp, routn):
+    found = run("delay", tmp_path, routp=routp, routn=routn)
+    assert spice.figure(found, "delay_5mv_ns") == pytest.approx(rc_ns(40e3), abs=0.01)
+    # the other drives are taken above the trip point only, so OUTP's
+    assert spice.figure(found, "delay_10mv_ns") == pytest.approx(rc_ns(routp), abs=0.01)
+
+
+@pytest.mark.parametrize("tilt, worst", [
+    # r at code 0 is 20k * 0.5, at code 63 20k * (1 + 0.5 * 31 / 32)
+    (0.5, 20e3 * (1 + 0.5 * 31 / 32)),
+    (-0.5, 20e3 * 1.5),
+])
+def test_delay_is_the_worst_code_in_either_order(tmp_path, tilt, worst):
+    found = run("delay", tmp_path, routp=20e3, routn=20e3, tilt=tilt)
+    assert spice.figure(found, "delay_5mv_ns") == pytest.approx(rc_ns(worst), abs=0.01)
+
+
+def test_delay_of_a_stuck_comparator_prints_nothing(tmp_path):
+    found = run("delay", tmp_path, stuck=1)
+    assert printed(found, DELAYS) == []
+    assert "does not decide" in (tmp_path / "run.out").read_text()
+
+
+def test_delay_beyond_the_window_prints_nothing(tmp_path):
+    # trip(0) = 32 * 7 = 224 mV lies outside the 200 mV window
+    found = run("delay", tmp_path, early=7.0)
+    assert printed(found, DELAYS) == []
+
+
+def test_delay_past_6ns_prints_nothing(tmp_path):
+    # 1 MOhm * 11 fF = 11 ns: the search itself sees no decision within 6 ns
+    found = run("delay", tmp_path, routp=1e6, routn=1e6)
+    assert printed(found, DELAYS) == []
+
+
+def test_delay_longer_than_the_evaluate_phase_is_still_read(tmp_path):
+    # 300 kOhm * 11 fF * ln 2 = 2.29 ns, past the 2 ns phase of 250 MHz
+    found = run("delay", tmp_path, routp=300e3, routn=300e3)
+    assert spice.figure(found, "delay_5mv_ns") == pytest.approx(rc_ns(300e3), abs=0.02)
+
+
+# ==============================================================================
+# Energy
+# ==============================================================================
+
+@pytest.mark.parametrize("cclk", [100e-15, 200e-15])
+def test_clock_energy_is_c_vdd_squared(tmp_path, cclk):
+    # 100 fF * 1.44 V^2 = 144 fJ a decision, and nothing from VDD
+    found = run("energy", tmp_path, cclk=cclk)
+    expected = 1e15 * cclk * VDD**2
+    assert spice.figure(found, "clock_fj") == pytest.approx(expected, rel=0.03)
+    assert spice.figure(found, "energy_fj") == pytest.approx(expected, rel=0.03)
+
+
+def test_supply_energy_is_counted_over_two_cycles_per_two_decisions(tmp_path):
+    # 1.44 V^2 / 48 kOhm * 4 ns = 120 fJ a decision from VDD, plus 144 fJ at CLK
+    found = run("energy", tmp_path, cclk=100e-15, rleak=48e3)
+    assert spice.figure(found, "energy_fj") == pytest.approx(264.0, rel=0.03)
+    assert spice.figure(found, "clock_fj") == pytest.approx(144.0, rel=0.03)
+
+
+@pytest.mark.parametrize("etilt, worst", [
+    # VDD's share at code 63 is 120 * (1 + 0.5 * 31 / 32), at code 0 120 * 1.5
+    (0.5, 120.0 * (1 + 0.5 * 31 / 32)),
+    (-0.5, 120.0 * 1.5),
+])
+def test_energy_is_the_worst_code_in_either_order(tmp_path, etilt, worst):
+    found = run("energy", tmp_path, cclk=1e-15, rleak=48e3, etilt=etilt)
+    assert spice.figure(found, "energy_fj") == pytest.approx(worst + 1.44, rel=0.03)
+
+
+def test_energy_of_a_stuck_comparator_prints_nothing(tmp_path):
+    found = run("energy", tmp_path, stuck=1, cclk=100e-15)
+    assert printed(found, ENERGIES) == []
+
+
+def test_energy_of_cycles_that_do_not_decide_prints_nothing(tmp_path):
+    # 300 kOhm * 11 fF = 3.3 ns: the search decides within 6 ns, but an output
+    # reaches 0.53 V, below half the supply, 1.9 ns into a 250 MHz phase
+    found = run("energy", tmp_path, routp=300e3, routn=300e3)
+    assert printed(found, ENERGIES) == []
+
+
+# ==============================================================================
+# Offset
+# ==============================================================================
+
+@pytest.mark.parametrize("offset", [3.0, -4.0])
+def test_offset_is_the_trip_point_at_code_32(tmp_path, offset):
+    # trip(32) = offset, trip(31) = early + offset
+    found = run("offset", tmp_path, offset=offset)
+    assert spice.figure(found, "offset_mv") == pytest.approx(offset, abs=STEP_MV)
+    assert spice.figure(found, "offset_31_mv") == pytest.approx(0.5 + offset, abs=STEP_MV)
+    # the ramp reads the input at the clock edge, 1.98 ns before the read
+    assert spice.figure(found, "ramp_offset_mv") == pytest.approx(offset, abs=0.06)
+
+
+@pytest.mark.parametrize("millivolts", [2, -2])
+def test_a_planted_input_offset_moves_both_figures_the_other_way(tmp_path, millivolts):
+    # INP reaches the comparator millivolts higher, so the bench's trip point
+    # lies millivolts lower
+    found = run("offset", tmp_path, deck=planted("offset", millivolts))
+    assert spice.figure(found, "offset_mv") == pytest.approx(-millivolts, abs=STEP_MV)
+    assert spice.figure(found, "ramp_offset_mv") == pytest.approx(-millivolts, abs=0.06)
+
+
+def test_offset_of_a_stuck_comparator_prints_nothing(tmp_path):
+    found = run("offset", tmp_path, stuck=1)
+    assert printed(found, OFFSETS) == []
+
+
+def test_a_ramp_whose_cycles_do_not_decide_prints_nothing(tmp_path):
+    # 300 kOhm * 11 fF = 3.3 ns: the bisection decides within 6 ns, but no
+    # cycle of the ramp reaches half the supply within its 2 ns phase
+    found = run("offset", tmp_path, routp=300e3, routn=300e3)
+    assert printed(found, OFFSETS) == []
+    assert "the ramp does not read low, then high" in (tmp_path / "run.out").read_text()
+
+
+# ==============================================================================
+# Offset on the nominal schematic at tt, 27 C
+# ==============================================================================
+
+def test_ramp_and_bisection_agree_and_follow_a_planted_offset(tmp_path):
+    import concurrent.futures
+
+    from lustrum.comparator import runs, sizing
+    cells = [runs.netlist(sizing.SIZES)]
+    decks = {"nominal": BENCHES / "offset.sp", "planted": planted("offset", 2)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(spice.run, deck, tmp_path / name, cells=cells)
+                   for name, deck in decks.items()}
+        found = {name: future.result() for name, future in futures.items()}
+    nominal, shifted = (spice.figure(found[name], "offset_mv") for name in decks)
+    ramp, ramp_shifted = (spice.figure(found[name], "ramp_offset_mv") for name in decks)
+    assert abs(ramp - nominal) <= 0.3
+    # 2 mV more at the comparator's INP moves the bench's trip point 2 mV down
+    assert shifted - nominal == pytest.approx(-2.0, abs=0.1)
+    assert ramp_shifted - ramp == pytest.approx(-2.0, abs=0.1)
