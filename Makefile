@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-.PHONY: all setup build check sizing signoff test clean
+.PHONY: all setup build check sizing offset-bench signoff test clean
 
 all: build
 
@@ -35,6 +35,10 @@ check: build
 
 sizing: build
 	$(PY) -m lustrum size --checks
+
+# outside CI: the offset bench over the sizing's seeds, against its sigma
+offset-bench: sizing
+	$(PY) -m lustrum size --offset-bench
 
 # the comparator's verdict is OPEN while its rows are held on the schematic
 signoff: build

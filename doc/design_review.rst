@@ -186,8 +186,9 @@ The cases are listed in the table below.
        from the measured delay curve, not from a straight line.
      - Physics shown by ``trim_delay.sp`` at tt and 27 C (Section 4). The
        sizing's sweep of all 64 codes at tt, 27 C checks the largest step
-       over the needed codes, bracketing steps included: 1.319 mV against
-       1.33 mV (met). At other corners the step is not bounded (T4).
+       over the needed codes, bracketing steps included: 1.514 mV against
+       1.33 mV (unmet, with the sigma of the kit's ngspice settings). At
+       other corners the step is not bounded (T4).
    * - S4
      - The TRIM sense stated in the architecture, Section 5.2, is reversed for
        a PMOS array gated directly by the bits.
@@ -409,9 +410,10 @@ project yet, because the comparator is not built.
        applies to the nominal steps. The nominal curve is measured about
        zero input and already holds the systematic offset, so the sizing
        needs it usable over 3.5 sigma either side of zero.
-     - The sizing's checks of the offset range (20.15 mV against 21.12 mV of
-       usable reach on each side, met) and of the largest step over the
-       needed codes (1.319 mV, met), with sigma from 30 mismatch samples.
+     - The sizing's checks of the offset range (23.28 mV against 21.12 mV of
+       usable reach on each side, unmet) and of the largest step over the
+       needed codes (1.514 mV, unmet), with sigma from 30 mismatch samples
+       drawn with the kit's ngspice settings.
 
 The review found these parts sound: energy must be judged at the slowest code
 (a stand-in rose from 66.1 fJ at zero skew to 77.3 fJ at 600 ps), the two
@@ -517,11 +519,16 @@ the sizing report.
      - Over seeds 1 to 12, size sets that differ only in finger counts gave
        sigmas from 3.3 to 8.7 mV, because the netlist's device count moves
        the random draws between devices. With 30 seeds the chosen sizes
-       give 5.76 mV and the offset budget 7.31 mV.
+       give 6.65 mV and the offset budget 7.31 mV. The kit's ngspice
+       settings (compatibility mode hsa) also move the draws: without them
+       the same seeds gave 5.76 mV, and other samples than signoff's runs.
      - minor
-     - The sizing uses seeds 1 to 30 and reports the budget's root sum of
-       squares beside the measured sigma.
-     - The sizing's offset figures.
+     - The sizing uses seeds 1 to 30 with the kit's ngspice settings, as
+       signoff does, and reports the budget's root sum of squares beside
+       the measured sigma.
+     - The sizing's offset figures, and its check of the offset bench's
+       sigma over the same seeds (ratio 1.000, the same trip point at
+       every seed).
 
 7. Review of Both-Sided Trim
 ============================
@@ -552,9 +559,10 @@ the test or run of this sizing that covers them.
      - The sizing finds sigma from 30 mismatch samples of the whole
        comparator and keeps a budget by device group. The second stage and
        the preamplifier's gain into it were sized for offset.
-     - The sizing's offset run: 27.95 mV for variant G and 5.76 mV for the
+     - The sizing's offset run: 27.95 mV for variant G and 6.65 mV for the
        chosen sizes, with a budget of 21.52 and 7.31 mV. The offset range
-       checks are met.
+       checks are unmet by 2.2 mV, and still open (Comparator Sizing,
+       Section 10).
    * - B2
      - Energy was budgeted at tt, 27 C only.
      - Variant G drew 174 fJ at tt, 27 C and 272 to 297 fJ at fs, 125 C,
@@ -563,7 +571,8 @@ the test or run of this sizing that covers them.
      - The 150 fJ bound applies at tt, 27 C and at ff and fs, 125 C, at all
        four codes, split by supply group.
      - The sizing's energy checks (unmet, see Z3). The split matches the
-       single-supply run within 0.0012 % at tt and ff.
+       single-supply run within 0.0012 % at tt and ff. The energy bench
+       judges all 15 points on the schematic (unmet at every point).
    * - B3
      - With both sides trimmed, the residual row does not catch the open-MSB
        fault.
@@ -586,7 +595,7 @@ the test or run of this sizing that covers them.
        offset range, and a base group of 16 flattens the ends.
      - The sizing's sweep of all 64 codes: usable reach +/-21.12 mV out of
        +/-29.82 mV for the chosen sizes, and the largest needed step of
-       1.319 mV (met).
+       1.514 mV (unmet).
    * - B5
      - The CI budget overran its fault line.
      - At 29.5 s a calibrate run, the MSB fault's 40 residual runs take

@@ -47,6 +47,8 @@ def size(args):
         sizes = attempts.ATTEMPTS[args.attempt]
         report = sizing.ATTEMPT_REPORTS / f"{args.attempt}.json"
         folder = sizing.RUNS / args.attempt
+    if args.offset_bench:
+        return offset_bench(sizes, report, folder, args.workers)
     if not args.checks:
         sizing.write_sizes(report, sizes)
         print(f"wrote {report}")
@@ -67,6 +69,24 @@ def size(args):
     failed = runs.failed_runs(results)
     for key, message in failed.items():
         print(f"ERROR sizing run {runs.name(key)} failed: {message}")
+    return 1 if failed else 0
+
+
+def offset_bench(sizes, report, folder, workers):
+    from lustrum.comparator import prediction
+    try:
+        checks, figures, failed = prediction.run(report, sizes, folder, workers)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for item in checks:
+        state = "met  " if item.met else "UNMET"
+        print(f"{state} {item.name}: {item.value:.4g} ({item.kind} {item.bound:g}), {item.note}")
+    for name, number in figures.items():
+        print(f"      {name} = {number:.4g}")
+    for seed, message in failed.items():
+        print(f"ERROR offset bench at seed {seed} failed: {message}")
+    print(f"wrote {report}")
     return 1 if failed else 0
 
 
@@ -103,6 +123,8 @@ def main(argv=None):
     command.set_defaults(run=build)
     command = commands.add_parser("size", help="write build/sizing.json")
     command.add_argument("--checks", action="store_true", help="also run the schematic checks")
+    command.add_argument("--offset-bench", action="store_true",
+                         help="run the offset bench over the sizing's seeds and compare sigmas")
     command.add_argument("--attempt", help="size this attempt instead, into build/attempts")
     command.add_argument("--workers", type=workers, help="parallel runs (default: usable cores)")
     command.set_defaults(run=size)

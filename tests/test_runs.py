@@ -239,3 +239,24 @@ def test_energy_by_group_of_a_known_load(tmp_path):
         assert spice.figure(found, group) == pytest.approx(0.0, abs=0.5)
     assert spice.figure(found, "energy_fj") == pytest.approx(
         spice.figure(found, "clock_fj") + 5.76, rel=0.01)
+
+
+# ==============================================================================
+# The kit's ngspice settings
+# ==============================================================================
+
+TINY = "tiny deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+
+
+def test_every_run_takes_the_kits_compatibility_mode(tmp_path):
+    spice.run(TINY, tmp_path)
+    assert "Compatibility modes selected: hs a" in (tmp_path / "run.out").read_text()
+
+
+def test_a_kit_without_ngspice_settings_fails_the_run(tmp_path, monkeypatch):
+    kit = tmp_path / "kit" / "sky130A" / "libs.tech"
+    (kit / "combined").mkdir(parents=True)
+    (kit / "combined" / "sky130.lib.spice").write_text("* empty\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    with pytest.raises(spice.SimulationError, match="no ngspice settings"):
+        spice.run(TINY, tmp_path / "run")

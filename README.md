@@ -96,7 +96,9 @@ The ports are listed below.
 
 Both sides are trimmed. Side A's PMOS trim array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises and zero skew lies between codes 31 and 32. A calibrating counter must therefore count down when OUTP is high. The trim bench (`benches/trim.sp`) finds the trip point at codes 0, 31, 32 and 63 by bisection and prints `reach_mv`, the lesser of `reach_high_mv` (the trip point at code 0) and `reach_low_mv` (minus the trip point at code 63), and `msb_step_mv`. It prints none of them when the trip points do not fall from code 0 through 31 and 32 to 63, when either end of its window fails to decide, or when a step is undecided. Between codes 31 and 32 it allows one step of its bisection (0.05 mV).
 
-`python -m lustrum size --checks` (run by `make test`) adds the schematic checks of the sizing to `build/sizing.json`: the trim row at its 15 points, a sweep of all 64 codes, the untrimmed offset of 30 mismatch samples with its budget by device group, energy by supply group, delay beyond the trip point, discharge at 0.9 V and an area estimate. A check outside its bound is written as unmet, and a run that fails makes the command exit 1. `--attempt NAME` runs a recorded size set of `lustrum/comparator/attempts.py` into `build/attempts/NAME.json`, and `--workers N` sets the number of parallel runs.
+The delay bench (`benches/delay.sp`) finds the trip point at codes 0, 32 and 63 by the same bisection, then measures the clock edge to the rising output at 1, 5, 10 and 50 mV above each trip point and at 5 mV below it, with the clock held high for up to 6 ns. It prints `delay_5mv_ns`, the worst over the three codes and both signs, and `delay_1mv_ns`, `delay_10mv_ns` and `delay_50mv_ns`, the worst over the codes. The energy bench (`benches/energy.sp`) finds the trip point at codes 0, 31, 32 and 63 to 0.4 mV, runs four cycles at 250 MHz with the input 10 mV above and below it in turn, and counts the last two: the charge from VDD, and the charge into the CLK pin over its rising edges and high phases through a 0 V source at the pin, times the supply, per decision. It prints `energy_fj`, the worst code's figure, and `clock_fj`, that code's share from the pin. The offset bench (`benches/offset.sp`) finds the trip point at codes 31 and 32 by bisection to 0.05 mV and prints `offset_mv` (code 32) and `offset_31_mv`, then moves the input across the decision at code 32 by 0.05 mV a cycle at 250 MHz and prints `ramp_offset_mv`, the input between the last low and the first high decision, and `ramp_band_mv`, the span of input over which the cycles did not decide. Each bench prints none of its figures when a search does not converge, when a decision goes the wrong way or not at all, or when the ramp does not read low and then high. Every own ngspice run of the project takes the kit's ngspice settings (`libs.tech/ngspice/spinit`, compatibility mode hsa) as its `.spiceinit`, as signoff's runs do, so a seed draws the same mismatch sample in both.
+
+`python -m lustrum size --checks` (run by `make test`) adds the schematic checks of the sizing to `build/sizing.json`: the trim row at its 15 points, a sweep of all 64 codes, the untrimmed offset of 30 mismatch samples with its budget by device group, energy by supply group, delay beyond the trip point, discharge at 0.9 V and an area estimate. A check outside its bound is written as unmet, and a run that fails makes the command exit 1. `python -m lustrum size --offset-bench` (run by `make offset-bench`, outside CI, about 3 minutes on 8 cores) runs the offset bench over the sizing's 30 seeds at tt, 27 C and adds to the same file the ratio of its sigma to the sizing's, which must lie between 0.8 and 1.25. `--attempt NAME` runs a recorded size set of `lustrum/comparator/attempts.py` into `build/attempts/NAME.json`, and `--workers N` sets the number of parallel runs.
 
 ## 5. Own Checks
 

@@ -34,7 +34,7 @@ The pair coefficient of the nfet from the Pelgrom fit is A_VT = 7.044 mV um, fit
 | Figure                              | Value     | Basis                                          |
 |-------------------------------------|-----------|------------------------------------------------|
 | Offset sigma of the input pair      | 3.52 mV   | A_VT / sqrt(W L), 8 um by 0.5 um a side        |
-| Offset sigma of the whole comparator| 5.76 mV   | mismatch run, Section 4                        |
+| Offset sigma of the whole comparator| 6.65 mV   | mismatch run, Section 4                        |
 | LSB                                 | 37.5 mV   | 1.2 V full scale, 5 bits                       |
 | dENOB, input pair only              | 0.073 bit | pair sigma against the LSB                     |
 | Ec                                  | 338.4 fJ  | energy run at tt, 27 C, code 32                |
@@ -49,9 +49,9 @@ The checks of the sizing run on the chosen sizes are listed below. Every run is 
 | Check                                        | Value           | Bound        | State | Note                                               |
 |----------------------------------------------|-----------------|--------------|-------|----------------------------------------------------|
 | Least reach over the 15 trim points          | 19.80 mV        | min 18 mV    | met   | at fs, -40 C                                       |
-| Offset range above zero (3.5 sigma)          | 20.15 mV        | max 21.12 mV | met   | bound is the usable reach, codes 5 to 58           |
-| Offset range below zero (3.5 sigma)          | 20.15 mV        | max 21.12 mV | met   | as above                                           |
-| Largest step over the needed codes           | 1.319 mV        | max 1.33 mV  | met   | code 6 to 7, bracketing steps included             |
+| Offset range above zero (3.5 sigma)          | 23.28 mV        | max 21.12 mV | unmet | bound is the usable reach, codes 5 to 58           |
+| Offset range below zero (3.5 sigma)          | 23.28 mV        | max 21.12 mV | unmet | as above                                           |
+| Largest step over the needed codes           | 1.514 mV        | max 1.33 mV  | unmet | code 3 to 4, bracketing steps included             |
 | Energy at tt, 27 C                           | 346.6 fJ        | max 150 fJ   | unmet | worst at codes 0 and 63                            |
 | Energy at ff, 125 C                          | 478.0 fJ        | max 150 fJ   | unmet | worst at code 63                                   |
 | Energy at fs, 125 C                          | no value        | max 150 fJ   | unmet | 0 of 2 decisions within the phase at every code    |
@@ -62,12 +62,15 @@ The checks of the sizing run on the chosen sizes are listed below. Every run is 
 | Preamplifier discharge at 0.9 V, ss, -40 C   | 1.832 ns        | max 10 ns    | met   | common mode 0.70 V, code 63                        |
 | Preamplifier discharge at 0.9 V, fs, -40 C   | 1.877 ns        | max 10 ns    | met   | common mode 0.70 V, code 63                        |
 | Area estimate                                | 3657 um2        | max 2000 um2 | unmet | the two trim arrays are 2139 um2 of it             |
+| Offset bench sigma over the predicted sigma  | 1.000           | 0.8 to 1.25  | met   | 30 seeds, same trip points seed by seed            |
 
-Seven checks are unmet. Energy, delay and area were missed by every attempt of Section 9, and Section 10 gives the reasons. The offset range and the largest needed step are met with little margin, and the budget of Section 4 predicts a larger sigma than the mismatch run, so these two checks are close to their bounds.
+Ten checks are unmet. Energy, delay and area were missed by every attempt of Section 9, and Section 10 gives the reasons. The offset range and the largest needed step were met at commit b0149ea with a sigma of 5.76 mV, from mismatch runs that did not take the kit's ngspice settings. Run with those settings, as signoff runs every deck, the same 30 seeds draw other samples, whose sigma is 6.65 mV, and both checks are missed (Section 4).
 
 ## 4. Offset
 
-The untrimmed trip point at code 32 was found for mismatch samples with seeds 1 to 30 at tt, 27 C. Their sample standard deviation is 5.76 mV, and their mean is +1.23 mV. The nominal trip point at code 32 is -0.17 mV, so the systematic offset is small. A sample's trip point at code c is the nominal trip point at c plus its own offset, so the nominal curve must be usable over 3.5 sigma either side of zero input, or 20.15 mV. The curve is measured about zero input, so it already holds the systematic offset and the check does not add it a second time. The largest sample offset is +12.04 mV (seed 20).
+The untrimmed trip point at code 32 was found for mismatch samples with seeds 1 to 30 at tt, 27 C. Their sample standard deviation is 6.65 mV, and their mean is -0.66 mV. The nominal trip point at code 32 is -0.17 mV, so the systematic offset is small. A sample's trip point at code c is the nominal trip point at c plus its own offset, so the nominal curve must be usable over 3.5 sigma either side of zero input, or 23.28 mV. The curve is measured about zero input, so it already holds the systematic offset and the check does not add it a second time. The samples range from -15.95 to +14.09 mV.
+
+Every run of the sizing now takes the kit's ngspice settings (`libs.tech/ngspice/spinit`, which selects the compatibility mode hsa) as its `.spiceinit`, as signoff does for its own runs. The mode does not move the nominal figures: the trim reach at every point and the energy and delay figures are the same to the printed digits. It does change the order in which the mismatch parameters are drawn, so a seed gives another sample. The runs of commit b0149ea, without the settings, gave 5.76 mV over the same 30 seeds, and signoff's own mismatch runs of the offset bench gave other trip points for the same seeds than those runs did. Both are samples of the same spread, 15 % apart where 30 samples leave each uncertain by about 13 %, but only the draw with the kit's settings is the one that signoff's residual row will run, so the sizing takes it.
 
 The offset budget shifts the gate of side A's devices in one matched group by 10 mV, finds the trip point at code 32 at tt, 27 C, and multiplies the sensitivity by the group's pair threshold sigma from the Pelgrom fit. The shares are listed below.
 
@@ -83,7 +86,7 @@ The offset budget shifts the gate of side A's devices in one matched group by 10
 | Side inverter nfet        | 0.000               | 18.37            | 0.00       |
 | Root sum of squares       |                     |                  | 7.31       |
 
-The input pair's sensitivity of -1.001 agrees with the hand value of -1, since a 10 mV stronger side A input device moves the trip point down by 10 mV. The budget's root sum of squares is 7.31 mV, 1.27 times the measured sigma. The budget holds threshold shifts only, and 30 samples leave the measured sigma uncertain by about 13 %, so the two agree within what either can tell. With 7.31 mV the offset range would be 25.6 mV, beyond the usable reach. The side inverter's pfet now has the largest share, because the trim is a release timing and a threshold shift of that device moves the release like a code change. A larger side pfet was tried in the exploratory runs and cut the reach by half, because the charge stored behind it then sets the release (Section 10).
+The input pair's sensitivity of -1.001 agrees with the hand value of -1, since a 10 mV stronger side A input device moves the trip point down by 10 mV. The budget's root sum of squares is 7.31 mV, 1.10 times the measured sigma. The budget holds threshold shifts only, and 30 samples leave the measured sigma uncertain by about 13 %, so the two agree within what either can tell. The side inverter's pfet now has the largest share, because the trim is a release timing and a threshold shift of that device moves the release like a code change. The attempts `wide_side` and `wider_side` of Section 9 widen it to 2 and 4 um. They cut its share to 1.92 and 0.91 mV and the sigma to 5.15 and 4.87 mV, but the least reach fell to 11.6 and 6.3 mV, because the charge stored behind the wider device then sets the release (Section 10).
 
 ## 5. Trim Curve
 
@@ -139,7 +142,7 @@ The area estimate draws the input pair, both latch pairs and both trim arrays wi
 
 ## 9. Attempts
 
-Four size sets were run whole by the sizing command and are kept in `lustrum/comparator/attempts.py`. Each is given below as its changes from the first sizing (the sizes of commit e31fd5f, one side trimmed, common mode 0.8 V).
+Six size sets were run whole by the sizing command and are kept in `lustrum/comparator/attempts.py`. Each is given below as its changes from the first sizing (the sizes of commit e31fd5f, one side trimmed, common mode 0.8 V).
 
 | Attempt       | Sizes changed from the first sizing                                                                                                                                 |
 |---------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------|
@@ -147,31 +150,39 @@ Four size sets were run whole by the sizing command and are kept in `lustrum/com
 | `offset_core` | as `study_g`, with common mode 0.75 V, input pair 2 um fingers, reset devices 2 x 1 um, latch pfets 2 um, latch tail 2 fingers, precharge 3 fingers, static drivers 1 um long |
 | `flat_trim`   | as `offset_core`, with base group 16, precharge 5 fingers, trim units 1.5 um long (chosen)                                                                          |
 | `fast_latch`  | as `flat_trim`, with latch tail 3 fingers, first buffer 1.0 / 0.42 um and second buffer pfet 1.0 um                                                                 |
+| `wide_side`   | as `flat_trim`, with side inverter pfets 2 um wide                                                                                                                  |
+| `wider_side`  | as `flat_trim`, with side inverter pfets 4 um wide                                                                                                                  |
 
-The figures of the four attempts are listed below. Sigma is over seeds 1 to 30, energy is the worst code, and "none" marks a check whose runs gave no value.
+The figures of the six attempts are listed below. Sigma is over seeds 1 to 30, energy is the worst code, and "none" marks a check whose runs gave no value. The first four were run at commit b0149ea without the kit's ngspice settings, so their sigma, 3.5 sigma and needed step come from other samples of the same seeds (Section 4). `flat_trim` was run again with the settings, and its row gives both. The last two were run with the settings from the start.
 
 | Attempt       | Sigma (mV) | Budget (mV) | Least reach (mV) | Usable reach (mV) | 3.5 sigma (mV) | Needed step (mV) | Energy tt / ff 125 / fs 125 (fJ) | Delay ss / sf -40 C (ns) | Area (um2) |
 |---------------|------------|-------------|------------------|-------------------|----------------|------------------|----------------------------------|--------------------------|------------|
 | `study_g`     | 27.95      | 21.52       | 27.5 (ss, -40 C) | 17.2 / 14.7       | 97.8           | 4.30             | 178.8 / 277.5 / 303.4            | 1.92 / 1.79              | 2349       |
 | `offset_core` | 4.97       | 6.45        | 30.5 (ss, -40 C) | 14.2 / 14.2       | 17.4           | 1.61             | 288.4 / 397.3 / 419.1            | 1.57 / 1.42              | 2580       |
-| `flat_trim`   | 5.76       | 7.31        | 19.8 (fs, -40 C) | 21.1 / 21.1       | 20.1           | 1.32             | 346.6 / 478.0 / none             | 1.74 / 1.58              | 3657       |
+| `flat_trim`   | 6.65 (5.76 without the settings) | 7.31 | 19.8 (fs, -40 C) | 21.1 / 21.1   | 23.3 (20.1)    | 1.51 (1.32)      | 346.6 / 478.0 / none             | 1.74 / 1.58              | 3657       |
 | `fast_latch`  | 5.08       | none        | none             | none              | 17.8           | none             | 374.4 / none / none              | 1.54 / 1.41              | 3660       |
+| `wide_side`   | 5.15       | 5.43        | 11.6 (ss, -40 C) | 17.2 / 17.2       | 18.0           | 1.37             | 322.7 / 449.3 / 469.9            | 1.57 / 1.43              | 3659       |
+| `wider_side`  | 4.87       | 5.08        | 6.3 (ss, -40 C)  | 14.3 / 14.3       | 17.0           | 1.37             | 324.1 / 452.6 / 474.7            | 1.53 / 1.38              | 3704       |
 
 `study_g` reproduced the study's figures on the project's own checks and showed the latch pfet pair setting 19.7 mV of its 21.5 mV budget. `offset_core` sized the core for offset and cut the sigma by a factor of 5.6, but its trim curve was too steep at the ends, so its usable reach fell short of 3.5 sigma. `flat_trim` flattened the curve with a base group of 16 and won the reach back with a larger precharge switch, and meets every offset and reach check. `fast_latch` took 200 ps off the delay at ss, -40 C, but its latch at ff and fs, 125 C and at two codes of the sweep stayed undecided for more than 6 ns within 0.05 mV of the trip point, so the trim bench printed no reach there and the sweep failed. It is not chosen.
+
+`wide_side` and `wider_side` answer the rerun of `flat_trim` with the kit's settings, which missed the offset range by 2.2 mV. They widen the side inverters' pfets, the largest share of the budget. The sigma fell by 23 and 27 %, and the faster release took 170 and 210 ps off the delay at ss, -40 C and let fs, 125 C decide within the evaluate phase, in 1.91 and 1.86 ns. But the reach fell faster than the sigma: the least reach dropped to 11.6 and 6.3 mV at ss, -40 C, below the 18 mV bound, and the usable reach to 17.2 and 14.3 mV, below the new offset range. Neither is chosen, and `flat_trim` stays, because it is the only attempt that meets the least reach.
 
 Before these attempts, exploratory runs from a scratch script that is not kept tried other common modes (0.65 to 0.8 V), reset devices of 4 x 1 um, latch pfets 0.7 um long, side inverter pfets 1.5 to 2 um wide and 0.4 to 0.7 um long, base groups of 8 and 12, and a tail of 3 and 4 fingers. Their figures are not quoted here, and they led to the sets above.
 
 ## 10. Unmet Checks
 
+**Offset range and needed step.** With the kit's settings the offset range of `flat_trim` is 23.28 mV against a usable reach of 21.12 mV, and the largest step it needs is 1.51 mV, from code 3 to 4. The usable reach ends where the steps near codes 0 and 63 pass 1.33 mV, and the steps there are large because few units are on at one side, so the reach at those codes is spent on steps that calibration cannot use. Every lever tried moves the usable reach and the sigma together: the base group of 16 flattened the ends and cost reach per code (`offset_core` to `flat_trim`), and the wider side pfets cut the sigma by a quarter and the reach by a half (`wide_side`, `wider_side`). The nearest attempt, `wide_side`, misses by 0.8 mV and loses the least reach. The side pfet's share can only come down without that loss if the charge stored between the array and the side pfet is kept small against the precharge gate while the pfet grows, for example with a longer rather than a wider device. That was not tried, and the checks stay unmet at their best values.
+
 **Energy.** No attempt came within 150 fJ at any of the three points, and the sizes that meet the offset checks draw more than the others. At tt, 27 C the precharge switches and the latch tail draw 113 and 102 fJ, against 40 and 30 fJ of budget. The precharge share is mostly the current that flows through the held switches and the input pair from the tail's turn-on to each side's release, and the latch share is the current of the latch tail through the reset devices until DA and DB fall. Both grow with the release delay, and the trim needs that delay. The reach comes from a large precharge gate that keeps the release from being set by the charge stored behind the side inverter, and the same gate is charged every cycle. The untrimmed core of the architecture (Section 5.4) already draws 127.5 fJ at fs, 125 C, which leaves about 22 fJ for the release path, while the release group alone drew 29 to 85 fJ in every attempt. The 150 fJ bound is therefore out of reach in this topology at any size that meets the offset checks. The tail timing of the architecture (Section 5.4) would remove part of the held-switch current, but not the latch tail's share, and it is not built.
 
-**Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.24 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all, because the slow pfets release the large precharge gates late. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
+**Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.23 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all, because the slow pfets release the large precharge gates late. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
 
 **Area.** The two trim arrays are drawn as single rows of 79 units 1.5 um long, 1069.5 um2 each, so the estimate is 3657 um2. `offset_core`, with 67 units 1 um long, estimated 2580 um2, and `study_g` 2349 um2. A smaller array loses the flat curve that the offset range needs. Folding each array into two rows in the generator would cut the ring and dummy overhead, and is left to the comparator layout.
 
 ## 11. Runs
 
-The figures of Sections 2 to 9 come from the command below at commit b0149ea, except the delay at fs, 125 C, which that commit did not run and which comes from `make test` at the commit that added it, one command for each attempt, run four at a time on 8 cores with two parallel runs each. Each took 12 to 15 minutes.
+The figures of Sections 2 to 9 for the first four attempts come from the command below at commit b0149ea, except the delay at fs, 125 C, which that commit did not run and which comes from `make test` at the commit that added it, one command for each attempt, run four at a time on 8 cores with two parallel runs each. Each took 12 to 15 minutes. `flat_trim` was run again by `python -m lustrum size --checks --workers 6`, and `wide_side` and `wider_side` by the command below with `--workers 3`, two at a time on 8 cores, all at commit fd509d7, which added the kit's ngspice settings.
 
 ```
 .venv/bin/python -m lustrum size --checks --attempt NAME --workers 2
@@ -188,3 +199,26 @@ The chosen sizes are `flat_trim`, so `python -m lustrum size --checks` (run by `
 | Energy    | tt 27 C, ff 125 C, fs 125 C, split and single supply    | 1.2 V  | 0, 31, 32, 63, 10 mV either side of the trip point, 250 MHz   |
 | Delay     | ss -40 C, sf -40 C, fs 125 C                            | 1.2 V  | 0, 32, 63, 5 mV either side of the trip point                 |
 | Discharge | ss -40 C, fs -40 C, both ends of the common-mode window | 0.9 V  | 0 and 63, 10 mV, one evaluate phase at 50 MHz                 |
+
+## 12. Benches against the Sizing
+
+The benches that signoff runs were compared with the sizing's quick runs at one point each, on the schematic of the chosen sizes. The sizing's decks start from a reset phase of a 250 MHz clock and take each code's trip point from the trim runs, while the benches start each transient from the operating point with the clock low and find the trip point in the same run.
+
+| Figure                          | Point              | Sizing                         | Bench                          | Difference |
+|---------------------------------|--------------------|--------------------------------|--------------------------------|------------|
+| Untrimmed sigma, seeds 1 to 30  | tt, 27 C           | 6.653 mV                       | 6.653 mV (`offset_mv`)         | ratio 1.000 |
+| Energy per decision, worst code | tt, 27 C           | 346.63 fJ, code 63             | 346.60 fJ, code 0              | 0.01 %     |
+| Energy per decision, worst code | ff, 125 C          | 478.01 fJ, code 63             | 477.91 fJ, code 63             | 0.02 %     |
+| Delay at 5 mV, worst            | ss, -40 C          | 1.741 ns, code 0, OUTP         | 1.741 ns, code 63, OUTN        | 0.0 %      |
+| Delay at 5 mV, worst            | fs, 125 C          | no decision within 2 ns        | 2.125 ns, code 63, OUTN        | consistent |
+
+Each difference is within 10 %, so no cause was sought beyond the different start state. Codes 0 and 63 draw the same energy within 0.005 fJ and delay within 0.3 ps, so the worst code may fall on either. The energy bench finds its trip points to 0.4 mV and the sizing to 0.05 mV, which moves the 10 mV overdrive by at most 0.4 mV. At fs, 125 C the sizing reads the outputs at the end of the 2 ns phase and finds no decision, while the delay bench holds the clock high for up to 6 ns and measures 2.12 ns, so both say that the comparator does not decide within the phase there.
+
+The sigma comparison is the sizing check of Section 3. The offset bench was run over the sizing's seeds by `python -m lustrum size --offset-bench --workers 4`, and each seed's trip point at code 32 equals the sizing's to the printed digits, because both take the kit's ngspice settings and the same bisection. The same bench run by `signoff sim signoff/comparator.toml offset --corner tt --samples 30` gave trip points from -15.945 to +14.091 mV with a sigma of 6.65 mV, the range and sigma of the sizing's samples, so signoff's sample N draws the sizing's seed N. Before the settings were added, the sizing's seed 1 gave -1.977 mV and signoff's sample 1 +4.324 mV; the comparison found that. The ramp's sigma over the 30 seeds is 6.64 mV.
+
+On the nominal schematic at tt, 27 C the offset bench gives -0.170 mV by bisection and -0.167 mV by the ramp, 0.003 mV apart, and the ramp's cycles left 0.30 mV of input undecided within the 2 ns phase (five cycles). A 2 mV source in series with INP moves both figures by -2.0 mV (test `test_ramp_and_bisection_agree_and_follow_a_planted_offset`).
+
+Each hand comparison of the benches is a test on the behavioural comparator of `tests/cases/fake_comparator.spice`: the delay against r (cint + 10 fF) ln 2 at 153, 305 and 2290 ps, the clock energy against C VDD^2 at 100 and 200 fF (144 and 288 fJ), the supply energy against VDD^2 / R times one 4 ns cycle at 48 kOhm (120 fJ), and the offset against the fake's known trip point.
+
+One run of each bench on the schematic at tt, 27 C took 24.7 s (delay), 32.9 s (energy) and 37.5 s (offset, of which the 164 ns ramp is about 25 s), timed by the sizing's run helper with other runs on the machine's other cores. The runs of this section were made at commit fd509d7, and the offset bench command at the commit that added it.
+
