@@ -82,6 +82,15 @@ def test_delay_is_the_worst_code_in_either_order(tmp_path, tilt, worst):
     assert spice.figure(found, "delay_5mv_ns") == pytest.approx(rc_ns(worst), abs=0.01)
 
 
+def test_each_overdrive_is_printed_under_its_own_name(tmp_path):
+    # r = 20 kOhm * (1 + 1 mV / overdrive): 2, 1.2, 1.1 and 1.02 times 20 kOhm
+    found = run("delay", tmp_path, routp=20e3, routn=20e3, slow=1)
+    for name, millivolts in (("delay_1mv_ns", 1), ("delay_5mv_ns", 5), ("delay_10mv_ns", 10),
+                             ("delay_50mv_ns", 50)):
+        expected = rc_ns(20e3 * (1 + 1 / millivolts))
+        assert spice.figure(found, name) == pytest.approx(expected, abs=0.01), name
+
+
 def test_delay_of_a_stuck_comparator_prints_nothing(tmp_path):
     found = run("delay", tmp_path, stuck=1)
     assert printed(found, DELAYS) == []

@@ -12,7 +12,8 @@
 * Each output is charged from an ideal step through a behavioural resistor
 * into cint and the testbench's 10 fF, so its delay from the clock crossing
 * half the supply is r (cint + 10 fF) ln 2, with r = routp for OUTP and routn
-* for OUTN, each times 1 + tilt (code - 32) / 32. CCLK loads the CLK pin, which
+* for OUTN, each times 1 + tilt (code - 32) / 32 and times 1 + slow * 1 mV over
+* the input's distance from the trip point. CCLK loads the CLK pin, which
 * then takes cclk VDD^2 per decision, and a behavioural load from VDD to VSS
 * draws v(VDD) / rleak times 1 + etilt (code - 32) / 32. The outputs draw
 * nothing from VDD. The defaults leave the outputs practically ideal.
@@ -29,6 +30,7 @@
 .param cclk   = 1f
 .param rleak  = 1e12
 .param etilt  = 0
+.param slow   = 0
 
 .subckt comparator VDD VSS CLK INP INN OUTP OUTN TRIM_5 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0
 BCODE code 0 V = (v(TRIM_0) > 0.6) + 2 * (v(TRIM_1) > 0.6) + 4 * (v(TRIM_2) > 0.6)
@@ -41,8 +43,10 @@ RCODE code 0 1meg
 RTRIP trip 0 1meg
 
 * outputs behind code-dependent resistors
-BRP drivep OUTP I = (v(drivep) - v(OUTP)) / (routp * (1 + tilt * (v(code) - 32) / 32))
-BRN driven OUTN I = (v(driven) - v(OUTN)) / (routn * (1 + tilt * (v(code) - 32) / 32))
+BRP drivep OUTP I = (v(drivep) - v(OUTP)) / (routp * (1 + tilt * (v(code) - 32) / 32)
++ * (1 + slow * 1e-3 / max(abs(v(INP) - v(INN) - v(trip)), 1e-4)))
+BRN driven OUTN I = (v(driven) - v(OUTN)) / (routn * (1 + tilt * (v(code) - 32) / 32)
++ * (1 + slow * 1e-3 / max(abs(v(INP) - v(INN) - v(trip)), 1e-4)))
 CP OUTP VSS {cint}
 CN OUTN VSS {cint}
 
