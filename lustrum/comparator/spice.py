@@ -30,9 +30,9 @@ def init():
     """The kit's ngspice settings, which every run of the kit's models takes.
 
     They select the compatibility mode (ngbehavior=hsa) in which the kit's
-    models read nf and W. The mode also sets the order in which the mismatch
-    parameters are drawn, so a run without it gives other samples for the
-    same seed than signoff's runs do.
+    models read nf and W. With them a seed gave the same mismatch sample as
+    signoff's run of that seed, and without them another sample (seed 1 of
+    the offset bench: +4.324 mV with, -1.977 mV without).
     """
     path = kit() / "ngspice/spinit"
     if not path.is_file():

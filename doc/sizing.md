@@ -70,7 +70,7 @@ Ten checks are unmet. Energy, delay and area were missed by every attempt of Sec
 
 The untrimmed trip point at code 32 was found for mismatch samples with seeds 1 to 30 at tt, 27 C. Their sample standard deviation is 6.65 mV, and their mean is -0.66 mV. The nominal trip point at code 32 is -0.17 mV, so the systematic offset is small. A sample's trip point at code c is the nominal trip point at c plus its own offset, so the nominal curve must be usable over 3.5 sigma either side of zero input, or 23.28 mV. The curve is measured about zero input, so it already holds the systematic offset and the check does not add it a second time. The samples range from -15.95 to +14.09 mV.
 
-Every run of the sizing now takes the kit's ngspice settings (`libs.tech/ngspice/spinit`, which selects the compatibility mode hsa) as its `.spiceinit`, as signoff does for its own runs. The mode does not move the nominal figures: the trim reach at every point and the energy and delay figures are the same to the printed digits. It does change the order in which the mismatch parameters are drawn, so a seed gives another sample. The runs of commit b0149ea, without the settings, gave 5.76 mV over the same 30 seeds, and signoff's own mismatch runs of the offset bench gave other trip points for the same seeds than those runs did. Both are samples of the same spread, 15 % apart where 30 samples leave each uncertain by about 13 %, but only the draw with the kit's settings is the one that signoff's residual row will run, so the sizing takes it.
+Every run of the sizing now takes the kit's ngspice settings (`libs.tech/ngspice/spinit`, which selects the compatibility mode hsa) as its `.spiceinit`, as signoff does for its own runs. The mode does not move the nominal figures: the trim reach at every point and the energy and delay figures are the same to the printed digits. It does change the mismatch sample that a seed draws: the same seed gave another trip point with the settings than without them. The runs of commit b0149ea, without the settings, gave 5.76 mV over the same 30 seeds, and signoff's own mismatch runs of the offset bench gave other trip points for the same seeds than those runs did. Both are samples of the same spread, 15 % apart where 30 samples leave each uncertain by about 13 %, but only the draw with the kit's settings is the one that signoff's residual row will run, so the sizing takes it.
 
 The offset budget shifts the gate of side A's devices in one matched group by 10 mV, finds the trip point at code 32 at tt, 27 C, and multiplies the sensitivity by the group's pair threshold sigma from the Pelgrom fit. The shares are listed below.
 
