@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-.PHONY: all setup build check sizing offset-bench signoff test clean
+.PHONY: all setup build check sizing offset-bench montecarlo signoff test clean
 
 all: build
 
@@ -39,6 +39,17 @@ sizing: build
 # outside CI: the offset bench over the sizing's seeds, against its sigma
 offset-bench: sizing
 	$(PY) -m lustrum size --offset-bench
+
+# outside CI: 300 mismatch samples of the offset and calibrate benches at tt
+montecarlo: build
+	mkdir -p build/montecarlo
+	for bench in offset calibrate; do \
+	    signoff sim signoff/comparator.toml $$bench --corner tt --samples 300 \
+	        > build/montecarlo/$$bench.txt || exit 1; \
+	    cp build/signoff/comparator.sim.$$bench/spec/table.md build/montecarlo/$$bench.md; \
+	    cp build/signoff/comparator.sim.$$bench/spec/values.csv build/montecarlo/$$bench.csv; \
+	done
+	tail -n 3 build/montecarlo/*.txt
 
 # the comparator's verdict is OPEN while its rows are held on the schematic
 signoff: build
