@@ -52,10 +52,10 @@ COUTP outp 0 10f
 COUTN outn 0 10f
 
 .subckt updown6 ck en p n q5 q4 q3 q2 q1 q0 frz err sp sn
-* analog to logic: the sampling clock, the enable and the two decisions
+* sampling clock, enable and decisions to logic
 Ain [ck en p n] [kck ken kp kn] cnt_adc
 Ack kck kckb cnt_inv
-* the decision: down when OUTP is high, up otherwise; both high is an error
+* down when OUTP is high, up otherwise, and both high is an error
 Au kp ku cnt_inv
 Afb frz_q frzb cnt_inv
 Aact [ken frzb] kact cnt_and
@@ -84,7 +84,7 @@ Adir [kd1 kd2] dir_d cnt_or
 Ahas [has_q kact] has_d cnt_or
 Ar1a [kact krev] kr1a cnt_and
 Arev1 [rev_q kr1a] rev_d cnt_or
-* carries: down toggles bit i when the bits below are all 0, up when all 1
+* bit i toggles when the bits below are all 0 going down, all 1 going up
 Alo2 [q0_b q1_b] lo2 cnt_and
 Alo3 [q0_b q1_b q2_b] lo3 cnt_and
 Alo4 [q0_b q1_b q2_b q3_b] lo4 cnt_and
@@ -119,7 +119,7 @@ Ax2 [q2_q t2] q2_d cnt_xor
 Ax3 [q3_q t3] q3_d cnt_xor
 Ax4 [q4_q t4] q4_d cnt_xor
 Ax5 [q5_q t5] q5_d cnt_xor
-* state, on the falling edge of the clock; the code starts at 32
+* state on the falling clock edge, from code 32
 Ar_q0 q0_d kckb NULL NULL q0_q q0_b cnt_ff0
 Ar_q1 q1_d kckb NULL NULL q1_q q1_b cnt_ff0
 Ar_q2 q2_d kckb NULL NULL q2_q q2_b cnt_ff0
@@ -179,7 +179,7 @@ let fastwidth = 1.98e-9
 let fastperiod = 4e-9
 let period = slowperiod
 
-* next: where the clock falls next and the counter samples
+* next clock fall, where the counter samples
 let next = $first
 let read = 0.3e-9
 let next = next + period

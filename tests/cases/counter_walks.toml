@@ -4,7 +4,9 @@
 # One letter a decision, sampled where the clock falls: P with OUTP high, N
 # with OUTN high, U with neither and B with both. codes is the code after
 # each decision, and frozen the decision after which the code holds.
-# Decisions before enable_at are made with the counter held.
+# Decisions before enable_at are made with the counter held. U counts up,
+# as the counter's hardware would count it, and the bench fails a run only
+# when no decision of its walk resolves.
 
 [[walk]]
 name      = "down"

@@ -98,6 +98,8 @@ Both sides are trimmed. Side A's PMOS trim array is gated by the inverted TRIM b
 
 The delay bench (`benches/delay.sp`) finds the trip point at codes 0, 32 and 63 by the same bisection, then measures the clock edge to the rising output at 1, 5, 10 and 50 mV above each trip point and at 5 mV below it, with the clock held high for up to 6 ns. It prints `delay_5mv_ns`, the worst over the three codes and both signs, and `delay_1mv_ns`, `delay_10mv_ns` and `delay_50mv_ns`, the worst over the codes. The energy bench (`benches/energy.sp`) finds the trip point at codes 0, 31, 32 and 63 to 0.4 mV, runs four cycles at 250 MHz with the input 10 mV above and below it in turn, and counts the last two: the charge from VDD, and the charge into the CLK pin over its rising edges and high phases through a 0 V source at the pin, times the supply, per decision. It prints `energy_fj`, the worst code's figure, and `clock_fj`, that code's share from the pin. The offset bench (`benches/offset.sp`) finds the trip point at codes 31 and 32 by bisection to 0.05 mV and prints `offset_mv` (code 32) and `offset_31_mv`, then moves the input across the decision at code 32 by 0.05 mV a cycle at 250 MHz and prints `ramp_offset_mv`, the input between the last low and the first high decision, and `ramp_band_mv`, the span of input over which the cycles did not decide. Each bench prints none of its figures when a search does not converge, when a decision goes the wrong way or not at all, or when the ramp does not read low and then high. Every own ngspice run of the project takes the kit's ngspice settings (`libs.tech/ngspice/spinit`, compatibility mode hsa) as its `.spiceinit`, as signoff's runs do, so a seed draws the same mismatch sample in both.
 
+The calibrate bench (`benches/calibrate.sp`) calibrates one mismatch sample in one transient with the paper's 6-bit up/down counter, an XSPICE gate-level model that lives in the bench only and drives TRIM through bridges. The counter starts at code 32, counts down when OUTP is high at the falling clock edge and up otherwise, saturates at 0 and 63, and freezes after its second reversal or at a rail. The bench finds the trip point at code 32 first, runs the counter at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode and at both ends of its 50 mV window, in the same transient with `stop`, `alter` and `resume`. It prints `residual_mv`, `code`, `untrimmed_mv`, `decisions`, `undecided`, `trip_cm_low_mv`, `trip_cm_high_mv` and `transient_ns`. The residual offset row runs it over 40 mismatch samples at tt. `make montecarlo` (outside CI) runs the offset and calibrate benches over 300 samples at tt into `build/montecarlo/`. The Comparator Sizing report, Section 13, gives the figures.
+
 `python -m lustrum size --checks` (run by `make test`) adds the schematic checks of the sizing to `build/sizing.json`: the trim row at its 15 points, a sweep of all 64 codes, the untrimmed offset of 30 mismatch samples with its budget by device group, energy by supply group, delay beyond the trip point, discharge at 0.9 V and an area estimate. A check outside its bound is written as unmet, and a run that fails makes the command exit 1. `python -m lustrum size --offset-bench` (run by `make offset-bench`, outside CI, about 3 minutes on 8 cores) runs the offset bench over the sizing's 30 seeds at tt, 27 C and adds to the same file the ratio of its sigma to the sizing's, which must lie between 0.8 and 1.25. `--attempt NAME` runs a recorded size set of `lustrum/comparator/attempts.py` into `build/attempts/NAME.json`, and `--workers N` sets the number of parallel runs.
 
 ## 5. Own Checks

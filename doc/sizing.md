@@ -222,3 +222,61 @@ Each hand comparison of the benches is a test on the behavioural comparator of `
 
 One run of each bench on the schematic at tt, 27 C took 24.7 s (delay), 32.9 s (energy) and 37.5 s (offset, of which the 164 ns ramp is about 25 s), timed by the sizing's run helper with other runs on the machine's other cores. The runs of this section were made at commit fd509d7, and the offset bench command at the commit that added it.
 
+
+## 13. Calibration
+
+The calibrate bench (`benches/calibrate.sp`) runs the paper's 6-bit up/down counter against the schematic in one transient per mismatch sample. The counter is an XSPICE gate-level model in the bench only. It samples OUTP and OUTN where the clock falls through half the supply, starts at code 32, counts down when OUTP is high and up otherwise, saturates at 0 and 63, and freezes after its second reversal or when it sits at a rail and the next decision asks to go further. Its outputs drive TRIM through bridges at the supply's levels. The bench first finds the trip point at code 32 with the counter held, then lets the counter run at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode (0.75 V) and at both ends of the 50 mV window. The searches run on a clock that is high for 3 ns, so that the latch resolves steps within 0.05 mV of the trip point, and each transient ends when the last search has converged. It prints the figures below.
+
+| Figure            | Meaning                                                          |
+|-------------------|------------------------------------------------------------------|
+| `residual_mv`     | magnitude of the trip point at the frozen code, common mode      |
+| `code`            | frozen code                                                      |
+| `untrimmed_mv`    | trip point at code 32                                            |
+| `decisions`       | decisions up to and including the one that froze the code        |
+| `undecided`       | decisions in which neither output had risen by the clock edge    |
+| `trip_cm_low_mv`  | trip point at the frozen code, common mode 50 mV lower           |
+| `trip_cm_high_mv` | trip point at the frozen code, common mode 50 mV higher          |
+| `transient_ns`    | length of the transient                                          |
+
+A decision that has not resolved by the clock edge is counted up, as the counter's hardware would count it, and is not an error. The nominal schematic trips at -0.17 mV at code 32, so its first decision at zero input is one of them, and failing such a run would fail samples whose residual is smallest. A walk in which no decision resolves, both outputs high at once, a counter that has not frozen after 97 decisions (32 down, 63 up and the freeze) or a search that does not converge prints no figure.
+
+### 13.1 Residual Offset over 40 Samples
+
+`signoff sim signoff/comparator.toml calibrate --corner tt` at commit 3d70c96 ran the row's 40 samples on the schematic at tt, 27 C. Every sample met 2 mV, as summarised below.
+
+| Figure                     | Least        | Greatest    | Sigma   |
+|----------------------------|--------------|-------------|---------|
+| Residual offset            | 0.016 mV     | 1.703 mV    | 0.40 mV |
+| Untrimmed offset (code 32) | -15.891 mV   | +14.078 mV  | 6.23 mV |
+| Frozen code                | 10           | 51          |         |
+| Decisions in the walk      | 3            | 24          |         |
+| Trip point, common mode 0.70 V | -1.78 mV | +3.10 mV    | 1.08 mV |
+| Trip point, common mode 0.80 V | -4.05 mV | +2.09 mV    | 1.12 mV |
+
+The worst residual is 1.703 mV at sample 8, frozen at code 29. The longest walk is 24 decisions (sample 20, untrimmed -15.89 mV, frozen at code 10). At the ends of the common-mode window the trip point moves by up to 3.1 mV from its value at 0.75 V (sample 4, from -1.33 mV to +1.82 mV at 0.70 V and -4.05 mV at 0.80 V), and 4 of the 40 samples lie beyond 2 mV at one end, so the 2 mV residual holds only near the common mode used for calibration.
+
+### 13.2 Overshoot after a Code Step
+
+The walks overshoot. On the nominal schematic the counter walks down from 32 to 28, turns, walks up to 35 and freezes at 34, 1.39 mV from zero, although codes 31 and 32 trip at +0.17 and -0.17 mV (Section 5). The decision that follows a code step is moved in the walk's own direction, most at the MSB carry between codes 31 and 32, where all six bits change. A transient of the schematic with the code stepped from 32 to 31 at the start of a reset phase, run once from a deck that is not kept, showed the cause: the MSB bit driver of side A (0.42 / 1.0 um pfet) took about 16 ns to pull its 32 unit gates to 1.0 V, side B's took about 10 ns to pull its gates low through the trim inverter, and the shared node LOW rose to 0.21 V and settled with a time constant of about 5 ns, against a reset phase of 2 ns. With 2 um by 0.35 um bit drivers and a 4 um LOW holder the gates still took about 2 ns, and lvt drivers of that size leak far more than the 1 um drivers chosen against leakage at fs, 125 C (Section 1).
+
+The residual row is met with the overshoot, but it is not met by the margin that the trim's step would give. Sample 8 trips at +0.42 mV at code 31 and at -0.02 mV at code 32 by the offset bench's bisection, and its walk passes both and freezes at 29 (1.735 mV by bisection, 1.703 mV by the calibrate bench). Sample 4 freezes at 34 (1.342 against 1.328 mV) although codes 31 and 32 trip at +0.17 and -0.14 mV. Sample 6 freezes next to zero: codes 32 and 33 trip at +0.416 and -0.170 mV by bisection, and the bench prints 0.422 mV at code 32 and a residual of 0.172 mV at code 33. Samples 6 and 8 are tests on the schematic, sample 8 a listed miss. Trim drivers that settle within the reset phase, for example binary-weighted drivers of a low-leakage device, are left to a later sizing attempt.
+
+### 13.4 Residual Offset over 300 Samples
+
+`make montecarlo` at commit 2b? ran the offset and calibrate benches over 300 mismatch samples at tt, 27 C on the schematic. Their ranges and sigmas, as signoff printed them, are listed below. The mean, median and counts come from the calibrate runs' logs.
+
+| Figure                              | Least      | Greatest   | Sigma   | Other                                      |
+|-------------------------------------|------------|------------|---------|--------------------------------------------|
+| Untrimmed offset, offset bench      | -17.850 mV | +21.808 mV | 6.78 mV |                                            |
+| Untrimmed offset, calibrate bench   | -17.805 mV | +21.789 mV | 6.77 mV | mean -0.26 mV                              |
+| Residual offset                     | 0.016 mV   | 1.983 mV   | 0.39 mV | median 0.23 mV, 24 over 1 mV, 12 over 1.5 mV |
+| Frozen code                         | 8          | 57         |         |                                            |
+| Decisions in the walk               | 3          | 29         |         | 68 walks held an undecided decision        |
+| Trip point, common mode 0.70 V      | -4.23 mV   | +4.79 mV   | 1.28 mV |                                            |
+| Trip point, common mode 0.80 V      | -4.05 mV   | +3.28 mV   | 0.98 mV | 42 samples beyond 2 mV at one end or both  |
+
+Every sample met 2 mV. The worst are samples 195 and 232 (1.983 and 1.950 mV), whose untrimmed offsets are small (-0.23 and -0.14 mV) and which froze at code 35 after overshooting the MSB carry (Section 13.2). The longest walk is 29 decisions (sample 277, +21.79 mV, frozen at code 57). The transients ran from 210 to 330 ns, 248 ns on average.
+
+### 13.3 Cost
+
+One calibrate run on the schematic took 19.7 s on average (the 40 runs of the command above took 13 min 9 s of CPU and 1 min 45 s on 8 cores). Its transient runs from 210 ns (a walk of 3 decisions) to 295 ns (24 decisions), 244 ns on average. The searches take most of it: about 12 steps of 5 ns at code 32, and about 9 at the frozen code and at each end of the window. A walk to a rail would take 33 decisions, 132 ns. A maximum time step of 20 ps gave the same walks and figures as 10 ps at samples 4 to 8 in 25 s against 38 s a run, while 50 ps changed the walk of sample 4, so the bench uses 20 ps.
