@@ -259,11 +259,11 @@ The worst residual is 1.703 mV at sample 8, frozen at code 29. The longest walk 
 
 The walks overshoot. On the nominal schematic the counter walks down from 32 to 28, turns, walks up to 35 and freezes at 34, 1.39 mV from zero, although codes 31 and 32 trip at +0.17 and -0.17 mV (Section 5). The decision that follows a code step is moved in the walk's own direction, most at the MSB carry between codes 31 and 32, where all six bits change. A transient of the schematic with the code stepped from 32 to 31 at the start of a reset phase, run once from a deck that is not kept, showed the cause: the MSB bit driver of side A (0.42 / 1.0 um pfet) took about 16 ns to pull its 32 unit gates to 1.0 V, side B's took about 10 ns to pull its gates low through the trim inverter, and the shared node LOW rose to 0.21 V and settled with a time constant of about 5 ns, against a reset phase of 2 ns. With 2 um by 0.35 um bit drivers and a 4 um LOW holder the gates still took about 2 ns, and lvt drivers of that size leak far more than the 1 um drivers chosen against leakage at fs, 125 C (Section 1).
 
-The residual row is met with the overshoot, but it is not met by the margin that the trim's step would give. Sample 8 trips at +0.42 mV at code 31 and at -0.02 mV at code 32 by the offset bench's bisection, and its walk passes both and freezes at 29 (1.735 mV by bisection, 1.703 mV by the calibrate bench). Sample 4 freezes at 34 (1.342 against 1.328 mV) although codes 31 and 32 trip at +0.17 and -0.14 mV. Sample 6 freezes next to zero: codes 32 and 33 trip at +0.416 and -0.170 mV by bisection, and the bench prints 0.422 mV at code 32 and a residual of 0.172 mV at code 33. Samples 6 and 8 are tests on the schematic, sample 8 a listed miss. Trim drivers that settle within the reset phase, for example binary-weighted drivers of a low-leakage device, are left to a later sizing attempt.
+The residual row is met with the overshoot, but it is not met by the margin that the trim's step would give. Sample 8 trips at +0.42 mV at code 31 and at -0.02 mV at code 32 by the offset bench's bisection, and its walk passes both and freezes at 29 (1.735 mV by bisection, 1.703 mV by the calibrate bench). Sample 4 freezes at 34 (1.342 against 1.328 mV) although codes 31 and 32 trip at +0.17 and -0.14 mV. Sample 6 freezes next to zero: codes 32 and 33 trip at +0.416 and -0.170 mV by bisection, and the bench prints 0.422 mV at code 32 and a residual of 0.172 mV at code 33. Samples 6 and 8 are tests on the schematic, sample 8 a listed miss. Over 300 samples the two worst residuals come from the same overshoot (Section 13.3). Trim drivers that settle within the reset phase, for example binary-weighted drivers of a low-leakage device, are left to a later sizing attempt.
 
-### 13.4 Residual Offset over 300 Samples
+### 13.3 Residual Offset over 300 Samples
 
-`make montecarlo` at commit 2b? ran the offset and calibrate benches over 300 mismatch samples at tt, 27 C on the schematic. Their ranges and sigmas, as signoff printed them, are listed below. The mean, median and counts come from the calibrate runs' logs.
+`make montecarlo`, with the benches of commit 3d70c96, ran the offset and calibrate benches over 300 mismatch samples at tt, 27 C on the schematic. Their ranges and sigmas, as signoff printed them, are listed below. The mean, median and counts come from the calibrate runs' logs.
 
 | Figure                              | Least      | Greatest   | Sigma   | Other                                      |
 |-------------------------------------|------------|------------|---------|--------------------------------------------|
@@ -277,6 +277,8 @@ The residual row is met with the overshoot, but it is not met by the margin that
 
 Every sample met 2 mV. The worst are samples 195 and 232 (1.983 and 1.950 mV), whose untrimmed offsets are small (-0.23 and -0.14 mV) and which froze at code 35 after overshooting the MSB carry (Section 13.2). The longest walk is 29 decisions (sample 277, +21.79 mV, frozen at code 57). The transients ran from 210 to 330 ns, 248 ns on average.
 
-### 13.3 Cost
+### 13.4 Cost
 
 One calibrate run on the schematic took 19.7 s on average (the 40 runs of the command above took 13 min 9 s of CPU and 1 min 45 s on 8 cores). Its transient runs from 210 ns (a walk of 3 decisions) to 295 ns (24 decisions), 244 ns on average. The searches take most of it: about 12 steps of 5 ns at code 32, and about 9 at the frozen code and at each end of the window. A walk to a rail would take 33 decisions, 132 ns. A maximum time step of 20 ps gave the same walks and figures as 10 ps at samples 4 to 8 in 25 s against 38 s a run, while 50 ps changed the walk of sample 4, so the bench uses 20 ps.
+
+`.ci/run` on a clean clone at commit 4382d28, with an empty HOME and `taskset -c 0,1`, took 2790 s on 2 cores. Its comparator spec check, which holds the 40 calibrate runs, took 985 s and pytest 503 s. On the extracted netlist, at the plan's 4 s of loading and 0.17 s per ns, a 248 ns calibrate run would take about 46 s, so the residual row's 40 runs would take about 31 minutes of CPU. The window-end searches are about 90 ns of each transient, and signoff runs the same deck for a fault entry as for the main entry, so a fault entry of the residual row would pay for them too.
