@@ -213,3 +213,39 @@ def test_ramp_and_bisection_agree_and_follow_a_planted_offset(tmp_path):
     # 2 mV more at the comparator's INP moves the bench's trip point 2 mV down
     assert shifted - nominal == pytest.approx(-2.0, abs=0.1)
     assert ramp_shifted - ramp == pytest.approx(-2.0, abs=0.1)
+
+
+# ==============================================================================
+# Kickback
+# ==============================================================================
+# The fake's pins hold cpin and are kicked by a copy of the clock through
+# ckickp and ckickn, so each clock edge puts Q = ckick VDD into
+# C = cpin + ckick behind 1 kOhm. With C = 400 fF (tau = 400 ps) the peak is
+# Q / C less the decay during the clock's edge, a few percent, and it has
+# decayed to under 1 % by the next edge.
+
+def kick_mv(ckick, cpin=396e-15):
+    return 1000 * ckick * VDD / (cpin + ckick)
+
+
+def test_kickback_is_the_charge_over_the_pin_capacitance(tmp_path):
+    found = run("kickback", tmp_path, ckickp=4e-15, ckickn=4e-15, cpin=396e-15)
+    assert kick_mv(4e-15) == pytest.approx(12.0)
+    assert 0.92 * kick_mv(4e-15) < spice.figure(found, "kickback_mv") < kick_mv(4e-15)
+
+
+@pytest.mark.parametrize("ckickp, ckickn", [(4e-15, 2e-15), (2e-15, 4e-15)])
+def test_kickback_is_the_greater_pin_in_either_order(tmp_path, ckickp, ckickn):
+    found = run("kickback", tmp_path, ckickp=ckickp, ckickn=ckickn, cpin=396e-15)
+    assert 0.92 * kick_mv(4e-15) < spice.figure(found, "kickback_mv") < kick_mv(4e-15)
+
+
+def test_kickback_of_a_quiet_comparator_is_near_zero(tmp_path):
+    found = run("kickback", tmp_path)
+    assert spice.figure(found, "kickback_mv") == pytest.approx(0, abs=0.01)
+
+
+def test_kickback_of_a_stuck_comparator_prints_nothing(tmp_path):
+    found = run("kickback", tmp_path, stuck=1)
+    assert printed(found, ("kickback_mv",)) == []
+    assert "no decision in the read cycle" in (tmp_path / "run.out").read_text()

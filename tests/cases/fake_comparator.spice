@@ -19,8 +19,10 @@
 * distance from the trip point, taken as 0.1 mV when nearer. CCLK loads the
 * CLK pin, which then takes cclk VDD^2 per decision, and a behavioural load
 * from VDD to VSS draws v(VDD) / rleak times 1 + etilt (code - 32) / 32. The
-* outputs draw nothing from VDD. The defaults leave the outputs practically
-* ideal.
+* outputs draw nothing from VDD. Each input pin holds cpin and is kicked
+* through ckickp or ckickn by a copy of the clock, which takes none of the
+* clock's charge. The defaults leave the outputs practically ideal and
+* the inputs unloaded.
 
 .param early  = 0.5
 .param late   = 0.2
@@ -36,6 +38,9 @@
 .param rleak  = 1e12
 .param etilt  = 0
 .param slow   = 0
+.param ckickp = 0
+.param ckickn = 0
+.param cpin   = 0
 
 .subckt comparator VDD VSS CLK INP INN OUTP OUTN TRIM_5 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0
 BCODE code 0 V = (v(TRIM_0) > 0.6) + 2 * (v(TRIM_1) > 0.6) + 4 * (v(TRIM_2) > 0.6)
@@ -65,5 +70,12 @@ CN OUTN VSS {cint}
 
 * clock pin and supply loads
 CCLK CLK VSS {cclk}
+
+* input pins, kicked through ckickp and ckickn by a copy of the clock
+BKICK kick 0 V = v(CLK)
+CKP INP kick {ckickp}
+CKN INN kick {ckickn}
+CPP INP VSS {cpin}
+CPN INN VSS {cpin}
 BLEAK VDD VSS I = v(VDD) / rleak * (1 + etilt * (v(code) - 32) / 32)
 .ends

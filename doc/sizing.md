@@ -282,3 +282,13 @@ Every sample met 2 mV. The worst are samples 195 and 232 (1.983 and 1.950 mV), w
 One calibrate run on the schematic took 19.7 s on average (the 40 runs of the command above took 13 min 9 s of CPU and 1 min 45 s on 8 cores). Its transient runs from 210 ns (a walk of 3 decisions) to 295 ns (24 decisions), 244 ns on average. The searches take most of it: about 12 steps of 5 ns at code 32, and about 9 at the frozen code and at each end of the window. A walk to a rail would take 33 decisions, 132 ns. A maximum time step of 20 ps gave the same walks and figures as 10 ps at samples 4 to 8 in 25 s against 38 s a run, while 50 ps changed the walk of sample 4, so the bench uses 20 ps.
 
 `.ci/run` on a clean clone at commit 4382d28, with an empty HOME and `taskset -c 0,1`, took 2790 s on 2 cores. Its comparator spec check, which holds the 40 calibrate runs, took 985 s and pytest 503 s. On the extracted netlist, at the plan's 4 s of loading and 0.17 s per ns, a 248 ns calibrate run would take about 46 s, so the residual row's 40 runs would take about 31 minutes of CPU. The window-end searches are about 90 ns of each transient, and signoff runs the same deck for a fault entry as for the main entry, so a fault entry of the residual row would pay for them too.
+
+## 14. Kickback
+
+The kickback bench was run on the schematic by `signoff sim signoff/comparator.toml kickback` at every corner, 27 C, with each input behind 1 kOhm at code 32. The stretch row's bound of 5 mV is missed at every corner, as listed below.
+
+| Corner | tt | ss | ff | sf | fs |
+|--------|----|----|----|----|----|
+| `kickback_mv` | 55.0 | 43.1 | 67.2 | 67.1 | 40.1 |
+
+Both pins move together. A first run at tt with the sources 1 mV apart moved INP by +55.07 and -38.66 mV and INN by +54.94 and -38.59 mV, so the kick is common mode, from the input pair's gate charge at the clock edges, and its difference between the pins is about 0.1 mV. The pair's four 2 um fingers a side were sized for offset (Section 4). Each hand check of the bench is a test on the behavioural comparator: a copy of the clock through 4 fF into a 400 fF pin gives 11.4 mV against Q / C = 12.0 mV, the difference being the decay during the clock's edge, and the greater pin is taken in either order.
