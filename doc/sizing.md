@@ -291,4 +291,4 @@ The kickback bench was run on the schematic by `signoff sim signoff/comparator.t
 |--------|----|----|----|----|----|
 | `kickback_mv` | 55.0 | 43.1 | 67.2 | 67.1 | 40.1 |
 
-Both pins move together. A first run at tt with the sources 1 mV apart moved INP by +55.07 and -38.66 mV and INN by +54.94 and -38.59 mV, so the kick is common mode, from the input pair's gate charge at the clock edges, and its difference between the pins is about 0.1 mV. The pair's four 2 um fingers a side were sized for offset (Section 4). Each hand check of the bench is a test on the behavioural comparator: a copy of the clock through 4 fF into a 400 fF pin gives 11.4 mV against Q / C = 12.0 mV, the difference being the decay during the clock's edge, and the greater pin is taken in either order.
+Both pins move together. A run at tt with the sources 1 mV apart, from a deck that is not kept, moved INP by +55.07 and -38.66 mV and INN by +54.94 and -38.59 mV, so the kick is common mode, and it differs between the pins by about 0.1 mV. Its cause was not traced. The input pair's four 2 um fingers a side were sized for offset (Section 4). Each hand check of the bench is a test on the behavioural comparator: a copy of the clock through 4 fF into a 400 fF pin gives 11.4 mV against Q / C = 12.0 mV, the difference being the decay during the clock's edge, and the greater pin is taken in either order.
