@@ -1,10 +1,10 @@
 # ==============================================================================
 # test_calibrate.py    Calibration counter and the calibrate bench
 # ==============================================================================
-# The counter is the updown6 subcircuit of benches/calibrate.sp, cut out and
-# driven with the decision sequences of tests/cases/counter_walks.toml. The
-# bench runs on the behavioural comparator of tests/cases/fake_comparator.spice,
-# whose trip point at every code is worked out by hand.
+# The counter is the updown6 subcircuit of benches/counter.sp, driven with
+# the decision sequences of tests/cases/counter_walks.toml. The bench runs on
+# the behavioural comparator of tests/cases/fake_comparator.spice, whose trip
+# point at every code is worked out by hand.
 
 import re
 import tomllib
@@ -29,10 +29,7 @@ FIGURES = ("residual_mv", "code", "untrimmed_mv", "decisions", "undecided", "tri
 # ==============================================================================
 
 def counter():
-    text = BENCH.read_text()
-    match = re.search(r"^\.subckt updown6 .*?^\.ends updown6$", text, flags=re.M | re.S)
-    assert match, "benches/calibrate.sp has no updown6 subcircuit"
-    return match.group(0)
+    return ".include $ROOT/benches/counter.sp"
 
 
 def waveform(decisions, letters):

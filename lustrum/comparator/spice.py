@@ -9,6 +9,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+ROOT = Path(__file__).resolve().parents[2]
 
 
 class SimulationError(RuntimeError):
@@ -55,8 +56,9 @@ def run(deck, folder, cells=(), corner="tt", temp=27, vdd=1.2, seed=None, params
     """Run a deck with the kit's models in `folder`; returns the figures.
 
     The deck's first line is its title. Models, temperature, supply, cells and
-    other parameters go in after it, as signoff would put them, and the kit's
-    ngspice settings go in the folder's .spiceinit. With a seed the mismatch
+    other parameters go in after it, as signoff would put them, $ROOT becomes
+    the project's root, and the kit's ngspice settings go in the folder's
+    .spiceinit. With a seed the mismatch
     section of the corner is loaded. Any error line, a non-zero exit
     or a time-out raises SimulationError.
     """
@@ -64,7 +66,9 @@ def run(deck, folder, cells=(), corner="tt", temp=27, vdd=1.2, seed=None, params
         raise SimulationError(f"unknown corner {corner!r}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = Path(deck).read_text().splitlines() if isinstance(deck, Path) else deck.splitlines()
+    text = Path(deck).read_text() if isinstance(deck, Path) else deck
+    # $ROOT names the project's root, as in signoff's runs
+    lines = text.replace("$ROOT", str(ROOT)).splitlines()
     section = f"{corner}_mm" if seed is not None else corner
     header = [f".lib {models()} {section}", f".temp {temp}", f".param vdd={vdd}"]
     # ngspice reads .spiceinit from the folder that it runs in
