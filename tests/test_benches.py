@@ -249,3 +249,64 @@ def test_kickback_of_a_stuck_comparator_prints_nothing(tmp_path):
     found = run("kickback", tmp_path, stuck=1)
     assert printed(found, ("kickback_mv",)) == []
     assert "no decision in the read cycle" in (tmp_path / "run.out").read_text()
+
+
+# ==============================================================================
+# Low supply
+# ==============================================================================
+# A scripted comparator plays one decision a 50 MHz cycle, whatever its
+# inputs: P with OUTP high, N with OUTN high, U with neither by the clock's
+# fall. The walk PNP freezes the counter at code 31 on its third decision,
+# and the 16 decisions after it are asked for at +10, -10, +10 ... mV.
+
+LOW_PERIOD_NS = 20.0
+WALK = "PNP"
+RIGHT = "PN" * 8
+
+
+def scripted(decisions):
+    def waveform(letter):
+        points = ["0 0"]
+        for index, played in enumerate(decisions):
+            rise = 0.2 + LOW_PERIOD_NS * index
+            level = VDD if played == letter else 0
+            points += [f"{rise + 0.5:.3f}n 0", f"{rise + 0.52:.3f}n {level}",
+                       f"{rise + 10.3:.3f}n {level}", f"{rise + 10.32:.3f}n 0"]
+        return " ".join(points)
+
+    return ("* scripted comparator for the low-supply bench\n"
+            ".subckt comparator VDD VSS CLK INP INN OUTP OUTN TRIM_5 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0\n"
+            f"VP OUTP VSS pwl({waveform('P')})\n"
+            f"VN OUTN VSS pwl({waveform('N')})\n"
+            ".ends\n")
+
+
+def play(folder, decisions):
+    return spice.run(BENCHES / "lowvdd.sp", folder, cells=[scripted(decisions)], vdd=VDD)
+
+
+def test_right_decisions_count_none(tmp_path):
+    found = play(tmp_path, WALK + RIGHT)
+    assert spice.figure(found, "wrong_decisions") == 0
+    assert spice.figure(found, "code") == 31
+    assert spice.figure(found, "decisions") == 3
+
+
+def test_one_late_and_one_wrong_decision_count_two(tmp_path):
+    # the 4th decision (-10 mV) does not resolve, the 9th (+10 mV) goes the wrong way
+    planted = list(RIGHT)
+    planted[3] = "U"
+    planted[8] = "N"
+    found = play(tmp_path, WALK + "".join(planted))
+    assert spice.figure(found, "wrong_decisions") == 2
+
+
+def test_a_walk_that_never_resolves_prints_nothing(tmp_path):
+    found = play(tmp_path, "U" * 40)
+    assert printed(found, ("wrong_decisions",)) == []
+    assert "no decision resolved" in (tmp_path / "run.out").read_text()
+
+
+def test_low_supply_of_a_stuck_comparator_prints_nothing(tmp_path):
+    found = run("lowvdd", tmp_path, stuck=1)
+    assert printed(found, ("wrong_decisions",)) == []

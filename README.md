@@ -100,7 +100,7 @@ The delay bench (`benches/delay.sp`) finds the trip point at codes 0, 32 and 63 
 
 The calibrate bench (`benches/calibrate.sp`) calibrates one mismatch sample in one transient with the paper's 6-bit up/down counter, an XSPICE gate-level model that lives in the bench only and drives TRIM through bridges. The counter starts at code 32, counts down when OUTP is high at the falling clock edge and up otherwise, saturates at 0 and 63, and freezes after its second reversal or at a rail. The bench finds the trip point at code 32 first, runs the counter at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode and at both ends of its 50 mV window, in the same transient with `stop`, `alter` and `resume`. It prints `residual_mv`, `code`, `untrimmed_mv`, `decisions`, `undecided`, `trip_cm_low_mv`, `trip_cm_high_mv` and `transient_ns`. The residual offset row runs it over 40 mismatch samples at tt. `make montecarlo` (outside CI) runs the offset and calibrate benches over 300 samples at tt into `build/montecarlo/`. The Comparator Sizing report, Section 13, gives the figures.
 
-The kickback bench (`benches/kickback.sp`) drives each input pin from an ideal source at the common mode through 1 kOhm, with the sources 10 mV apart either way in two transients, and prints `kickback_mv`, the greatest excursion of either pin from its source over the third cycle at 250 MHz.
+The kickback bench (`benches/kickback.sp`) drives each input pin from an ideal source at the common mode through 1 kOhm, with the sources 10 mV apart either way in two transients, and prints `kickback_mv`, the greatest excursion of either pin from its source over the third cycle at 250 MHz. The low-supply bench (`benches/lowvdd.sp`) calibrates with the same counter at 50 MHz at the run's supply, then prints `wrong_decisions` over 16 decisions at +10 and -10 mV, a late decision counting as wrong.
 
 `python -m lustrum size --checks` (run by `make test`) adds the schematic checks of the sizing to `build/sizing.json`: the trim row at its 15 points, a sweep of all 64 codes, the untrimmed offset of 30 mismatch samples with its budget by device group, energy by supply group, delay beyond the trip point, discharge at 0.9 V and an area estimate. A check outside its bound is written as unmet, and a run that fails makes the command exit 1. `python -m lustrum size --offset-bench` (run by `make offset-bench`, outside CI, about 3 minutes on 8 cores) runs the offset bench over the sizing's 30 seeds at tt, 27 C and adds to the same file the ratio of its sigma to the sizing's, which must lie between 0.8 and 1.25. `--attempt NAME` runs a recorded size set of `lustrum/comparator/attempts.py` into `build/attempts/NAME.json`, and `--workers N` sets the number of parallel runs.
 

@@ -292,3 +292,9 @@ The kickback bench was run on the schematic by `signoff sim signoff/comparator.t
 | `kickback_mv` | 55.0 | 43.1 | 67.2 | 67.1 | 40.1 |
 
 Both pins move together. A run at tt with the sources 1 mV apart, from a deck that is not kept, moved INP by +55.07 and -38.66 mV and INN by +54.94 and -38.59 mV, so the kick is common mode, and it differs between the pins by about 0.1 mV. Its cause was not traced. The input pair's four 2 um fingers a side were sized for offset (Section 4). Each hand check of the bench is a test on the behavioural comparator: a copy of the clock through 4 fF into a 400 fF pin gives 11.4 mV against Q / C = 12.0 mV, the difference being the decay during the clock's edge, and the greater pin is taken in either order.
+
+## 15. Low Supply
+
+The low-supply bench (`benches/lowvdd.sp`) calibrates with the counter of the calibrate bench at 50 MHz and the run's supply, then asks for 16 decisions at +10 and -10 mV of input in turn, and prints `wrong_decisions`. A decision that has not resolved by the end of its 10 ns evaluate phase counts as wrong. `signoff sim signoff/comparator.toml lowvdd` ran the nominal schematic at every corner and at -40, 27 and 125 C, at 0.9 V for the binding row and at 0.8 V for the stretch row. No decision was wrong at any of the 30 points.
+
+The walks froze after 3 to 11 decisions, at codes 30 to 39. Where the input is within the latch's slow band of the trip point the walk holds undecided decisions, most at sf, -40 C and 0.8 V (9 of 11), which froze at code 39. Those decisions count up, as in the calibrate bench, and the 10 mV decisions after the freeze all resolved. With 50 ps time steps the 30 runs took 8 min 5 s of CPU (16 s a run, 370 to 530 ns of transient) and gave the walks and figures of a run with 20 ps steps at every point.
