@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import io
+import re
 from pathlib import Path
 
 import hdl21 as h
@@ -11,6 +12,7 @@ from lustrum import catalog
 from lustrum.comparator import spice
 
 ROOT = Path(__file__).resolve().parents[1]
+FAKE = ROOT / "tests" / "cases" / "fake_comparator.spice"
 
 
 def schematic(name):
@@ -28,3 +30,13 @@ def run_deck(deck, cells, folder, **options):
         log = (folder / "run.out").read_text() if (folder / "run.out").is_file() else ""
         return 1, [], f"{error}\n{log}"
     return 0, figures, (folder / "run.out").read_text()
+
+
+def fake(**values):
+    """The behavioural comparator with some of its parameters set."""
+    text = FAKE.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
+                              flags=re.M)
+        assert count == 1, f"the fake comparator has no parameter {name}"
+    return text

@@ -11,25 +11,15 @@ import re
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT
+from spice import ROOT, fake
 
 BENCHES = ROOT / "benches"
-FAKE = (ROOT / "tests" / "cases" / "fake_comparator.spice").read_text()
 VDD = 1.2
 BENCH_LOAD = 10e-15
 STEP_MV = 1000 * 0.4001 / 2**13
 DELAYS = ("delay_5mv_ns", "delay_1mv_ns", "delay_10mv_ns", "delay_50mv_ns")
 ENERGIES = ("energy_fj", "clock_fj")
 OFFSETS = ("offset_mv", "offset_31_mv", "ramp_offset_mv", "ramp_band_mv")
-
-
-def fake(**values):
-    text = FAKE
-    for name, value in values.items():
-        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
-                              flags=re.M)
-        assert count == 1, f"the fake comparator has no parameter {name}"
-    return text
 
 
 def run(bench, folder, deck=None, **values):

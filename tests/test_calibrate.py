@@ -12,11 +12,10 @@ import tomllib
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT
+from spice import ROOT, fake
 
 BENCH = ROOT / "benches" / "calibrate.sp"
 CASES = ROOT / "tests" / "cases"
-FAKE = (CASES / "fake_comparator.spice").read_text()
 WALKS = tomllib.loads((CASES / "counter_walks.toml").read_text())["walk"]
 VDD = 1.2
 PERIOD_NS = 4.0
@@ -99,15 +98,6 @@ def test_the_walk_cases_are_complete():
 # ==============================================================================
 # Bench
 # ==============================================================================
-
-def fake(**values):
-    text = FAKE
-    for name, value in values.items():
-        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
-                              flags=re.M)
-        assert count == 1, f"the fake comparator has no parameter {name}"
-    return text
-
 
 def run(folder, deck=BENCH, **values):
     return spice.run(deck, folder, cells=[fake(**values)])

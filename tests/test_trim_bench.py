@@ -2,26 +2,18 @@
 # test_trim_bench.py    Trim deck on a comparator with a known trip point
 # ==============================================================================
 
-import re
-
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT
+from spice import ROOT, fake
 
 DECK = ROOT / "benches" / "trim.sp"
-FAKE = (ROOT / "tests" / "cases" / "fake_comparator.spice").read_text()
 FIGURES = ("reach_mv", "reach_high_mv", "reach_low_mv", "msb_step_mv")
 STEP_MV = 1000 * 0.4001 / 2**13
 
 
 def run(folder, **params):
-    cells = FAKE
-    for name, value in params.items():
-        cells, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", cells,
-                               flags=re.M)
-        assert count == 1, f"the fake comparator has no parameter {name}"
-    return spice.run(DECK, folder, cells=[cells])
+    return spice.run(DECK, folder, cells=[fake(**params)])
 
 
 def printed(found):
