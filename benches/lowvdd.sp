@@ -50,7 +50,7 @@ let halt = $first + 0.3e-9
 save v(outp) v(outn) v(cfrozen) v(cerror) v(csampledp) v(csampledn) v(trim0) v(trim1) v(trim2)
 + v(trim3) v(trim4) v(trim5)
 stop when time > $&halt
-* 50 ps steps gave the same walks and figures as 20 ps at three points
+* 50 ps steps gave the same walks and figures as 20 ps at all 30 points
 tran 50p 10u
 
 let half = 0.5 * $supply
