@@ -29,9 +29,18 @@ build: setup
 	$(PY) -m lustrum size
 	$(PY) -m lustrum build
 
+# pytest in two processes, the bench tests in one, to use both cores of CI
+BENCH_TESTS := tests/test_benches.py tests/test_trim_bench.py
+OTHER_TESTS  = $(filter-out $(BENCH_TESTS),$(wildcard tests/test_*.py))
+
 check: build
 	$(PY) -m lustrum check build/gds/*.gds
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -p no:cacheprovider $(BENCH_TESTS) > build/pytest-benches.out 2>&1 & \
+	benches=$$!; \
+	$(PY) -m pytest -q $(OTHER_TESTS); others=$$?; \
+	wait $$benches; status=$$?; \
+	cat build/pytest-benches.out; \
+	[ $$status -eq 0 ] && [ $$others -eq 0 ]
 
 sizing: build
 	$(PY) -m lustrum size --checks

@@ -281,7 +281,7 @@ Every sample met 2 mV. The worst are samples 195 and 232 (1.983 and 1.950 mV), w
 
 One calibrate run on the schematic took 19.7 s on average (the 40 runs of the command above took 13 min 9 s of CPU and 1 min 45 s on 8 cores). Its transient runs from 210 ns (a walk of 3 decisions) to 295 ns (24 decisions), 244 ns on average. The searches take most of it: about 12 steps of 5 ns at code 32, and about 9 at the frozen code and at each end of the window. A walk to a rail would take 33 decisions, 132 ns. A maximum time step of 20 ps gave the same walks and figures as 10 ps at samples 4 to 8 in 25 s against 38 s a run, while 50 ps changed the walk of sample 4, so the bench uses 20 ps.
 
-`.ci/run` on a clean clone at commit 4382d28, with an empty HOME and `taskset -c 0,1`, took 2790 s on 2 cores. Its comparator spec check, which holds the 40 calibrate runs, took 985 s and pytest 503 s. On the extracted netlist, at the plan's 4 s of loading and 0.17 s per ns, a 248 ns calibrate run would take about 46 s, so the residual row's 40 runs would take about 31 minutes of CPU. The window-end searches are about 90 ns of each transient, and signoff runs the same deck for a fault entry as for the main entry, so a fault entry of the residual row would pay for them too.
+`.ci/run` on a clean clone at commit 4382d28, with an empty HOME and `taskset -c 0,1`, took 2790 s on 2 cores. Its comparator spec check, which holds the 40 calibrate runs, took 985 s and pytest 503 s. At commit fa28f9f, with the kickback and low-supply benches (Sections 14 and 15), it took 3572 s on 2 cores, with other runs on the machine's other cores for its last half hour: the comparator spec check 1249 s and pytest 656 s. pytest was then split into two processes, which took 338 and 373 s side by side on 2 cores. On the extracted netlist, at the plan's 4 s of loading and 0.17 s per ns, a 248 ns calibrate run would take about 46 s, so the residual row's 40 runs would take about 31 minutes of CPU. The window-end searches are about 90 ns of each transient, and signoff runs the same deck for a fault entry as for the main entry, so a fault entry of the residual row would pay for them too.
 
 ## 14. Kickback
 
