@@ -58,9 +58,8 @@ def run(deck, folder, cells=(), corner="tt", temp=27, vdd=1.2, seed=None, params
     The deck's first line is its title. Models, temperature, supply, cells and
     other parameters go in after it, as signoff would put them, $ROOT becomes
     the project's root, and the kit's ngspice settings go in the folder's
-    .spiceinit. With a seed the mismatch
-    section of the corner is loaded. Any error line, a non-zero exit
-    or a time-out raises SimulationError.
+    .spiceinit. With a seed the mismatch section of the corner is loaded. Any
+    error line, a non-zero exit or a time-out raises SimulationError.
     """
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")

@@ -71,10 +71,9 @@ CN OUTN VSS {cint}
 * clock pin and supply loads
 CCLK CLK VSS {cclk}
 
-* input pins, kicked through ckickp and ckickn by a copy of the clock
-BKICK kick 0 V = v(CLK)
-CKP INP kick {ckickp}
-CKN INN kick {ckickn}
+* input pins, kicked through ckickp and ckickn by the clock's copy
+CKP INP copy {ckickp}
+CKN INN copy {ckickn}
 CPP INP VSS {cpin}
 CPN INN VSS {cpin}
 BLEAK VDD VSS I = v(VDD) / rleak * (1 + etilt * (v(code) - 32) / 32)
