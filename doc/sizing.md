@@ -298,3 +298,25 @@ Both pins move together. A run at tt with the sources 1 mV apart, from a deck th
 The low-supply bench (`benches/lowvdd.sp`) calibrates with the counter of the calibrate bench at 50 MHz and the run's supply, then asks for 16 decisions at +10 and -10 mV of input in turn, and prints `wrong_decisions`. A decision that has not resolved by the end of its 10 ns evaluate phase counts as wrong. `signoff sim signoff/comparator.toml lowvdd` ran the nominal schematic at every corner and at -40, 27 and 125 C, at 0.9 V for the binding row and at 0.8 V for the stretch row. No decision was wrong at any of the 30 points.
 
 The walks froze after 3 to 11 decisions, at codes 30 to 39. Where the input is within the latch's slow band of the trip point the walk holds undecided decisions, most at sf, -40 C and 0.8 V (9 of 11), which froze at code 39. Those decisions count up, as in the calibrate bench, and the 10 mV decisions after the freeze all resolved. With 50 ps time steps the 30 runs took 8 min 5 s of CPU (16 s a run, 370 to 530 ns of transient) and gave the walks and figures of a run with 20 ps steps at every point.
+
+## 16. Noise
+
+The noise bench (`benches/noise.sp`) was run on the schematic by `signoff sim signoff/comparator.toml noise` at tt, 27 and 125 C, 1.2 V, code 32, at f52ff80. The stretch row's bound of 0.6 mV rms is met at both points, within about one standard error of the fit.
+
+| Figure | 27 C | 125 C |
+|--------|------|-------|
+| `noise_density_nv` (nV/sqrt(Hz) at 100 MHz) | 11.17 | 14.71 |
+| `noise_static_ratio` | 1.052 | 1.037 |
+| `noise_trip_mv` (bisection) | -0.176 | -0.254 |
+| `noise_mv` | 0.533 | 0.521 |
+| `noise_se_mv` | 0.081 | 0.078 |
+| `noise_fit_trip_mv` | -0.099 | -0.226 |
+| `noise_undecided` | 0 | 1 |
+
+At the held point each side draws 35 uA. In a trial run of that operating point, from a deck that is not kept, a 0.6 mV input moved the difference of the hold currents by 0.28 uA, so the pair's transconductance is 0.47 mS. Thermal noise of 8 k T / gm with a factor of 1 gives 8.4 nV/sqrt(Hz) at 27 C, so the model's density is 1.8 times that. In the same trial the density was flat within 1 % from 10 MHz to 1 GHz and rises below 1 MHz, where flicker noise takes over (190 nV/sqrt(Hz) at 1 kHz). The fitted noise and the density give an equivalent noise bandwidth of (0.533 mV / 11.17 nV)^2 = 2.3 GHz, or an integration time of 0.22 ns, against the 0.45 ns in which DA falls from the supply to where the latch takes over at zero input.
+
+With 160 decisions the fit's standard error is about 15 % of the figure. For the behavioural comparator of the tests, whose decisions see the whole source of 0.576 mV, a calculation that is not kept fitted the decisions that tone sets from 28 other seeds would give, with a mean of 0.570 mV and a spread of 0.090 mV. The committed seed gave 0.684 mV in that calculation and 0.725 mV in the bench, so on that comparator it reads high by about one standard error. The static ratio of 1.04 to 1.05 comes from 100 ns of tones, whose rms over a finite run scatters by about 3 %.
+
+The two runs took 88 s side by side on two cores, against the plan's 120 s for a run. The decisions run at 200 MHz with the clock high for 3 ns, because in a trial at 250 MHz at least nine of the first 57 decisions at 27 C had not resolved 20 ps before the clock fell. The 160 decisions are 800 ns of transient, about 80 % of the run.
+
+Neither the latch's own noise nor the precharge switches' sampled noise enters the figure, because the source stands only for the noise that the held preamplifier refers to its input. Flicker noise below 10 MHz is not in the source either, and would appear as a slow drift of the trip point.
