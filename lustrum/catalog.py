@@ -27,8 +27,8 @@ POINTS = [
     Point("diffpair_pmos_small", diffpair, diffpair.Params("pfet", w=0.42, l=0.35, units=2), "ntap"),
     Point("diffpair_nmos_input", diffpair, diffpair.Params("nfet", w=1.0, l=0.5, units=2), "ptap"),
     Point("diffpair_nmos_wide", diffpair, diffpair.Params("nfet", w=1.0, l=0.5, units=4), "ptap"),
-    Point("latchpair_nmos", latchpair, latchpair.Params("nfet", w=1.0, l=0.35, units=1), "ptap"),
-    Point("latchpair_pmos", latchpair, latchpair.Params("pfet", w=1.0, l=0.35, units=1), "ntap"),
+    Point("latchpair_nmos", latchpair, latchpair.Params("nfet", w=0.5, l=0.35, units=2), "ptap"),
+    Point("latchpair_pmos", latchpair, latchpair.Params("pfet", w=0.5, l=0.35, units=2), "ntap"),
     Point("mirror_nmos_1to1", mirror, mirror.Params("nfet", w=1.0, l=1.0, reference_units=2,
                                                     ratio=1, current_ua=20.0), "ptap"),
     Point("mirror_nmos_1to4", mirror, mirror.Params("nfet", w=1.0, l=1.0, reference_units=1,
@@ -39,7 +39,7 @@ POINTS = [
                                                                    base_units=8), "ntap"),
     Point("switcharray_nmos_3bit", switcharray, switcharray.Params("nfet", w=0.42, l=0.35, bits=3,
                                                                    base_units=2), "ptap"),
-    Point("tub_latchpair_nmos", latchpair, latchpair.Params("nfet", w=1.0, l=0.35, units=1), "tub",
+    Point("tub_latchpair_nmos", latchpair, latchpair.Params("nfet", w=0.5, l=0.35, units=2), "tub",
           body="PW"),
 ]
 

@@ -103,8 +103,11 @@ def write_comparator(spice_dir):
 
 
 def check(args):
-    from lustrum.checks import rings
-    return rings.main(args.gds)
+    from lustrum.checks import centroid, rings
+    status = rings.main(args.gds)
+    if args.gds:
+        status = max(status, centroid.main(args.gds))
+    return status
 
 
 def workers(text):
@@ -128,7 +131,8 @@ def main(argv=None):
     command.add_argument("--attempt", help="size this attempt instead, into build/attempts")
     command.add_argument("--workers", type=workers, help="parallel runs (default: usable cores)")
     command.set_defaults(run=size)
-    command = commands.add_parser("check", help="guard rings and end dummies of GDS files")
+    command = commands.add_parser(
+        "check", help="guard rings, end dummies and matched-group centroids of GDS files")
     command.add_argument("gds", nargs="*", help="GDS files")
     command.set_defaults(run=check)
     args = parser.parse_args(argv)

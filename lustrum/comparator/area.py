@@ -84,6 +84,18 @@ def ringed_area(name, generator, params):
     return (x1 - x0) * (y1 - y0)
 
 
+def drawn_latch(kind, w, l, units):
+    """The latch pair as its generator can draw it.
+
+    The common-centroid quad needs an even number of units a side, so an odd
+    count is drawn as twice the units at half the width, which keeps the gate
+    area.
+    """
+    if units % 2:
+        return latchpair.Params(kind, w=w / 2, l=l, units=2 * units)
+    return latchpair.Params(kind, w=w, l=l, units=units)
+
+
 def primitive_parts(sizes):
     l = sizes["l"]
     array = switcharray.Params("pfet", w=sizes["array_w"], l=sizes["array_l"],
@@ -91,10 +103,10 @@ def primitive_parts(sizes):
     return {
         "input pair":   (diffpair, diffpair.Params("nfet", w=sizes["pair_w"], l=sizes["pair_l"],
                                                    units=sizes["pair_units"])),
-        "n latch":      (latchpair, latchpair.Params("nfet", w=sizes["latch_n_w"], l=l,
-                                                     units=sizes["latch_units"])),
-        "p latch":      (latchpair, latchpair.Params("pfet", w=sizes["latch_p_w"], l=l,
-                                                     units=sizes["latch_units"])),
+        "n latch":      (latchpair, drawn_latch("nfet", sizes["latch_n_w"], l,
+                                            sizes["latch_units"])),
+        "p latch":      (latchpair, drawn_latch("pfet", sizes["latch_p_w"], l,
+                                            sizes["latch_units"])),
         "trim array a": (switcharray, array),
         "trim array b": (switcharray, array),
     }

@@ -1,10 +1,10 @@
 # ==============================================================================
-# latchpair.py    Cross-coupled pair, interdigitated, with end dummies
+# latchpair.py    Cross-coupled pair, two rows in common centroid
 # ==============================================================================
 
 from dataclasses import dataclass
 
-from lustrum.primitives import mos, rows
+from lustrum.primitives import diffpair, mos, rows
 from lustrum.primitives.mos import ParameterError
 
 PORTS = ("DA", "DB", "S", "B")
@@ -12,6 +12,11 @@ PORTS = ("DA", "DB", "S", "B")
 
 @dataclass(frozen=True)
 class Params:
+    """Sizes of a latch pair of `units` two-finger units a side.
+
+    Any units of at least 1 is a legal schematic. Only an even count can be
+    drawn, which `layout` checks.
+    """
     kind: str = "nfet"
     w: float = 1.0
     l: float = 0.35
@@ -28,13 +33,13 @@ class Params:
         return 2 * self.units
 
 
-def pattern(units):
-    """Units alternate side by side, ABAB..., so both sides share the row."""
-    return ["A" if index % 2 == 0 else "B" for index in range(2 * units)]
+def patterns(units):
+    """Unit order of the two rows, as the diffpair's."""
+    return diffpair.patterns(units)
 
 
 def row_nets(order):
-    """Each side's gate sits on the other side's drain."""
+    """Strip and gate nets of a row, each side's gate on the other side's drain."""
     other = {"A": "DB", "B": "DA"}
     strips, gates = ["S"], []
     for side in order:
@@ -42,6 +47,10 @@ def row_nets(order):
         gates += [other[side], other[side]]
     return strips, gates
 
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
 
 def module(params, name="latchpair", body="B"):
     latch = mos.new_module(name, PORTS, body)
@@ -54,5 +63,20 @@ def module(params, name="latchpair", body="B"):
     return latch
 
 
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
 def layout(params, layout_db=None, name="latchpair"):
-    return rows.row_cell(name, layout_db, params, [row_nets(pattern(params.units))], PORTS)
+    """Two rows of `units` units each, the second the complement of the first.
+
+    Each row holds `units` units, so the gate-area centroids of the two sides
+    coincide only when `units` is even.
+    """
+    if params.units < 2 or params.units % 2:
+        raise ParameterError(
+            f"units = {params.units} must be even and at least 2 to be drawn, because each of "
+            "the two rows holds that many units and only an even count puts the centroids "
+            "of A and B together")
+    first, second = patterns(params.units)
+    return rows.row_cell(name, layout_db, params, [row_nets(first), row_nets(second)], PORTS)

@@ -33,8 +33,8 @@ Each generator module in `lustrum/primitives/` holds `Params`, `module(params, n
 
 | Generator | Ports | Layout |
 |---|---|---|
-| `diffpair` | DA DB GA GB S B | Two rows in common centroid (ABBA over BAAB), two-finger units sharing a drain, one dummy gate at each row end tied to S |
-| `latchpair` | DA DB S B | Cross-coupled pair in one row, units alternating ABAB, each side's gate on the other side's drain, end dummies |
+| `diffpair` | DA DB GA GB S B | Two rows in common centroid, the second the complement of the first (AB over BA at two units a side, ABBA over BAAB at four), two-finger units sharing a drain, one dummy gate at each row end tied to S |
+| `latchpair` | DA DB S B | Cross-coupled pair in two rows in the diffpair's order, each side's gate on the other side's drain, one dummy gate at each row end tied to S. The layout needs an even number of units a side |
 | `mirror` | DIN DOUT S B | Reference and output units in one row, reference units placed symmetrically, ratio set by repeated units, end dummies |
 | `switcharray` | COM TOP BIT_n-1 .. BIT_0 [ON] B | Binary groups of 1, 2, 4 ... units between COM and TOP, group k gated by BIT_k, an optional always-on base group gated by ON, every group centred on the row, end dummies |
 | `guardring` | RING | Closed ring of tap, local interconnect and metal1, p-tap, or n-tap in its own n-well |
@@ -42,14 +42,16 @@ Each generator module in `lustrum/primitives/` holds `Params`, `module(params, n
 
 The catalog (`lustrum/catalog.py`) names every shipped point. Each point is drawn inside its guard ring, which carries the body port B.
 
-| Cell | Devices | W per finger (um) | L (um) | Fingers a side |
-|---|---|---|---|---|
-| `diffpair_nmos_small` | nfet_01v8_lvt | 0.42 | 0.35 | 4 |
-| `diffpair_pmos_small` | pfet_01v8_lvt | 0.42 | 0.35 | 4 |
-| `diffpair_nmos_input` | nfet_01v8_lvt | 1.0 | 0.5 | 4 |
-| `diffpair_nmos_wide` | nfet_01v8_lvt | 1.0 | 0.5 | 8 |
-| `latchpair_nmos` | nfet_01v8_lvt | 1.0 | 0.35 | 2 |
-| `latchpair_pmos` | pfet_01v8_lvt | 1.0 | 0.35 | 2 |
+| Cell | Devices | W per finger (um) | L (um) | Fingers a side | Drawn order, top row first |
+|---|---|---|---|---|---|
+| `diffpair_nmos_small` | nfet_01v8_lvt | 0.42 | 0.35 | 4 | `D A A B B D` over `D B B A A D` |
+| `diffpair_pmos_small` | pfet_01v8_lvt | 0.42 | 0.35 | 4 | `D A A B B D` over `D B B A A D` |
+| `diffpair_nmos_input` | nfet_01v8_lvt | 1.0 | 0.5 | 4 | `D A A B B D` over `D B B A A D` |
+| `diffpair_nmos_wide` | nfet_01v8_lvt | 1.0 | 0.5 | 8 | `D A A B B B B A A D` over `D B B A A A A B B D` |
+| `latchpair_nmos` | nfet_01v8_lvt | 0.5 | 0.35 | 4 | `D A A B B D` over `D B B A A D` |
+| `latchpair_pmos` | pfet_01v8_lvt | 0.5 | 0.35 | 4 | `D A A B B D` over `D B B A A D` |
+
+Each letter is one finger, and D is an end dummy. With two units a side (the small and input diffpairs and both latch pairs), A and B are one unit apart within each row, and their centroids coincide only over the two rows. Only `diffpair_nmos_wide` is in common centroid within each row as well.
 
 The switched arrays are listed below. Each unit is one finger, and the row places position p of 1 to 2^n - 1 in the group given by the trailing zeros of p, so that the MSB takes every odd position, the LSB the middle one, and every group shares the row's centre. The base group is split between the two ends.
 
@@ -109,6 +111,8 @@ The noise bench (`benches/noise.sp`) holds the preamplifier at its mid-integrati
 ## 5. Own Checks
 
 `python -m lustrum check GDS...` (run by `make check`) fails a layout when a gate is not inside one closed loop of tap, of local interconnect and of metal1, or when a diffusion row does not end in a dummy at each end. A dummy is a gate on the same net as the strips on both of its sides. The check prints PASS or FAIL for each file and exits 1 on a failure. A missing file, a file that is not GDS, or a layout without tap or gates cannot be judged, and the check then exits 2.
+
+The same command compares the gate-area centroids of the matched devices of every diffpair, latchpair and mirror cell, found by the top cell's name in the catalog. It extracts the cell's connectivity with KLayout (diffusion, poly, contacts, local interconnect, metal1 and metal2), names the nets from the port labels on metal2, and puts each gate that is not an end dummy in the group of its drain net (DA or DB, DIN or DOUT). The cell fails when the two groups' centroids lie more than 5 nm apart, and the distance is printed for every cell, with the worst over the files given. A cell without the port labels, a group without a device, or a gate between strips of neither group cannot be judged (exit 2). Switched arrays claim no matching, and a cell that is not in the catalog has no claim to check, so for both a line says that their centroids were not checked. Every shipped pair and mirror cell measures 0.0 nm.
 
 The array bench (`benches/array.sp`) prints the on-conductance between COM and TOP at every code, with 10 mV across the array and the bits as static gates. `benches/array_steps.py` then prints `dnl_lsb`, the largest step error against the line through the two end codes. A missing, repeated or unreadable code stops it before any figure is printed.
 

@@ -61,7 +61,7 @@ The checks of the sizing run on the chosen sizes are listed below. Every run is 
 | Delay at fs, 125 C                           | no value        | max 1.3 ns   | unmet | no decision within the evaluate phase              |
 | Preamplifier discharge at 0.9 V, ss, -40 C   | 1.832 ns        | max 10 ns    | met   | common mode 0.70 V, code 63                        |
 | Preamplifier discharge at 0.9 V, fs, -40 C   | 1.877 ns        | max 10 ns    | met   | common mode 0.70 V, code 63                        |
-| Area estimate                                | 3657 um2        | max 2000 um2 | unmet | the two trim arrays are 2139 um2 of it             |
+| Area estimate                                | 3733 um2        | max 2000 um2 | unmet | the two trim arrays are 2139 um2 of it             |
 | Offset bench sigma over the predicted sigma  | 1.000           | 0.8 to 1.25  | met   | 30 seeds, same trip points seed by seed            |
 
 Ten checks are unmet. Energy, delay and area were missed by every attempt of Section 9, and Section 10 gives the reasons. The offset range and the largest needed step were met at commit b0149ea with a sigma of 5.76 mV, from mismatch runs that did not take the kit's ngspice settings. Run with those settings, as signoff runs every deck, the same 30 seeds draw other samples, whose sigma is 6.65 mV, and both checks are missed (Section 4).
@@ -138,7 +138,7 @@ The discharge at 0.9 V is the clock edge to the slower preamplifier node at half
 
 ## 8. Area
 
-The area estimate draws the input pair, both latch pairs and both trim arrays with their own generators, each in its guard ring, and the other devices as rows grouped by kind and finger size, each in its ring, and adds 30 % for wiring. The rows are an estimate until the comparator layout exists. The estimate is 3657 um2, of which the two trim arrays of 79 units at 1.5 um are 1069.5 um2 each before the wiring share, because the generator draws each array as one row.
+The area estimate draws the input pair, both latch pairs and both trim arrays with their own generators, each in its guard ring, and the other devices as rows grouped by kind and finger size, each in its ring, and adds 30 % for wiring. The rows are an estimate until the comparator layout exists. The latch pair is drawn as a two-row common-centroid quad, which needs an even number of units a side, so the sizing's one unit a side is drawn as two units at half the width, with the same gate area. The estimate is 3733 um2, of which the two trim arrays of 79 units at 1.5 um are 1069.5 um2 each before the wiring share, because the generator draws each array as one row. Before the latch pair was redrawn (the one-row latch of the attempts of Section 9) it was 3657 um2.
 
 ## 9. Attempts
 
@@ -178,7 +178,7 @@ Before these attempts, exploratory runs from a scratch script that is not kept t
 
 **Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.23 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all, because the slow pfets release the large precharge gates late. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
 
-**Area.** The two trim arrays are drawn as single rows of 79 units 1.5 um long, 1069.5 um2 each, so the estimate is 3657 um2. `offset_core`, with 67 units 1 um long, estimated 2580 um2, and `study_g` 2349 um2. A smaller array loses the flat curve that the offset range needs. Folding each array into two rows in the generator would cut the ring and dummy overhead, and is left to the comparator layout.
+**Area.** The two trim arrays are drawn as single rows of 79 units 1.5 um long, 1069.5 um2 each, so the estimate is 3733 um2 with the two-row latch pair (3657 um2 with the one-row latch of Section 9). With the two-row latch `offset_core`, with 67 units 1 um long, estimates 2656 um2 (2580 um2 in Section 9), and `study_g` 2425 um2 (2349 um2). A smaller array loses the flat curve that the offset range needs. Folding each array into two rows in the generator would cut the ring and dummy overhead, and is left to the comparator layout.
 
 ## 11. Runs
 
