@@ -52,6 +52,21 @@ def test_larger_of_two_unequal_steps_wins_in_either_order(reverse):
     assert code == (5 if reverse else 1)
 
 
+def test_largest_step_at_the_last_code():
+    # the same extra of 0.64 as above, on the step from 6 to 7
+    values = [float(code) + (0.64 if code == 7 else 0.0) for code in range(8)]
+    error, code = array_steps.largest_step_error(dict(enumerate(values)), 8)
+    assert error == pytest.approx(6 * 0.64 / 7.64)
+    assert code == 6
+
+
+@pytest.mark.parametrize("values", [[1e-3, 3.5e-3], [3.5e-3, 1e-3]])
+def test_two_codes_have_one_step_and_no_error(values):
+    # With two codes the one step is also the LSB, so its error is 0 at code
+    # 0 whatever the two conductances are.
+    assert array_steps.largest_step_error(dict(enumerate(values)), 2) == (0.0, 0)
+
+
 def test_falling_conductance_reads_like_rising():
     rising = [0.0, 1.0, 2.3, 3.0]
     falling = [3.0 - value for value in rising]
@@ -78,6 +93,8 @@ def test_extra_code_fails():
 def test_flat_array_fails():
     with pytest.raises(array_steps.StepError, match="no LSB"):
         array_steps.largest_step_error({0: 1.0, 1: 2.0, 2: 1.0}, 3)
+    with pytest.raises(array_steps.StepError, match="no LSB"):
+        array_steps.largest_step_error({0: 1.0, 1: 1.0}, 2)
 
 
 def test_repeated_and_garbled_lines_fail():
@@ -105,12 +122,27 @@ def test_script_prints_one_figure_per_array(tmp_path):
     assert float(figures[0].split("=")[1]) == pytest.approx(6 * 0.64 / 7.64, rel=1e-5)
 
 
+@pytest.mark.parametrize("name, values, code, error", [
+    ("last", [float(code) + (0.64 if code == 7 else 0.0) for code in range(8)], 6,
+     6 * 0.64 / 7.64),
+    ("pair", [1e-3, 3.5e-3], 0, 0.0),
+])
+def test_script_at_the_last_step_and_on_two_codes(tmp_path, name, values, code, error):
+    result = run_script(tmp_path, log_of(name, values), f"{name}:{len(values)}")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        f"{name}: largest step error at code {code} to {code + 1}",
+        f"dnl_lsb = {error:.6g}",
+    ]
+
+
 @pytest.mark.parametrize("text, names, message", [
     ("", ["a:8"], "a: no conductance printed"),
     ("array a code 0 siemens 1\narray a code 1 siemens 2\n", ["a:8"], "missing code 2"),
     ("array a code 0 siemens 1\narray a code x siemens 2\n", ["a:2"], "unparsed line"),
     ("array a code 0 siemens 1\narray a code 1 siemens 2\n", [], "no array named"),
     ("array a code 0 siemens 1\narray a code 1 siemens 2\n", ["a"], "expected NAME:CODES"),
+    ("array a code 0 siemens 1\n", ["a:1"], "at least 2 codes"),
 ])
 def test_script_fails_without_a_figure(tmp_path, text, names, message):
     result = run_script(tmp_path, text, *names)

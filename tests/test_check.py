@@ -112,6 +112,54 @@ def test_row_without_dummies_fails_at_both_ends(tmp_path):
     assert any(problem.endswith("no dummy at its right end") for problem in problems)
 
 
+# narrow diffusion beside an end gate
+
+def tie(cell, gate_x, cuts_x):
+    """Gate centred on `gate_x` tied through li to the diffusion under each cut."""
+    half = 0.085
+    draw.box(cell, "licon", gate_x - half, 0.95, gate_x + half, 1.12)
+    for x in cuts_x:
+        draw.box(cell, "licon", x - half, 0.6, x + half, 0.77)
+    draw.box(cell, "li", min(cuts_x + [gate_x]) - 0.1, 0.58, max(cuts_x + [gate_x]) + 0.1, 1.14)
+
+
+def strip_row(right_tied):
+    """Three gates on one diffusion, with a 40 nm strip of it beyond each end gate.
+
+    The left end gate is a dummy tied to the diffusion on both sides. The
+    right end gate is tied the same way when `right_tied`, and otherwise to
+    its inner side and to an island of diffusion from 100 nm past the gate,
+    where a probe too far out would land.
+    """
+    cell = draw.new_cell("strip")
+    draw.box(cell, "diff", 0, 0, 1.53, 0.84)
+    for left in (0.04, 0.69, 1.34):
+        draw.box(cell, "poly", left, -0.15, left + 0.15, 1.2)
+
+    # The cuts on the strips overhang the diffusion, as no rule is checked
+    # here. They stay above the probes' height, because a probe of the sd
+    # layer also finds a licon that touches it.
+    tie(cell, 0.115, [-0.055, 0.4])
+    if right_tied:
+        tie(cell, 1.415, [1.1, 1.585])
+    else:
+        draw.box(cell, "diff", 1.59, 0, 2.0, 0.84)
+        tie(cell, 1.415, [1.1, 1.8])
+
+    x0, y0, x1, y1 = draw.bbox(cell)
+    guardring.draw_ring(cell, "ptap", (x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4))
+    return cell
+
+
+def test_dummy_beside_a_narrow_strip_passes(tmp_path):
+    assert rings.check(write(strip_row(right_tied=True), tmp_path)) == []
+
+
+def test_untied_gate_beside_a_narrow_strip_fails(tmp_path):
+    problems = rings.check(write(strip_row(right_tied=False), tmp_path))
+    assert len(problems) == 1 and problems[0].endswith("no dummy at its right end"), problems
+
+
 # inputs that cannot be judged
 
 def test_missing_file_fails(tmp_path):

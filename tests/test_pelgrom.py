@@ -142,6 +142,33 @@ def test_committed_fit_is_plausible():
                                                           abs=2e-3), kind
 
 
+# committed fit against the bench constants
+
+def test_committed_points_are_the_bench_points():
+    for kind, found in pelgrom.read().items():
+        assert [(point.w, point.l, point.seed) for point in found.points] == \
+            list(pelgrom.POINTS), kind
+        assert all(point.samples == pelgrom.DEVICES for point in found.points), kind
+
+
+def test_committed_fit_is_at_27_c():
+    assert pelgrom.TEMP == 27
+    assert f"{pelgrom.CORNER}_mm, 27 C," in pelgrom.FIT.read_text().splitlines()[1]
+
+
+def test_committed_conditions_are_the_bench_conditions(tmp_path):
+    # The file is written again from its own points, so that every condition
+    # it records (deck, corner, temperature, supply, current, seeds, devices)
+    # is checked against the code. The fitted lines are left to the plausible
+    # test above, because a fit of the rounded sigmas can differ in the last digit.
+    fitted = ("a_vt_mv_um", "worst_residual")
+    path = tmp_path / "fit.toml"
+    pelgrom.write({kind: list(found.points) for kind, found in pelgrom.read().items()}, path)
+    written, committed = ([line for line in text.splitlines() if not line.startswith(fitted)]
+                          for text in (path.read_text(), pelgrom.FIT.read_text()))
+    assert written == committed
+
+
 # second method: pairs
 
 ROW = "\n".join(f"X{unit} vdd pair" for unit in range(10))

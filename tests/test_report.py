@@ -2,6 +2,7 @@
 # test_report.py    Check records and the report file
 # ==============================================================================
 
+import dataclasses
 import json
 import math
 
@@ -36,6 +37,19 @@ def test_check_without_a_finite_bound_is_unmet(kind):
 def test_unknown_kind_raises():
     with pytest.raises(ValueError, match="kind"):
         Check("step", 1.0, 1.33, "below", "mV")
+
+
+@pytest.mark.parametrize("name, value", [
+    ("name", "area estimate"), ("value", 17.0), ("bound", 25.0), ("kind", "max"), ("unit", "V"),
+    ("note", "least at tt, 27 C"), ("margin", 2.0),
+])
+def test_a_check_cannot_be_changed_once_made(name, value):
+    check = Check("least reach", 20.0, 18.0, "min", "mV")
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        setattr(check, name, value)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        delattr(check, name)
+    assert check == Check("least reach", 20.0, 18.0, "min", "mV") and check.met
 
 
 def test_report_keeps_unmet_checks(tmp_path):

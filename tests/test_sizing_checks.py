@@ -4,6 +4,7 @@
 
 import math
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -84,6 +85,97 @@ def test_side_reaches_are_figures_when_printed():
     assert figures["trim tt 27 reach_high_mv"] == 135.0
     assert "trim ss 27 reach_low_mv" not in figures
     assert figures["trim tt 27 code 63 trip mV"] == -130.0
+
+
+# ------------------------------------------------------------------------------
+# Trim log in a run folder
+# ------------------------------------------------------------------------------
+# The report has no trim sensitivity, because no run measures the release
+# skew to divide by. A trim log gives the trip points, the reach and the
+# systematic offset, and the trip points place the stage-two runs.
+
+TRIM_LOG = """
+Circuit: comparator trip point at the trim codes 0, 31, 32 and 63
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+trim: code 0 trip 152.5 mV
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+trim: code 31 trip 1.75 mV
+trim: code 32 trip 1.25 mV
+trim: code 63 trip -145.25 mV
+reach_mv = 1.452500e+02
+reach_high_mv = 1.525000e+02
+reach_low_mv = 1.452500e+02
+msb_step_mv = 5.000000e-01
+Note: Simulation executed from .control section
+"""
+
+
+def from_trim_log(monkeypatch, tmp_path, log):
+    """Checks, figures and stage-two jobs with tt, 27 C read from a trim log.
+
+    ngspice is not run. The log is written into the run's folder, and
+    spice.run only reads the figures back from it. Every other trim point
+    reaches 130 mV except ss, -40 C at 116.2 mV.
+    """
+    folder = tmp_path / "trim_tt_27"
+    folder.mkdir()
+    (folder / "run.out").write_text(log)
+    monkeypatch.setattr(runs.spice, "run", lambda deck, where, **options:
+                        runs.spice.figures((Path(where) / "run.out").read_text()))
+    monkeypatch.setattr(runs, "netlist", lambda sizes, split=False: "* comparator\n")
+
+    found = results()
+    found[("trim", "tt", 27)] = runs.simulate(runs.Job(runs.TRIM_DECK, folder, (), "tt", 27))
+    found[("trim", "ss", -40)] = trim(reach=116.2)
+    jobs = runs.stage_two(sizing.SIZES, tmp_path / "stage_two", found)
+    found.update({key: job for key, job in jobs.items() if not isinstance(job, runs.Job)})
+    return checked(found) + (jobs,)
+
+
+def test_trim_figures_from_a_log_in_its_folder(monkeypatch, tmp_path):
+    checks, figures, jobs = from_trim_log(monkeypatch, tmp_path, TRIM_LOG)
+    assert [figures[f"trim tt 27 code {code} trip mV"] for code in runs.TRIM_CODES] == \
+        [152.5, 1.75, 1.25, -145.25]
+    assert figures["trim tt 27 reach_mv"] == 145.25 and figures["trim tt 27 msb_step_mv"] == 0.5
+    assert figures["trim tt 27 reach_high_mv"] == 152.5
+
+    # 145.25 / 116.2 = 1.25 by hand
+    assert checks["least reach"].value == 116.2 and checks["least reach"].met
+    assert checks["least reach"].note == "least at ss, -40 C"
+    assert figures["reach at tt over least reach"] == pytest.approx(1.25)
+
+    # systematic offset is the tt, 27 C trip point at code 32
+    assert figures["systematic offset"] == 1.25
+    assert figures["3.5 sigma plus systematic offset"] == pytest.approx(3.5 * SIGMA + 1.25)
+    assert dict(jobs[("energy", "tt", 27, 63)].params)["vtrip"] == pytest.approx(-0.14525)
+    assert [name for name, check in checks.items() if not check.met] == []
+
+
+@pytest.mark.parametrize("old, new, code", [
+    ("trim: code 32 trip 1.25 mV", "trim: code 32 trip 1.2.5 mV", 32),
+    ("trim: code 32 trip 1.25 mV", "trim: code 32 trip 1.25 V", 32),
+    ("trim: code 63 trip -145.25 mV\n", "", 63),
+    ("trim: code 0 trip", "trim: code 0 undecided at 0.0125 V\ntrim: code 0 trip", 0),
+])
+def test_a_garbled_or_missing_trip_line_fails(monkeypatch, tmp_path, old, new, code):
+    checks, figures, jobs = from_trim_log(monkeypatch, tmp_path, TRIM_LOG.replace(old, new, 1))
+    assert math.isnan(figures[f"trim tt 27 code {code} trip mV"])
+    check = checks["energy at tt, 27 C"]
+    assert math.isnan(check.value) and not check.met
+    assert f"no trip point at code {code} from trim tt 27" in check.note
+    assert math.isnan(figures["systematic offset"]) is (code == 32)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("reach_mv = 1.452500e+02\n", ""),
+    ("reach_mv = 1.452500e+02", "reach_mv = 1.452500e+02 mV"),
+])
+def test_a_garbled_or_missing_reach_line_fails(monkeypatch, tmp_path, old, new):
+    checks, figures, _ = from_trim_log(monkeypatch, tmp_path, TRIM_LOG.replace(old, new, 1))
+    assert math.isnan(checks["least reach"].value) and not checks["least reach"].met
+    assert checks["least reach"].note == "no reach printed at tt, 27 C"
+    assert math.isnan(figures["reach at tt over least reach"])
 
 
 # ==============================================================================
