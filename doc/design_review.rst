@@ -17,10 +17,16 @@ turns c units on at side A and 63 - c at side B (the architecture, Section
 5.2). The 6-bit up/down counter that finds the code is a model in the benches
 only.
 
-The comparator's schematic, its sizing with its checks and the trim bench
-exist, and the trim row is met on the schematic at all 15 points. No other
-comparator bench has been built yet. Where the covering test or run does not
-exist, the table says so.
+The comparator exists as a schematic, with its sizing and the sizing's
+checks, and has no layout yet. Every comparator row but the area is
+therefore held on the schematic, and no bench has run on an extracted
+netlist. ``signoff run signoff/comparator.toml`` runs the trim, delay,
+energy, offset, calibrate, kickback, low-supply and noise benches on the
+schematic. The trim, residual offset and low-supply rows are met there, and
+the delay and energy rows are missed (Comparator Sizing, Sections 12 to 16).
+Of the stretch rows, kickback is missed and the others are met. Each bench
+is also tested on a behavioural comparator. Where the covering test or run
+does not exist, the table says so.
 
 2. Findings of the Design Review
 ================================
@@ -52,8 +58,9 @@ now holds and the state of their cover.
        the window.
      - The sizing check of preamplifier discharge at 0.9 V, ss and fs,
        -40 C, at both ends of the common-mode window (0.70 and 0.80 V) and at
-       codes 0 and 63: at most 1.88 ns against 10 ns. Not built yet: the
-       lowvdd bench.
+       codes 0 and 63: at most 1.88 ns against 10 ns. The low-supply row
+       on the schematic (``lowvdd.sp``), met with no wrong decision at any
+       of its 15 points at 0.9 V, and none at 0.8 V.
    * - R2
      - The trim reach spreads by 4 to 11 times over the corners, so reach,
        residual offset and step cannot all be met.
@@ -82,8 +89,11 @@ now holds and the state of their cover.
        (5 fJ in the energy budget).
      - The sizing's energy check by supply group at codes 0, 31, 32 and 63:
        the arrays and side inverters draw 64.6 fJ at tt, 27 C, against a
-       total of 346.6 fJ and a bound of 150 fJ (unmet, see Z3). Not built
-       yet: the energy bench.
+       total of 346.6 fJ and a bound of 150 fJ (unmet, see Z3). The energy
+       row on the schematic (``energy.sp``), unmet at every point, from
+       281 fJ at ss, -40 C to 478 fJ at ff, 125 C, and without a figure at
+       ss and fs, 125 C, where no decision finishes within the 2 ns
+       evaluate phase.
    * - R4
      - An ideal clock source hides the charge drawn at CLK from the energy
        bench.
@@ -96,7 +106,10 @@ now holds and the state of their cover.
      - The sizing's energy deck counts the CLK pin's charge over its rising
        edge and high phase. A test with a 100 fF capacitor in place of the
        comparator gives 144.08 fJ against C V\ :sup:`2` of 144 fJ at 1.2 V.
-       Not built yet: the same test of the energy bench.
+       ``energy.sp`` drives CLK through a transistor inverter on its own
+       supply and reads the pin's charge through a 0 V source, and its test
+       in ``tests/test_benches.py`` checks the clock energy against
+       C V\ :sup:`2` at 100 and 200 fF (144 and 288 fJ).
    * - R5
      - CI cannot finish within 60 minutes on 2 cores.
      - About 180 runs on the extracted netlist, a reset after calibration that
@@ -109,9 +122,12 @@ now holds and the state of their cover.
        calibrate run about 100 ns of transient, where the finding asked for
        about 60 ns. Note that a walk from code 32 to code 0 takes 32 cycles,
        or 128 ns at 250 MHz, so a sample that pins at a rail does not fit.
-     - Not built yet: the cost per run on the extracted netlist, measured by
-       the first comparator bench, and the time of ``.ci/run`` with its core
-       count wherever runs are added.
+     - ``calibrate.sp`` calibrates, freezes and searches a sample in one
+       transient, and its counter freezes after its second reversal. On the
+       schematic a calibrate run takes 19.7 s on average, and the noise
+       bench's two runs took 88 s side by side on 2 cores (Comparator
+       Sizing, Sections 13.4 and 16), where ``.ci/run`` is also timed on
+       2 cores. Not built yet: the cost per run on the extracted netlist.
    * - R6
      - Calibration at 0.9 V had no clock rate.
      - At 0.9 V and tt the clock-to-output delay is 3.15 ns, longer than the
@@ -119,17 +135,19 @@ now holds and the state of their cover.
        decisions.
      - minor
      - The lowvdd bench calibrates at 50 MHz.
-     - Not built yet: the lowvdd bench.
+     - The low-supply row on the schematic (``lowvdd.sp``, calibration at
+       50 MHz), met with no wrong decision at any of its 15 points at
+       0.9 V.
 
 3. Cases from a Second Reading
 ==============================
 
 Four more cases came from a second reading of the architecture, raised without
 any simulation. S3 and S4 need only the trim array and are shown by the
-stand-in run of Section 4. S1 and S2 need the comparator, which is not built,
-so no run shows them yet. Their rules are recorded here as the rules that the
-delay, energy and calibrate benches must follow, and nothing covers them yet.
-The cases are listed in the table below.
+stand-in run of Section 4. S1 and S2 need the comparator. Their rules are
+recorded here as the rules that the delay, energy and calibrate benches
+follow, and those benches cover them on the comparator's schematic. The
+cases are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +163,10 @@ The cases are listed in the table below.
      - The delay bench and the clock-path budget use code 32, but a calibrated
        part runs at codes far from 32.
      - At the codes that release side A later, the delay at 5 mV overdrive and
-       the energy may exceed their limits at ss, -40 C. This is not simulated,
-       because the comparator is not built. The stand-in of Section 4 shows
-       only the clock-path part, at tt and 27 C.
+       the energy may exceed their limits at ss, -40 C. This was not
+       simulated when the case was raised, because the comparator was not
+       built then. The stand-in of Section 4 shows only the clock-path part,
+       at tt and 27 C.
      - major
      - The delay and energy benches run at codes 0, 32 and 63, each about its
        own trip point, and report the worst. The sizing budgets the clock path
@@ -155,8 +174,11 @@ The cases are listed in the table below.
      - The sizing's delay check at codes 0, 32 and 63 and its energy check
        at codes 0, 31, 32 and 63, each about the code's own trip point. Code
        0 or 63 is the worst of both at every point run (1.741 ns and
-       346.6 fJ at the worst points, unmet, see Z3 and Z4). Not built yet:
-       the delay and energy benches.
+       346.6 fJ at the worst points, unmet, see Z3 and Z4). ``delay.sp``
+       and ``energy.sp`` run the same codes at all 15 points on the
+       schematic and print the worst. Both rows are unmet there, the delay
+       at 9 of 15 points (up to 2.12 ns at fs, 125 C) and the energy at
+       every point (281 to 478 fJ).
    * - S2
      - The trim cancels the offset only at the common mode where the part was
        calibrated.
@@ -164,14 +186,18 @@ The cases are listed in the table below.
        goes roughly as 1/Vov\ :sup:`2`, so the trim's effect goes roughly as
        Vov\ :sup:`3` while a threshold mismatch does not. A part calibrated at
        one common mode and moved by 20 mV inside the stated window may be left
-       with more than 2 mV. This is not simulated, because the comparator is
-       not built.
+       with more than 2 mV. This was not simulated when the case was raised,
+       because the comparator was not built then.
      - major
      - After the code is frozen, the trip point is measured at both ends of
        the common-mode window on samples with large offsets. The datasheet
        states as usable only the range that holds 2 mV.
-     - Not built yet: the calibrate bench with a trip-point search at both
-       ends of the window after the freeze.
+     - ``calibrate.sp`` searches the trip point at the frozen code at the
+       common mode and at both ends of the 50 mV window, in the same
+       transient. Of the residual row's 40 samples 4 lie beyond 2 mV at one
+       end, and of the 300 samples of ``make montecarlo`` 42 do (Comparator
+       Sizing, Sections 13.1 and 13.3). Not built yet: the datasheet that
+       states the usable range.
    * - S3
      - Trim steps are unequal, and only the step at tt near code 32 is bounded
        by 1.33 mV.
@@ -309,8 +335,8 @@ The rules of S1 to S4 change the architecture, so they were given to one
 further review that saw only the architecture and the specification. Its
 findings are listed below. Those marked "run" rest on short stand-in
 simulations at tt, 27 C and 1.2 V that are not kept in the repository, and
-the others rest on reading alone. None is covered by a test or run of the
-project yet, because the comparator is not built.
+the others rest on reading alone. The table gives the test or run of the
+project that covers each, and names what is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +376,10 @@ project yet, because the comparator is not built.
        characterisation, never in fault runs. Codes 0 and 63 run only the
        5 mV point. The calibrate transient is sized from the worst counter
        walk and the budget counted again.
-     - Not built yet: the measured time of ``.ci/run`` once the comparator
-       benches exist.
+     - The time of ``.ci/run`` on 2 cores with the comparator benches on
+       the schematic (Comparator Sizing, Section 13.4). Not built yet: the
+       fault entries of the residual row and every run on the extracted
+       netlist.
    * - T3
      - The usable common-mode range of S2 is only a few millivolts wide (run).
      - The trip shift of a fixed 20 ps skew grows about 15 % for every 10 mV
@@ -361,7 +389,10 @@ project yet, because the comparator is not built.
      - The residual row stays at the nominal common mode. The trip points at
        the window ends are printed under figures that no row binds, and the
        usable range is found by bisection in characterisation.
-     - Not built yet: the calibrate bench and ``make characterise``.
+     - ``calibrate.sp`` prints ``trip_cm_low_mv`` and ``trip_cm_high_mv``,
+       which no row binds. Over 300 samples they run from -4.23 to
+       +4.79 mV at 0.70 V and from -4.05 to +3.28 mV at 0.80 V. Not built
+       yet: ``make characterise``.
    * - T4
      - The step bound of S3 at every corner may be out of reach (partly run).
      - The trim sensitivity was 0.04, 0.29 and 0.6 mV/ps at a common mode of
@@ -382,8 +413,9 @@ project yet, because the comparator is not built.
      - Both checks use the slowest code, and the search window covers the
        largest reach with margin.
      - The sizing's discharge check runs codes 0 and 63, and its delay check
-       codes 0, 32 and 63 about each code's own trip point. Not built yet:
-       the delay bench.
+       codes 0, 32 and 63 about each code's own trip point. ``delay.sp``
+       does the same at all 15 points on the schematic (unmet at 9 of them,
+       up to 2.12 ns at fs, 125 C).
    * - T6
      - The trim sense must be shown by simulation, and the reset level of the
        outputs contradicts the port table (run).
@@ -394,7 +426,11 @@ project yet, because the comparator is not built.
      - A test checks the sign of the trip-point move against the port table,
        and the Verilog model is compared at codes 0 and 63. The output stage
        is drawn so that both outputs are low during reset.
-     - Not built yet: the trim bench, the sign test and the Verilog model.
+     - ``trim.sp`` prints no figure unless the trip point falls from code 0
+       through 31 and 32 to 63, the sense of the port table, and it prints
+       its figures at all 15 points on the schematic. Its tests in
+       ``tests/test_trim_bench.py`` include a behavioural comparator of
+       reversed sense. Not built yet: the Verilog model.
    * - T7
      - The plan does not place the inverters of the trim bits.
      - Inverters on side A only leave the extracted layout unbalanced at
@@ -603,5 +639,52 @@ the test or run of this sizing that covers them.
      - major
      - Calibrate transients end when their search converges, and the table
        is measured again on the extracted netlist.
-     - Not built yet: the calibrate bench. The sizing's own checks add about
-       100 schematic runs to each CI run.
+     - ``calibrate.sp`` ends each transient when its last search has
+       converged, and a run on the schematic takes 19.7 s on average
+       (Comparator Sizing, Section 13.4). The sizing's own checks add about
+       100 schematic runs to each CI run. Not built yet: the planted fault
+       and the table measured again on the extracted netlist.
+
+8. Findings from the Built Layouts
+==================================
+
+A check of the built GDS by connectivity, made as a new user of the library
+would make it, found the gates of each side of every pair cell from their
+poly nets and compared their gate-area centroids. The finding and its cover
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+   * - L1
+     - The latch pair is not in common centroid, and the README's drawn
+       orders did not match the layouts.
+     - ``latchpair_nmos`` and ``latchpair_pmos`` were drawn in one row as
+       D A A B B D, with the centroids of A and B 1260 nm apart. The
+       second stage dominates the untrimmed offset (B1), and a gradient
+       across 1.26 um adds offset that no simulation shows. The README
+       claimed ABAB for the latch and ABBA over BAAB for every diffpair,
+       which holds only for ``diffpair_nmos_wide``.
+     - major
+     - The latch pair is drawn as two rows in the diffpair's order, the
+       second the complement of the first, with an end dummy on S at each
+       row end. Only an even number of units a side can be drawn, so the
+       shipped latch points are 2 units of 0.5 um a side (the same 2 um),
+       and the comparator's area estimate draws its one unit of 1 um as two
+       of 0.5 um. The README states the drawn order of every pair cell,
+       and that the small and input diffpairs and the latch pairs are in
+       common centroid only over their two rows.
+     - ``python -m lustrum check`` compares the gate-area centroids of the
+       matched devices of every diffpair, latchpair and mirror cell, found
+       by connectivity from the GDS, against 5 nm (tests in
+       ``tests/test_centroid.py``). Every shipped pair and mirror cell
+       measures 0.0 nm. The planted fault ``latch_unit_moved`` of
+       ``signoff/primitives.toml`` draws the latch's second row as a copy
+       of the first, and the check fails it.
