@@ -94,7 +94,7 @@ set expected = "$&expected"
 alter VSCALE dc = $density
 tran 20p 100n
 linearize v(filtered)
-* the first 5 ns are left out, ten time constants of the low-pass
+* the first 5 ns, 16 time constants of the low-pass, are left out
 let last = length(time) - 1
 let settled = v(filtered)[250,$&last]
 let measured = sqrt(mean((settled - mean(settled))^2))

@@ -178,7 +178,7 @@ Before these attempts, exploratory runs from a scratch script that is not kept t
 
 **Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.23 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all, because the slow pfets release the large precharge gates late. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
 
-**Area.** The two trim arrays are drawn as single rows of 79 units 1.5 um long, 1069.5 um2 each, so the estimate is 3733 um2 with the two-row latch pair (3657 um2 with the one-row latch of Section 9). With the two-row latch `offset_core`, with 67 units 1 um long, estimates 2656 um2 (2580 um2 in Section 9), and `study_g` 2425 um2 (2349 um2). A smaller array loses the flat curve that the offset range needs. Folding each array into two rows in the generator would cut the ring and dummy overhead, and is left to the comparator layout.
+**Area.** The two trim arrays are drawn as single rows of 79 units 1.5 um long, 1069.5 um2 each, so the estimate is 3733 um2 with the two-row latch pair (3657 um2 with the one-row latch of Section 9). With the two-row latch `offset_core`, with 67 units 1 um long, estimates 2656 um2 (2580 um2 in Section 9), and `study_g` 2425 um2 (2349 um2), from `area.estimate_um2` of each attempt's sizes at commit 2398571. A smaller array loses the flat curve that the offset range needs. Folding each array into two rows in the generator would cut the ring and dummy overhead, and is left to the comparator layout.
 
 ## 11. Runs
 
@@ -281,7 +281,7 @@ Every sample met 2 mV. The worst are samples 195 and 232 (1.983 and 1.950 mV), w
 
 One calibrate run on the schematic took 19.7 s on average (the 40 runs of the command above took 13 min 9 s of CPU and 1 min 45 s on 8 cores). Its transient runs from 210 ns (a walk of 3 decisions) to 295 ns (24 decisions), 244 ns on average. The searches take most of it: about 12 steps of 5 ns at code 32, and about 9 at the frozen code and at each end of the window. A walk to a rail would take 33 decisions, 132 ns. A maximum time step of 20 ps gave the same walks and figures as 10 ps at samples 4 to 8 in 25 s against 38 s a run, while 50 ps changed the walk of sample 4, so the bench uses 20 ps.
 
-`.ci/run` on a clean clone at commit 4382d28, with an empty HOME and `taskset -c 0,1`, took 2790 s on 2 cores. Its comparator spec check, which holds the 40 calibrate runs, took 985 s and pytest 503 s. At commit fa28f9f, with the kickback and low-supply benches (Sections 14 and 15), it took 3572 s on 2 cores, with other runs on the machine's other cores for its last half hour: the comparator spec check 1249 s and pytest 656 s. pytest was then split into two processes, which took 338 and 373 s side by side on 2 cores. On the extracted netlist, at the plan's 4 s of loading and 0.17 s per ns, a 248 ns calibrate run would take about 46 s, so the residual row's 40 runs would take about 31 minutes of CPU. The window-end searches are about 90 ns of each transient, and signoff runs the same deck for a fault entry as for the main entry, so a fault entry of the residual row would pay for them too.
+`.ci/run` on a clean clone at commit 4382d28, with an empty HOME and `taskset -c 0,1`, took 2790 s on 2 cores. Its comparator spec check, which holds the 40 calibrate runs, took 985 s and pytest 503 s. At commit fa28f9f, with the kickback and low-supply benches (Sections 14 and 15), it took 3572 s on 2 cores, with other runs on the machine's other cores for its last half hour: the comparator spec check 1249 s and pytest 656 s. pytest was then split into two processes, which took 338 and 373 s side by side on 2 cores. At commit 93d24d4 the whole run took 3110 s on 2 cores with nothing else on the machine (comparator spec check 1367 s). At commit 794f5d8, with the noise bench (Section 16), it took 3150 s on 2 cores, with other work on the machine's other cores: the comparator spec check took 1389 s, and pytest 434 and 356 s side by side. On the extracted netlist, at the plan's 4 s of loading and 0.17 s per ns, a 248 ns calibrate run would take about 46 s, so the residual row's 40 runs would take about 31 minutes of CPU. The window-end searches are about 90 ns of each transient, and signoff runs the same deck for a fault entry as for the main entry, so a fault entry of the residual row would pay for them too.
 
 ## 14. Kickback
 
