@@ -32,9 +32,9 @@ def run_deck(deck, cells, folder, **options):
     return 0, figures, (folder / "run.out").read_text()
 
 
-def fake(**values):
-    """The behavioural comparator with some of its parameters set."""
-    text = FAKE.read_text()
+def fake(path=FAKE, **values):
+    """A behavioural comparator (by default FAKE) with some of its parameters set."""
+    text = Path(path).read_text()
     for name, value in values.items():
         text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
                               flags=re.M)

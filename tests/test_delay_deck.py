@@ -3,27 +3,18 @@
 # ==============================================================================
 
 import math
-import re
 
 import pytest
 
 from lustrum.comparator import runs, spice
-from spice import ROOT
+from spice import ROOT, fake
 
 DECKS = ROOT / "lustrum" / "comparator" / "decks"
 CASES = ROOT / "tests" / "cases"
-DELAY_FAKE = (CASES / "delay_rc_comparator.spice").read_text()
-DISCHARGE_FAKE = (CASES / "discharge_rc_comparator.spice").read_text()
+DELAY_FAKE = CASES / "delay_rc_comparator.spice"
+DISCHARGE_FAKE = CASES / "discharge_rc_comparator.spice"
 BENCH_LOAD = 10e-15
 OVERDRIVE = 0.005
-
-
-def fake(text, **values):
-    for name, value in values.items():
-        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
-                              flags=re.M)
-        assert count == 1, f"the fake comparator has no parameter {name}"
-    return text
 
 
 def delay(folder, vtrip=0.02, code=32, **values):
@@ -149,8 +140,9 @@ def test_missing_comparator_fails_the_delay_run(tmp_path):
 
 def test_broken_comparator_fails_the_delay_run(tmp_path):
     line = "RP drivep OUTP {rout}"
-    assert line in DELAY_FAKE
-    cells = DELAY_FAKE.replace(line, "RP drivep OUTP {nowhere}")
+    text = DELAY_FAKE.read_text()
+    assert line in text
+    cells = text.replace(line, "RP drivep OUTP {nowhere}")
     with pytest.raises(spice.SimulationError, match="fatal error"):
         spice.run(DECKS / "delay.sp", tmp_path, cells=[cells], params={"vtrip": 0.02})
 

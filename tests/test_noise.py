@@ -9,7 +9,6 @@
 import math
 import os
 import random
-import re
 import subprocess
 import sys
 from statistics import NormalDist
@@ -17,7 +16,7 @@ from statistics import NormalDist
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT
+from spice import ROOT, fake
 
 sys.path.insert(0, str(ROOT / "benches"))
 import noise_source  # noqa: E402
@@ -54,12 +53,7 @@ def post(folder, count=DECISIONS, environment=None):
 
 def bench(folder, **values):
     """Figures of the deck and of the fit, on the behavioural comparator."""
-    text = FAKE.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
-                              flags=re.M)
-        assert count == 1
-    found = spice.run(DECK, folder, cells=[text])
+    found = spice.run(DECK, folder, cells=[fake(FAKE, **values)])
     # signoff leaves the deck's output in run.log
     log = (folder / "run.out").read_text()
     (folder / "run.log").write_text(log)
