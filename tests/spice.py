@@ -13,6 +13,7 @@ from lustrum.comparator import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 FAKE = ROOT / "tests" / "cases" / "fake_comparator.spice"
+STAND_IN = ROOT / "tests" / "cases" / "kit_stand_in.spice"
 
 
 def schematic(name):

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from spice import ROOT, run_deck, schematic
+from spice import ROOT, STAND_IN, run_deck, schematic
 
 sys.path.insert(0, str(ROOT / "benches"))
 import array_steps  # noqa: E402
@@ -158,8 +158,9 @@ def test_script_needs_its_folder(tmp_path):
 
 # deck on schematics
 
-def deck_figure(folder, pmos_netlist):
-    code, _, log = run_deck(DECK, [pmos_netlist, schematic("switcharray_nmos_3bit")], folder)
+def deck_figure(folder, pmos_netlist, library=None):
+    code, _, log = run_deck(DECK, [pmos_netlist, schematic("switcharray_nmos_3bit")], folder,
+                            library=library)
     assert code == 0 and "Error" not in log, log
     arrays = array_steps.read(log)
     pmos = array_steps.largest_step_error(arrays["switcharray_pmos_6bit"], 64)
@@ -173,7 +174,9 @@ def test_drawn_arrays_have_equal_steps(tmp_path):
 
 
 def test_short_msb_reads_one_lsb_at_mid_code(tmp_path):
-    (pmos_error, code), (nmos_error, _) = deck_figure(tmp_path, SHORT_MSB)
+    # On the level-1 stand-in every unit in triode has the same conductance,
+    # so the missing unit is exactly 1 LSB by hand, as on the kit's models.
+    (pmos_error, code), (nmos_error, _) = deck_figure(tmp_path, SHORT_MSB, library=STAND_IN)
     assert pmos_error == pytest.approx(1.0, abs=0.005)
     assert code == 31
     assert nmos_error < 0.01

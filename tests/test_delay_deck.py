@@ -7,7 +7,7 @@ import math
 import pytest
 
 from lustrum.comparator import runs, spice
-from spice import ROOT, fake
+from spice import ROOT, STAND_IN, fake
 
 DECKS = ROOT / "lustrum" / "comparator" / "decks"
 CASES = ROOT / "tests" / "cases"
@@ -16,17 +16,20 @@ DISCHARGE_FAKE = CASES / "discharge_rc_comparator.spice"
 BENCH_LOAD = 10e-15
 OVERDRIVE = 0.005
 
+# library=None runs the kit's own models, as signoff runs the decks
+KIT = None
 
-def delay(folder, vtrip=0.02, code=32, **values):
+
+def delay(folder, vtrip=0.02, code=32, library=STAND_IN, **values):
     cells = fake(DELAY_FAKE, **values)
-    return spice.run(DECKS / "delay.sp", folder, cells=[cells],
+    return spice.run(DECKS / "delay.sp", folder, cells=[cells], library=library,
                      params={"code": code, "vtrip": vtrip, "overdrive": OVERDRIVE})
 
 
-def discharge(folder, **values):
+def discharge(folder, library=STAND_IN, **values):
     cells = fake(DISCHARGE_FAKE, **values)
     return spice.run(DECKS / "discharge.sp", folder, cells=[cells], vdd=runs.LOW_SUPPLY_V,
-                     params={"code": 63})
+                     library=library, params={"code": 63})
 
 
 def rc_ns(resistance, capacitance):
@@ -46,14 +49,14 @@ def assert_undecided(found, side):
 # Delay
 # ==============================================================================
 
-@pytest.mark.parametrize("rout, cint", [
+@pytest.mark.parametrize("rout, cint, library", [
     # 20 kOhm * (10 + 10) fF = 400 ps, so 277.26 ps
-    (20e3, 10e-15),
+    pytest.param(20e3, 10e-15, KIT, id="20k-10f-kit"),
     # only the testbench load, 50 kOhm * 10 fF = 500 ps, so 346.57 ps
-    (50e3, 0.0),
+    pytest.param(50e3, 0.0, STAND_IN, id="50k-0f-stand_in"),
 ])
-def test_delay_is_rc_ln2_on_both_sides(tmp_path, rout, cint):
-    found = delay(tmp_path, trip=0.02, rout=rout, cint=cint)
+def test_delay_is_rc_ln2_on_both_sides(tmp_path, rout, cint, library):
+    found = delay(tmp_path, trip=0.02, rout=rout, cint=cint, library=library)
     expected = rc_ns(rout, cint + BENCH_LOAD)
     assert spice.figure(found, "decided_high") == 1
     assert spice.figure(found, "decided_low") == 1
@@ -113,8 +116,9 @@ def test_stuck_outputs_decide_neither_phase(tmp_path):
 # ------------------------------------------------------------------------------
 # Length of the evaluate phase
 # ------------------------------------------------------------------------------
-# The clock crosses half the supply about 30 ps after the clock input falls,
-# and the outputs are read 1.99 ns after that fall, so about 1.96 ns is left.
+# The clock crosses half the supply about 30 ps after the clock input starts
+# to fall (30.0 ps on the kit's models, 31.9 ps on the stand-in), and the
+# outputs are read 1.99 ns after that, so about 1.96 ns is left.
 
 def test_delay_just_inside_the_phase_reads(tmp_path):
     # 1.9 ns / ln 2 = 2.741 ns over 20 fF
@@ -135,7 +139,7 @@ def test_delay_past_the_phase_is_undecided(tmp_path):
 
 def test_missing_comparator_fails_the_delay_run(tmp_path):
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        spice.run(DECKS / "delay.sp", tmp_path, cells=["* no comparator"])
+        spice.run(DECKS / "delay.sp", tmp_path, cells=["* no comparator"], library=STAND_IN)
 
 
 def test_broken_comparator_fails_the_delay_run(tmp_path):
@@ -144,21 +148,22 @@ def test_broken_comparator_fails_the_delay_run(tmp_path):
     assert line in text
     cells = text.replace(line, "RP drivep OUTP {nowhere}")
     with pytest.raises(spice.SimulationError, match="fatal error"):
-        spice.run(DECKS / "delay.sp", tmp_path, cells=[cells], params={"vtrip": 0.02})
+        spice.run(DECKS / "delay.sp", tmp_path, cells=[cells], params={"vtrip": 0.02},
+                  library=STAND_IN)
 
 
 # ==============================================================================
 # Discharge
 # ==============================================================================
 
-@pytest.mark.parametrize("ra, rb", [
+@pytest.mark.parametrize("ra, rb, library", [
     # slower node on da, 20 kOhm * 20 fF = 400 ps, so 277.26 ps
-    (20e3, 10e3),
+    pytest.param(20e3, 10e3, KIT, id="da-kit"),
     # slower node on db
-    (10e3, 20e3),
+    pytest.param(10e3, 20e3, STAND_IN, id="db-stand_in"),
 ])
-def test_discharge_is_the_slower_node(tmp_path, ra, rb):
-    found = discharge(tmp_path, ra=ra, rb=rb)
+def test_discharge_is_the_slower_node(tmp_path, ra, rb, library):
+    found = discharge(tmp_path, ra=ra, rb=rb, library=library)
     expected = rc_ns(max(ra, rb), 20e-15)
     assert spice.figure(found, "discharge_ns") == pytest.approx(expected, rel=0.05)
 
@@ -172,8 +177,9 @@ def test_node_that_never_falls_fails_the_run(tmp_path, node, missing):
 # ------------------------------------------------------------------------------
 # Length of the evaluate phase
 # ------------------------------------------------------------------------------
-# The simulation stops 10 ns after the clock input falls, about 9.96 ns after
-# the clock crossing.
+# The simulation stops 10 ns after the clock input starts to fall, about
+# 9.96 ns after the clock crossing (9.959 ns on the kit's models at 0.9 V,
+# 9.954 ns on the stand-in).
 
 def test_discharge_just_inside_the_phase_reads(tmp_path):
     rb = 9.5e-9 / math.log(2) / 20e-15
@@ -189,4 +195,5 @@ def test_discharge_past_the_phase_fails_the_run(tmp_path):
 
 def test_missing_comparator_fails_the_discharge_run(tmp_path):
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        spice.run(DECKS / "discharge.sp", tmp_path, cells=["* no comparator"])
+        spice.run(DECKS / "discharge.sp", tmp_path, cells=["* no comparator"],
+                  library=STAND_IN)

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from lustrum import catalog
-from spice import ROOT, run_deck, schematic
+from spice import ROOT, STAND_IN, run_deck, schematic
 
 DECK = ROOT / "benches" / "mirror.sp"
 CELLS = ["mirror_nmos_1to1", "mirror_nmos_1to4", "mirror_pmos_1to1"]
@@ -59,8 +59,11 @@ print width_error_pct
 
 
 def test_output_ten_percent_wide_reads_the_width_ratio(tmp_path):
+    # Both runs take the level-1 stand-in, whose current is proportional to W
+    # at equal gate and drain voltages, so by hand the error is exactly 10 %.
+    # On the kit's models both read 12.0 %.
     cells = [WIDE] + [schematic(name) for name in CELLS[1:]]
-    code, figures, log = run_deck(DECK, cells, tmp_path)
+    code, figures, log = run_deck(DECK, cells, tmp_path, library=STAND_IN)
     assert code == 0, log
     values = errors(figures)
     assert len(values) == 3, log
@@ -72,12 +75,15 @@ def test_output_ten_percent_wide_reads_the_width_ratio(tmp_path):
     second.mkdir()
     deck = second / "widths.sp"
     deck.write_text(WIDTHS)
-    code, figures, log = run_deck(deck, [], second)
+    code, figures, log = run_deck(deck, [], second, library=STAND_IN)
     assert code == 0, log
     expected = dict(figures)["width_error_pct"]
-    assert 9.0 < expected < 14.0, expected
+    assert expected == pytest.approx(10.0, abs=0.05)
     assert values[0] == pytest.approx(expected, abs=0.3)
+
+
 def test_missing_cell_prints_no_figure(tmp_path):
-    code, figures, log = run_deck(DECK, [schematic(name) for name in CELLS[1:]], tmp_path)
+    code, figures, log = run_deck(DECK, [schematic(name) for name in CELLS[1:]], tmp_path,
+                                  library=STAND_IN)
     assert errors(figures) == [] or code != 0, log
     assert errors(figures) == [], log

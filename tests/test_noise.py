@@ -16,7 +16,7 @@ from statistics import NormalDist
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT, fake
+from spice import ROOT, STAND_IN, fake
 
 sys.path.insert(0, str(ROOT / "benches"))
 import noise_source  # noqa: E402
@@ -51,9 +51,9 @@ def post(folder, count=DECISIONS, environment=None):
     return result.returncode, spice.figures(result.stdout), result.stderr
 
 
-def bench(folder, **values):
+def bench(folder, library=STAND_IN, **values):
     """Figures of the deck and of the fit, on the behavioural comparator."""
-    found = spice.run(DECK, folder, cells=[fake(FAKE, **values)])
+    found = spice.run(DECK, folder, cells=[fake(FAKE, **values)], library=library)
     # signoff leaves the deck's output in run.log
     log = (folder / "run.out").read_text()
     (folder / "run.log").write_text(log)
@@ -208,7 +208,8 @@ def test_levels_change_in_the_reset_phase():
 
 @pytest.fixture(scope="module")
 def planted(tmp_path_factory):
-    return bench(tmp_path_factory.mktemp("noise"), trip=0.2)
+    # on the kit's models, as signoff runs the deck
+    return bench(tmp_path_factory.mktemp("noise"), library=None, trip=0.2)
 
 
 def test_density_is_the_resistors_thermal_noise_over_gm(planted):

@@ -1,8 +1,9 @@
 # ==============================================================================
-# test_runs.py    Sizing job table, log readers and deck runs on fakes
+# test_runs.py    Sizing jobs, log readers, deck runs, stand-in models
 # ==============================================================================
 
 import concurrent.futures
+import functools
 import math
 import re
 import sys
@@ -13,7 +14,7 @@ import lustrum.comparator
 import sizing_runs
 from lustrum.comparator import runs, sizing, spice
 from lustrum.comparator.runs import Job, Outcome
-from spice import ROOT
+from spice import ROOT, STAND_IN
 
 CASES = ROOT / "tests" / "cases"
 
@@ -209,7 +210,9 @@ def test_sweep_deck_lines_on_the_fake_comparator(tmp_path):
         assert trips[code] == pytest.approx(trip, abs=0.05)
 
 
-def test_sweep_deck_names_a_stuck_comparator(tmp_path):
+def test_sweep_deck_names_a_stuck_comparator(tmp_path, monkeypatch):
+    # the job goes through runs.simulate as it would, on the stand-in
+    monkeypatch.setattr(spice, "run", functools.partial(spice.run, library=STAND_IN))
     cells = re.sub(r"^\.param stuck\s*=", ".param stuck = 1 $ was ",
                    (CASES / "fake_comparator.spice").read_text(), flags=re.M)
     assert "stuck = 1" in cells
@@ -260,3 +263,77 @@ def test_a_kit_without_ngspice_settings_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     with pytest.raises(spice.SimulationError, match="no ngspice settings"):
         spice.run(TINY, tmp_path / "run")
+
+
+# ==============================================================================
+# A stand-in library in place of the kit's models
+# ==============================================================================
+
+CLOCK = """clock inverter into 1 fF
+VDDCLK vddclk 0 {vdd}
+VCLKIN clkin 0 pulse({vdd} 0 0.2n 20p 20p 1.98n 4n)
+XCN clk clkin 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
+XCP clk clkin vddclk vddclk sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+CLOAD clk 0 1f
+.control
+set num_threads=1
+tran 1p 4.4n
+meas tran rise trig v(clkin) val=0.6 fall=1 targ v(clk) val=0.6 rise=1
+meas tran fall trig v(clkin) val=0.6 rise=1 targ v(clk) val=0.6 fall=1
+meas tran edge trig v(clk) val=0.12 rise=1 targ v(clk) val=1.08 rise=1
+meas tran level_high find v(clk) at=2n
+meas tran level_low find v(clk) at=4n
+let rise_ps = 1e12 * rise
+let fall_ps = 1e12 * fall
+let edge_ps = 1e12 * edge
+let high_v = level_high
+let low_v = level_low
+print rise_ps fall_ps edge_ps high_v low_v
+.endc
+.end
+"""
+
+
+def test_library_replaces_the_kits_models_in_the_header(tmp_path):
+    spice.run(TINY, tmp_path, library=STAND_IN)
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert lines[0] == "tiny deck" and lines[1] == f".include {STAND_IN}"
+    assert not [line for line in lines if line.lower().startswith(".lib")]
+    assert "sky130.lib.spice" not in "\n".join(lines)
+    # the kit's ngspice settings stay
+    assert "Compatibility modes selected: hs a" in (tmp_path / "run.out").read_text()
+
+
+def test_a_missing_library_fails_the_run(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no model library"):
+        spice.run(TINY, tmp_path, library=tmp_path / "missing.spice")
+    assert not (tmp_path / "run.sp").exists()
+
+
+def test_a_garbled_library_fails_the_run(tmp_path):
+    library = tmp_path / "garbled.spice"
+    library.write_text(".subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1\nM1 d g s b nowhere\n")
+    with pytest.raises(spice.SimulationError, match="Error"):
+        spice.run(TINY, tmp_path / "run", library=library)
+
+
+def test_a_seed_with_a_library_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no mismatch"):
+        spice.run(TINY, tmp_path, library=STAND_IN, seed=1)
+    assert not (tmp_path / "run.sp").exists()
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_a_corner_with_a_library_fails(tmp_path, corner):
+    with pytest.raises(spice.SimulationError, match="no corners"):
+        spice.run(TINY, tmp_path, library=STAND_IN, corner=corner)
+
+
+def test_stand_in_clock_inverter_gives_a_clean_edge(tmp_path):
+    # the kit's models give 23 ps, 27 ps and 25 ps here
+    found = spice.run(CLOCK, tmp_path, library=STAND_IN)
+    assert 15 < spice.figure(found, "rise_ps") < 40
+    assert 15 < spice.figure(found, "fall_ps") < 40
+    assert spice.figure(found, "edge_ps") < 50
+    assert spice.figure(found, "high_v") == pytest.approx(1.2, abs=1e-3)
+    assert spice.figure(found, "low_v") == pytest.approx(0.0, abs=1e-3)

@@ -51,25 +51,43 @@ def figures(log):
     return found
 
 
+def header_models(corner, seed, library):
+    """The model line of a run: the kit's corner, or an included library."""
+    if library is None:
+        section = f"{corner}_mm" if seed is not None else corner
+        return f".lib {models()} {section}"
+    path = Path(library).resolve()
+    if not path.is_file():
+        raise SimulationError(f"no model library at {path}")
+    # a stand-in has neither mismatch nor corners, so neither can be asked of it
+    if seed is not None:
+        raise SimulationError(f"{path.name} has no mismatch, so seed {seed} cannot be drawn")
+    if corner != "tt":
+        raise SimulationError(f"{path.name} has no corners, so {corner} cannot be run")
+    return f".include {path}"
+
+
 def run(deck, folder, cells=(), corner="tt", temp=27, vdd=1.2, seed=None, params=None,
-        timeout=600):
+        timeout=600, library=None):
     """Run a deck with the kit's models in `folder`; returns the figures.
 
     The deck's first line is its title. Models, temperature, supply, cells and
     other parameters go in after it, as signoff would put them, $ROOT becomes
     the project's root, and the kit's ngspice settings go in the folder's
-    .spiceinit. With a seed the mismatch section of the corner is loaded. Any
-    error line, a non-zero exit or a time-out raises SimulationError.
+    .spiceinit. With a seed the mismatch section of the corner is loaded. A
+    library file given in place of the kit's models is included instead, at
+    tt and without a seed. Any error line, a non-zero exit or a time-out
+    raises SimulationError.
     """
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")
+    model_line = header_models(corner, seed, library)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     # $ROOT names the project's root, as in signoff's runs
     lines = text.replace("$ROOT", str(ROOT)).splitlines()
-    section = f"{corner}_mm" if seed is not None else corner
-    header = [f".lib {models()} {section}", f".temp {temp}", f".param vdd={vdd}"]
+    header = [model_line, f".temp {temp}", f".param vdd={vdd}"]
     # ngspice reads .spiceinit from the folder that it runs in
     (folder / ".spiceinit").write_text(init().read_text())
     # given parameters go after the deck's own, which they override
