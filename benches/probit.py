@@ -70,6 +70,10 @@ def fit(decisions):
     lows = [value for value, high in decisions if not high]
     if not highs or not lows:
         raise FitError(f"all {len(decisions)} decisions went the same way")
+    inputs = {value for value, _ in decisions}
+    if len(inputs) < 2:
+        raise FitError(f"every decision was made at one input ({inputs.pop():g}), so no spread "
+                       "can be fitted")
     if max(lows) < min(highs):
         raise FitError("every low decision lies below every high one, so no spread can be "
                        "fitted; the noise is well below the input step")
@@ -80,7 +84,7 @@ def fit(decisions):
     # start from the mid point and the spread of the inputs
     values = [value for value, _ in decisions]
     middle = sum(values) / len(values)
-    spread = math.sqrt(sum((value - middle) ** 2 for value in values) / len(values)) or 1.0
+    spread = math.sqrt(sum((value - middle) ** 2 for value in values) / len(values))
     slope = 1 / spread
     offset = -middle * slope
     for _ in range(ITERATIONS):

@@ -150,14 +150,36 @@ def test_another_group_edit_raises():
     ("latch_p", 9.5618289),
     # 8 / sqrt((32 + 4) x 0.42 um x 2.0 um), the units on at code 32
     ("array",   1.4547859),
+    # 5 / sqrt(1 x 0.42 um x 0.35 um), the side inverter's one nfet
+    ("side_n",  13.0410133),
+    # 8 / sqrt(1 x 1.0 um x 0.35 um), the side inverter's one pfet
+    ("side_p",  13.5224681),
+    # 5 / sqrt(1 x 0.42 um x 0.35 um), one reset finger a side
+    ("reset",   13.0410133),
+    # 8 / sqrt(5 x 2.0 um x 0.35 um)
+    ("precharge", 4.2761799),
+    # 5 / sqrt(2 x 1.0 um x 0.35 um)
+    ("latch_n", 5.9761430),
 ])
 def test_group_sigma(group, sigma):
     assert budget.group_sigma_mv(FIRST_SIZING, group, FIT) == pytest.approx(sigma, rel=1e-6)
 
 
-def test_group_sigma_with_more_fingers():
+@pytest.mark.parametrize("group, sigma", [
     # 8 / sqrt((32 + 8) x 0.42 um x 2.0 um)
-    assert budget.group_sigma_mv(MORE_FINGERS, "array", FIT) == pytest.approx(1.3801311, rel=1e-6)
+    ("array",   1.3801311),
+    # The side inverter keeps its one nfet and one pfet when the other groups grow.
+    ("side_n",  13.0410133),
+    ("side_p",  13.5224681),
+    # 5 / sqrt(3 x 0.42 um x 0.35 um)
+    ("reset",   7.5292325),
+    # 8 / sqrt(7 x 2.0 um x 0.35 um)
+    ("precharge", 3.6140316),
+    # 5 / sqrt(4 x 1.0 um x 0.35 um)
+    ("latch_n", 4.2257713),
+])
+def test_group_sigma_with_more_fingers(group, sigma):
+    assert budget.group_sigma_mv(MORE_FINGERS, group, FIT) == pytest.approx(sigma, rel=1e-6)
 
 
 def test_fit_without_the_kind_raises():

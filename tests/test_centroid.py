@@ -11,7 +11,7 @@ from lustrum import catalog, draw
 from lustrum.checks import centroid
 from lustrum.checks.rings import CheckError
 from lustrum.cli import main
-from lustrum.primitives import diffpair, rows
+from lustrum.primitives import diffpair, guardring, rows
 
 MATCHED = [name for name, point in catalog.CATALOG.items() if point.generator in centroid.GROUPS]
 
@@ -73,6 +73,16 @@ def test_moved_finger_against_tolerance(name, step, status, tmp_path, capsys):
     assert ("over 5 nm" in output) == bool(status)
 
 
+@pytest.mark.parametrize("step, status, line", [
+    (0,  0, "PASS  {}: centroids of DA and DB 0.0 nm apart"),
+    (24, 1, "FAIL  {}: centroids of DA and DB 6.0 nm apart, over 5 nm"),
+], ids=["pass", "fail"])
+def test_one_file_prints_its_line_and_no_worst(step, status, line, tmp_path, capsys):
+    path = shifted("diffpair_nmos_small", step, tmp_path)
+    assert centroid.main([str(path)]) == status
+    assert capsys.readouterr().out.splitlines() == [line.format(path)]
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_of_two_files_is_reported(order, tmp_path, capsys):
     paths = [shifted("diffpair_nmos_small", 8, tmp_path, "near"),
@@ -80,6 +90,12 @@ def test_worst_of_two_files_is_reported(order, tmp_path, capsys):
     assert main(["check"] + [str(paths[index]) for index in order]) == 0
     last = capsys.readouterr().out.splitlines()[-1]
     assert last == f"worst centroid distance 4.0 nm, cell mirror_nmos_1to1 in {paths[1]}"
+
+    # one line a file and one worst line
+    assert centroid.main([str(paths[index]) for index in order]) == 0
+    lines = {0: f"PASS  {paths[0]}: centroids of DA and DB 2.0 nm apart",
+             1: f"PASS  {paths[1]}: centroids of DIN and DOUT 4.0 nm apart"}
+    assert capsys.readouterr().out.splitlines() == [lines[index] for index in order] + [last]
 
 
 # cells that claim no matching
@@ -123,6 +139,33 @@ def test_group_without_device_fails(tmp_path):
     draw.label(cell, "met2", "DB", 0.5, -4.75)
     with pytest.raises(CheckError, match="no device in group DB"):
         centroid.check(write(cell, tmp_path))
+
+
+# Each top row holds one gate between two drain strips, the bottom row a
+# device of each group, so a checker that put the stray gate in a group would
+# print a distance.
+NO_SOURCE_BESIDE = {
+    "da_and_db": [(["S", "DA", "DB"], ["GA", "GB"]), (["DB", "S", "DA"], ["GB", "GA"])],
+    "da_and_da": [(["S", "DA", "DA"], ["GA", "GA"]), (["DB", "S", "DB"], ["GB", "GB"])],
+}
+
+
+@pytest.mark.parametrize("row_list", list(NO_SOURCE_BESIDE.values()), ids=list(NO_SOURCE_BESIDE))
+def test_gate_without_a_source_strip_cannot_be_judged(row_list, tmp_path, capsys):
+    params = catalog.CATALOG["diffpair_nmos_small"].params
+    cell = rows.row_cell("diffpair_nmos_small", None, params, row_list, diffpair.PORTS)
+    x0, y0, x1, y1 = draw.bbox(cell)
+    guardring.draw_ring(cell, "ptap", (x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4))
+    path = write(cell, tmp_path)
+    with pytest.raises(CheckError, match="is not between a strip on S and one on DA or DB"):
+        centroid.check(path)
+
+    # the ring and dummy check passes it, the centroid check gives no figure
+    assert main(["check", str(path)]) == 2
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 and lines[0] == f"PASS  {path}"
+    assert lines[1].startswith(f"ERROR {path}: gate at ")
+    assert lines[1].endswith("so it is in no group")
 
 
 def test_garbled_file_fails(tmp_path):

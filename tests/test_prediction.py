@@ -108,3 +108,42 @@ def test_the_sigmas_are_sample_sigmas():
     checks, figures = prediction.compare(samples(1.0), samples(1.0, shift=5.0))
     assert figures["offset bench sigma mV"] == pytest.approx(statistics.stdev(SEEDS))
     assert json.dumps(figures)
+
+
+# ==============================================================================
+# One failed seed in a whole run
+# ==============================================================================
+
+@pytest.mark.parametrize("bad_seed", [runs.SEEDS[0], 17, runs.SEEDS[-1]])
+def test_exactly_the_failed_seed_is_reported(bad_seed, tmp_path, monkeypatch):
+    report = tmp_path / "sizing.json"
+    figures = {prediction.PREDICTED.format(seed): float(seed) for seed in runs.SEEDS}
+    report.write_text(json.dumps({"sizes": {}, "checks": [], "figures": figures}))
+
+    # stand-in for the offset bench runs, no ngspice
+    def execute(jobs, pool):
+        assert sorted(seed for _, seed in jobs) == list(runs.SEEDS)
+        outcomes = {}
+        for key in jobs:
+            seed = key[1]
+            if seed == bad_seed:
+                outcomes[key] = runs.Outcome(error=f"ngspice failed at seed {seed}", raised=True)
+            else:
+                value = 1.1 * seed
+                outcomes[key] = runs.Outcome(figures=(("offset_mv", value),
+                                                      ("ramp_offset_mv", value)))
+        return outcomes
+
+    monkeypatch.setattr(runs, "netlist", lambda sizes, split=False: "* stand-in netlist\n")
+    monkeypatch.setattr(runs, "execute", execute)
+    checks, figures, failed = prediction.run(report, {}, tmp_path, workers=1)
+
+    assert failed == {bad_seed: f"ngspice failed at seed {bad_seed}"}
+    assert not any(check.met for check in checks)
+    assert checks[0].note == f"no trip point at seed {bad_seed}"
+    assert math.isnan(figures[f"offset bench seed {bad_seed} mV"])
+    others = [seed for seed in runs.SEEDS if seed != bad_seed]
+    assert all(figures[f"offset bench seed {seed} mV"] == pytest.approx(1.1 * seed)
+               for seed in others)
+    written = json.loads(report.read_text())
+    assert len(written["checks"]) == 2
