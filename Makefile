@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-.PHONY: all setup build check sizing offset-bench montecarlo signoff test clean
+.PHONY: all setup build check sizing offset-bench montecarlo characterise signoff test clean
 
 all: build
 
@@ -30,7 +30,7 @@ build: setup
 	$(PY) -m lustrum build
 
 # pytest in two processes, the bench tests in one, to use both cores of CI
-BENCH_TESTS := tests/test_benches.py tests/test_trim_bench.py
+BENCH_TESTS := tests/test_benches.py tests/test_trim_bench.py tests/test_delay_deck.py
 OTHER_TESTS  = $(filter-out $(BENCH_TESTS),$(wildcard tests/test_*.py))
 
 check: build
@@ -42,6 +42,8 @@ check: build
 	cat build/pytest-benches.out; \
 	[ $$status -eq 0 ] && [ $$others -eq 0 ]
 
+# outside CI: the sizing's schematic checks, design-time figures of the
+# Comparator Sizing report
 sizing: build
 	$(PY) -m lustrum size --checks
 
@@ -49,10 +51,11 @@ sizing: build
 offset-bench: sizing
 	$(PY) -m lustrum size --offset-bench
 
-# outside CI: 300 mismatch samples of the offset and calibrate benches at tt
+# outside CI: 300 mismatch samples of the offset and calibrate benches at tt,
+# the calibrate bench with its window ends
 montecarlo: build
 	mkdir -p build/montecarlo
-	for bench in offset calibrate; do \
+	for bench in offset calibrate_window; do \
 	    signoff sim signoff/comparator.toml $$bench --corner tt --samples 300 \
 	        > build/montecarlo/$$bench.txt || exit 1; \
 	    cp build/signoff/comparator.sim.$$bench/spec/table.md build/montecarlo/$$bench.md; \
@@ -60,12 +63,31 @@ montecarlo: build
 	done
 	tail -n 3 build/montecarlo/*.txt
 
+# outside CI: the long benches and the offset ramp at every corner and
+# temperature, for the datasheet
+CHARACTERISED := delay_overdrive calibrate_window offset
+CORNERS       := tt ss ff sf fs
+
+characterise: build
+	rm -rf build/characterise
+	mkdir -p build/characterise
+	for bench in $(CHARACTERISED); do \
+	    for corner in $(CORNERS); do \
+	        signoff sim signoff/comparator.toml $$bench --corner $$corner --at temp=-40,27,125 \
+	            --out build/characterise/runs/$$bench.$$corner \
+	            >> build/characterise/$$bench.txt || exit 1; \
+	    done; \
+	    $(PY) -m lustrum.characterise $$bench build/characterise/$$bench.txt \
+	        > build/characterise/$$bench.csv || exit 1; \
+	done
+	wc -l build/characterise/*.csv
+
 # the comparator's verdict is OPEN while its rows are held on the schematic
 signoff: build
 	signoff run signoff/primitives.toml
 	signoff run signoff/comparator.toml
 
-test: check sizing signoff
+test: check signoff
 	@echo "open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 

@@ -1,6 +1,6 @@
 comparator in-situ calibration by the 6-bit up/down counter
 * ==============================================================================
-* calibrate.sp    Counter calibration, then trip points at the frozen code
+* calibrate.sp    Counter calibration, then the trip point at the frozen code
 * ==============================================================================
 * One transient per sample, never reset, because a reset would restart the
 * counter. Each step halts the run 0.3 ns after the clock falls, reads what
@@ -9,23 +9,25 @@ comparator in-situ calibration by the 6-bit up/down counter
 * The trip point at code 32 is searched first with the counter held, then
 * the counter runs at 250 MHz with both inputs at the common mode until it
 * freezes, and the trip point at the frozen code is searched at the common
-* mode and at both ends of its window. A search checks both ends of a 4 mV
+* mode, where the run ends. The trip points at the ends of the common-mode
+* window come from calibrate_window.sp. A search checks both ends of a 4 mV
 * bracket (32 mV at code 32), widens it fourfold on a wrong end, and halves
-* it to 0.05 mV. Searches run on a clock that stays high 3 ns, because within
-* about 0.2 mV of the trip point the latch does not resolve in the 2 ns phase
-* of 250 MHz. A search step that still reads undecided, or no trip point
-* within 0.2 V, prints no figure.
+* it until it is at most 0.05 mV wide (0.031 mV from either bracket).
+* Searches run on a clock that stays high 3 ns, because within about 0.2 mV
+* of the trip point the latch does not resolve in the 2 ns phase of 250 MHz.
+* A search step that still reads undecided prints no figure, and so does a
+* search whose bracket would pass 0.2 V either side, so a trip point beyond
+* 64 mV at code 32 or beyond 128 mV at the frozen code is not found.
 *
 * The counter follows the decision that it samples, as the hardware would, so
 * an output that has not risen by the clock edge counts up. Such decisions
 * are counted in undecided. They cannot fail the run, because the nominal
 * schematic's first decision lies 0.17 mV from its trip point and is one of
 * them. A walk in which no decision resolves, both outputs high, or a counter
-* that has not frozen after 97 decisions (the longest walk: 32 down, 63 up
-* and the freeze) prints no figure.
+* that has not frozen after 97 decisions, one more than the longest walk (32
+* down, 63 up and the freeze), prints no figure.
 
 .param vcm = {min(0.75, vdd - 0.1)}
-.param window = 0.05
 
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
@@ -45,7 +47,6 @@ BIDN cm inn V = 0.5 * v(level)
 VEN en 0 0
 XCOUNT clk en outp outn trim5 trim4 trim3 trim2 trim1 trim0 cfrozen cerror csampledp
 + csampledn updown6
-VWINDOW cmwindow 0 {window}
 
 XDUT vdd vss clk inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 comparator
 COUTP outp 0 10f
@@ -60,8 +61,6 @@ let supply = v(vdd)
 set supply = "$&supply"
 let vcm = v(cm)
 set vcm = "$&vcm"
-let window = v(cmwindow)
-set window = "$&window"
 
 * every tran opens a new plot, so the loop's vectors are made after it
 set first = 3.2e-9
@@ -74,7 +73,6 @@ tran 20p 10u
 let supply = $supply
 let half = 0.5 * supply
 let vcm = $vcm
-let window = $window
 let resolution = 5e-5
 let limit = 0.2
 let failed = 0
@@ -94,11 +92,11 @@ let next = next + period
 let decisions = 0
 let undecided = 0
 let code = 32
-let trips = vector(5)
+let trips = vector(3)
 
-* phases: 0 code 32, 1 calibration, 2 frozen code, 3 and 4 window ends
+* phases: 0 code 32, 1 calibration, 2 frozen code
 let phase = 0
-while phase lt 5
+while phase lt 3
   if failed gt 0
     break
   end
@@ -159,14 +157,6 @@ while phase lt 5
     if phase ge 2
       let width = 2e-3
     end
-    if phase eq 3
-      let cm = vcm - window
-      let centre = trips[2]
-    end
-    if phase eq 4
-      let cm = vcm + window
-      let centre = trips[2]
-    end
     alter VCM dc = $&cm
     let low = centre - width
     let high = centre + width
@@ -224,14 +214,16 @@ while phase lt 5
         end
       end
       if width gt limit
-        echo "calibrate: search $&phase finds no trip point within $&limit V"
+        echo "calibrate: search $&phase finds no trip point before its bracket passes $&limit V"
         let failed = 1
         break
       end
     end
     let trips[phase] = (low + high) / 2
     let trip = 1000 * trips[phase]
-    echo "calibrate: search $&phase trip $&trip mV"
+    if failed eq 0
+      echo "calibrate: search $&phase trip $&trip mV"
+    end
   end
   let phase = phase + 1
 end
@@ -240,16 +232,12 @@ end
 if failed eq 0
   let residual_mv = 1000 * abs(trips[2])
   let untrimmed_mv = 1000 * trips[0]
-  let trip_cm_low_mv = 1000 * trips[3]
-  let trip_cm_high_mv = 1000 * trips[4]
   let transient_ns = 1e9 * time[length(time) - 1]
   print residual_mv
   print code
   print untrimmed_mv
   print decisions
   print undecided
-  print trip_cm_low_mv
-  print trip_cm_high_mv
   print transient_ns
 end
 .endc

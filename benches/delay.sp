@@ -1,27 +1,26 @@
-comparator clock-to-output delay beyond the trip point at codes 0, 32 and 63
+comparator clock-to-output delay 5 mV beyond the trip point at codes 0, 32 and 63
 * ==============================================================================
-* delay.sp    Clock edge to output at 1, 5, 10 and 50 mV beyond the trip point
+* delay.sp    Clock edge to output at 5 mV beyond the trip point
 * ==============================================================================
 * At each of the codes 0, 32 and 63 the trip point is first found as in the
 * trim bench: 13 halvings of a 0.4 V window of the differential input, to one
 * step of 0.049 mV, each one transient from the reset state through a clock
-* edge. The input is then set 1, 5, 10 and 50 mV above that trip point, and
-* 5 mV below it, and each setting is one more transient from the reset state.
-* The delay runs from CLK crossing half the supply to the output that should
-* rise (OUTP above the trip point, OUTN below it) crossing half the supply,
-* with 10 fF on each output. The clock is held high for up to 6 ns and each
-* transient stops once an output passes 80 % of the supply, so a decision
-* slower than the 2 ns evaluate phase of 250 MHz still reads as its delay.
+* edge. The input is then set 5 mV above that trip point and 5 mV below it,
+* and each setting is one more transient from the reset state. The delay runs
+* from CLK crossing half the supply to the output that should rise (OUTP above
+* the trip point, OUTN below it) crossing half the supply, with 10 fF on each
+* output. The clock is held high for up to 6 ns and each transient stops once
+* an output passes 80 % of the supply, so a decision slower than the 2 ns
+* evaluate phase of 250 MHz still reads as its delay. The delay at 1, 10 and
+* 50 mV comes from delay_overdrive.sp.
 *
-* delay_5mv_ns is the worst over the three codes and both signs, and
-* delay_1mv_ns, delay_10mv_ns and delay_50mv_ns the worst over the codes
-* above the trip point. Each crossing is interpolated between the two time
-* points of the transient that straddle half the supply. No figure is
-* printed when an end of the window does not decide its own way, when a
-* bisection step is undecided, when an output does not rise within 6 ns or
-* the other output rises instead, or when an output crosses half the supply
-* more than once. Sources are changed with alter, which keeps the sample's
-* mismatch.
+* delay_5mv_ns is the worst over the three codes and both signs. Each crossing
+* is interpolated between the two time points of the transient that straddle
+* half the supply. No figure is printed when an end of the window does not
+* decide its own way, when a bisection step is undecided, when an output does
+* not rise within 6 ns or the other output rises instead, or when the rising
+* output crosses half the supply more than once. Sources are changed with
+* alter, which keeps the sample's mismatch.
 
 .param vcm = {min(0.75, vdd - 0.1)}
 
@@ -65,10 +64,7 @@ let level = 0.8 * supply
 set decided = "$&level"
 let level = 0.5 * supply
 set half = "$&level"
-set worst1 = 0
 set worst5 = 0
-set worst10 = 0
-set worst50 = 0
 
 foreach code 0 32 63
   alter VCODE dc = $code
@@ -122,7 +118,7 @@ foreach code 0 32 63
     echo "delay: code $code trip $&trip mV"
 
     * one transient a drive beyond the trip point, in mV
-    foreach drive 1 5 -5 10 50
+    foreach drive 5 -5
       let input = $trip + $drive * 1e-3
       alter VLEVEL dc = $&input
       delete all
@@ -155,29 +151,9 @@ foreach code 0 32 63
         let delay = 1e9 * (t_cross - t_edge)
         set delay = "$&delay"
         echo "delay: code $code at $drive mV $delay ns"
-        if $drive = 1
-          let worse = $delay gt $worst1
-          if worse
-            set worst1 = $delay
-          end
-        end
-        if abs($drive) = 5
-          let worse = $delay gt $worst5
-          if worse
-            set worst5 = $delay
-          end
-        end
-        if $drive = 10
-          let worse = $delay gt $worst10
-          if worse
-            set worst10 = $delay
-          end
-        end
-        if $drive = 50
-          let worse = $delay gt $worst50
-          if worse
-            set worst50 = $delay
-          end
+        let worse = $delay gt $worst5
+        if worse
+          set worst5 = $delay
         end
       else
         echo "delay: code $code at $drive mV does not decide its own way within 6 ns"
@@ -190,13 +166,7 @@ end
 * figures
 if $failed = 0
   let delay_5mv_ns = $worst5
-  let delay_1mv_ns = $worst1
-  let delay_10mv_ns = $worst10
-  let delay_50mv_ns = $worst50
   print delay_5mv_ns
-  print delay_1mv_ns
-  print delay_10mv_ns
-  print delay_50mv_ns
 end
 .endc
 .end

@@ -3,8 +3,10 @@ comparator energy per decision at codes 0, 31, 32 and 63
 * energy.sp    Supply and CLK pin charge over alternating decisions at 250 MHz
 * ==============================================================================
 * At each of the codes 0, 31, 32 and 63 the trip point is first found to
-* 0.4 mV, by 10 halvings of a 0.4 V window of the differential input, each one
-* transient from the reset state through a clock edge. The clock then runs at
+* 1.6 mV, by 8 halvings of a 0.4 V window of the differential input, each one
+* transient from the reset state through a clock edge. That is coarser than
+* the other benches' searches, because the input is then taken 10 mV beyond
+* it, which this resolution places within 0.8 mV. The clock then runs at
 * 250 MHz for four cycles with the input 10 mV above and below that trip
 * point in turn, so that the decisions alternate, and the last two cycles are
 * counted. The energy per decision is the supply times the charge drawn from
@@ -33,11 +35,12 @@ XCP clkdrv clkin vddclk vddclk sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 VCLKPIN clkdrv clk 0
 
 * differential input level + swing * sign about the common mode, the sign
-* changing in the middle of each reset phase of 250 MHz
+* changing in the middle of each reset phase of 250 MHz (3.2 ns, then every
+* 4 ns), so the first and third cycles lie above the trip point
 VCM cm 0 {vcm}
 VLEVEL level 0 0
 VSWING swing 0 0
-VSIGN sign 0 pulse(-1 1 0.1n 20p 20p 3.98n 8n)
+VSIGN sign 0 pulse(1 -1 3.2n 20p 20p 3.98n 8n)
 BIDP inp cm V = 0.5 * (v(level) + v(swing) * v(sign))
 BIDN cm inn V = 0.5 * (v(level) + v(swing) * v(sign))
 
@@ -59,7 +62,7 @@ set num_threads=1
 set failed = 0
 set bottom = -0.2
 set top = 0.2001
-set halvings = 10
+set halvings = 8
 set drive = 0.01
 set period = 4e-9
 op

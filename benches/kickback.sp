@@ -2,12 +2,13 @@ comparator kickback into 1 kOhm sources
 * ==============================================================================
 * kickback.sp    Input disturbance with each input behind 1 kOhm
 * ==============================================================================
-* Each input pin is driven from an ideal source at the common mode through
-* 1 kOhm, with the sources 10 mV apart so that every decision goes one way.
-* The clock runs three cycles at 250 MHz, and the third, from one rising
-* edge to the next, is read. kickback_mv is the greatest excursion of either
-* pin from its own source over that cycle, with the sources apart by +10 and
-* by -10 mV in two transients. Code 32.
+* Each input pin is driven from an ideal source at the common mode through 1
+* kOhm, with the sources 10 mV apart so that every decision goes one way. The
+* clock runs three cycles at 250 MHz, and the third, from one rising edge to
+* the next, is read. kickback_mv is the greatest excursion of either pin from
+* its own source over that cycle, with the sources apart by +10 and by -10 mV
+* in two transients. Code 32. No figure is printed when neither output decides
+* in the read cycle.
 
 .param vcm = {min(0.75, vdd - 0.1)}
 

@@ -10,15 +10,15 @@ comparator input-referred noise from noisy decisions
 * .noise gives the input-referred density there, which is white from about
 * 10 MHz to past 1 GHz, and the value at 100 MHz sizes the noise source.
 *
-* The source is the sum of the 200 tones of benches/noise_source.sp, one at
-* a random frequency in each 50 MHz band up to 10 GHz, which stands for
-* white noise of that density over the band. ngspice's trnoise takes no
-* seed, and trrandom steps at every sample, which made a run five times
-* slower, so the tones keep each run the same and the time steps long.
-* With the preamplifier still held and the tones on, the hold currents pass
-* through a 500 MHz low-pass, and their rms over 100 ns must come within 10 %
-* of the .noise integral at the same node from 1 MHz to 10 GHz. The low-pass
-* keeps both inside the white band, where the source stands for the devices.
+* The source is the sum of the 200 tones of benches/noise_source.sp, one at a
+* random frequency in each 50 MHz band up to 10 GHz, which stands for white
+* noise of that density over the band. ngspice's trnoise takes no seed, and
+* trrandom steps at every sample, which made a run five times slower, so the
+* tones keep each run the same and the time steps long. With the preamplifier
+* still held and the tones on, the hold currents pass through a 500 MHz
+* low-pass, and their rms from 5 to 100 ns must come within 10 % of the .noise
+* integral at the same node from 1 MHz to 10 GHz. The low-pass keeps both
+* inside the white band, where the source stands for the devices.
 *
 * The holds are then opened, and the clock runs at 200 MHz, high for 3 ns
 * because near the trip point the latch can take longer than the 2 ns

@@ -1,19 +1,19 @@
-comparator offset by bisection at codes 31 and 32, with a ramp cross-check
+comparator offset by bisection at code 32, with a ramp cross-check
 * ==============================================================================
 * offset.sp    Untrimmed offset by bisection, and by a slow input ramp
 * ==============================================================================
-* The trip point at codes 31 and 32 is found as in the trim bench: 13 halvings
-* of a 0.4 V window of the differential input, to one step of 0.049 mV. Each
-* step is one transient from the reset state through a clock edge, with the
-* clock held high for up to 6 ns and the run stopped once an output passes
-* 80 % of the supply, because near the trip point the latch can take longer
-* than the 2 ns evaluate phase of 250 MHz. offset_mv is the trip point at
-* code 32, the code that the calibration starts from, and offset_31_mv the
-* one at code 31.
+* The trip point at code 32, the code that the calibration starts from, is
+* found as in the trim bench: 13 halvings of a 0.4 V window of the
+* differential input, to one step of 0.049 mV. Each step is one transient
+* from the reset state through a clock edge, with the clock held high for up
+* to 6 ns and the run stopped once an output passes 80 % of the supply,
+* because near the trip point the latch can take longer than the 2 ns
+* evaluate phase of 250 MHz. offset_mv is that trip point. The trim bench
+* prints the trip point at code 31 (trip_31_mv) beside it.
 *
 * The ramp then runs the clock at 250 MHz and moves the input slowly across
-* the decision at code 32, one decision a cycle with no reset between them, as
-* the calibration loop sees it. The input rises by 0.05 mV a cycle, from 1 mV
+* the decision at code 32, one decision a cycle in one transient, as the
+* calibration loop sees it. The input rises by 0.05 mV a cycle, from 1 mV
 * below the bisection's trip point to 1 mV above it. Each cycle's outputs are
 * read 20 ps before the clock falls. The cycles must read low, then at most
 * ten undecided, then high. Near the trip point the latch does not resolve
@@ -70,7 +70,7 @@ set supply = "$&supply"
 let level = 0.8 * supply
 set decided = "$&level"
 
-foreach code 31 32
+foreach code 32
   alter VCODE dc = $code
 
   * both ends of the window must decide, each its own way
@@ -176,12 +176,10 @@ end
 * figures
 if $failed = 0
   let offset_mv = 1000 * $trip32
-  let offset_31_mv = 1000 * $trip31
   let edges = 0.2e-9 + $period * (lastlow + firsthigh) / 2
   let ramp_offset_mv = 1000 * ($start + $slope * edges)
   let ramp_band_mv = 1000 * $rise * (firsthigh - lastlow)
   print offset_mv
-  print offset_31_mv
   print ramp_offset_mv
   print ramp_band_mv
 end

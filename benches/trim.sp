@@ -18,9 +18,11 @@ comparator trip point at the trim codes 0, 31, 32 and 63
 * further. The reach is taken from zero input on each side (reach_high_mv is
 * the trip point at code 0, reach_low_mv is minus the trip point at code 63),
 * so a systematic offset shortens one side, and reach_mv is the lesser of the
-* two. No figure is printed when the trip point does not fall, when an end of
-* the window does not decide its own way, or when any step is still undecided
-* at the read.
+* two. msb_step_mv is the step between codes 31 and 32, and trip_31_mv and
+* trip_32_mv are their trip points. No figure is printed when the trip point
+* does not fall, when code 32 trips more than one step above code 31, when an
+* end of the window does not decide its own way, or when any step is still
+* undecided at the read.
 
 .param vcm = {min(0.75, vdd - 0.1)}
 
@@ -166,10 +168,14 @@ if $failed = 0
     let reach_mv = reach_low_mv
   end
   let msb_step_mv = abs($trip32 - $trip31)
+  let trip_31_mv = $trip31
+  let trip_32_mv = $trip32
   print reach_mv
   print reach_high_mv
   print reach_low_mv
   print msb_step_mv
+  print trip_31_mv
+  print trip_32_mv
 end
 .endc
 .end

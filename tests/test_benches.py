@@ -3,7 +3,9 @@
 # ==============================================================================
 # The behavioural comparator of tests/cases/fake_comparator.spice has a trip
 # point, output delay, clock load and supply load that are worked out by hand
-# in each case below.
+# in each case below. Its clock inverter is the level-1 stand-in for the two
+# kit devices, which loads in milliseconds, except in one hand-worked case of
+# each deck, which runs on the kit's own models.
 
 import math
 import re
@@ -11,19 +13,21 @@ import re
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT, fake
+from spice import ROOT, STAND_IN, fake
 
 BENCHES = ROOT / "benches"
 VDD = 1.2
 BENCH_LOAD = 10e-15
 STEP_MV = 1000 * 0.4001 / 2**13
-DELAYS = ("delay_5mv_ns", "delay_1mv_ns", "delay_10mv_ns", "delay_50mv_ns")
+DELAYS = {"delay": ("delay_5mv_ns",),
+          "delay_overdrive": ("delay_1mv_ns", "delay_10mv_ns", "delay_50mv_ns")}
 ENERGIES = ("energy_fj", "clock_fj")
-OFFSETS = ("offset_mv", "offset_31_mv", "ramp_offset_mv", "ramp_band_mv")
+OFFSETS = ("offset_mv", "ramp_offset_mv", "ramp_band_mv")
 
 
-def run(bench, folder, deck=None, **values):
-    return spice.run(deck or BENCHES / f"{bench}.sp", folder, cells=[fake(**values)])
+def run(bench, folder, deck=None, kit=False, **values):
+    return spice.run(deck or BENCHES / f"{bench}.sp", folder, cells=[fake(**values)],
+                     library=None if kit else STAND_IN)
 
 
 def printed(found, names):
@@ -46,11 +50,12 @@ def planted(bench, millivolts):
 # Delay
 # ==============================================================================
 
+@pytest.mark.parametrize("bench", DELAYS)
 @pytest.mark.parametrize("rout", [20e3, 40e3])
-def test_delay_is_the_rc_of_the_rising_output(tmp_path, rout):
+def test_delay_is_the_rc_of_the_rising_output(tmp_path, bench, rout):
     # 20 kOhm * 11 fF * ln 2 = 152.5 ps; 40 kOhm doubles it
-    found = run("delay", tmp_path, routp=rout, routn=rout)
-    for name in DELAYS:
+    found = run(bench, tmp_path, routp=rout, routn=rout, kit=True)
+    for name in DELAYS[bench]:
         assert spice.figure(found, name) == pytest.approx(rc_ns(rout), abs=0.01)
 
 
@@ -58,51 +63,65 @@ def test_delay_is_the_rc_of_the_rising_output(tmp_path, rout):
 def test_delay_at_5mv_is_the_worse_sign_in_either_order(tmp_path, routp, routn):
     found = run("delay", tmp_path, routp=routp, routn=routn)
     assert spice.figure(found, "delay_5mv_ns") == pytest.approx(rc_ns(40e3), abs=0.01)
-    # the other drives are taken above the trip point only, so OUTP's
-    assert spice.figure(found, "delay_10mv_ns") == pytest.approx(rc_ns(routp), abs=0.01)
 
 
+@pytest.mark.parametrize("routp, routn", [(20e3, 40e3), (40e3, 20e3)])
+def test_overdrives_are_taken_above_the_trip_point(tmp_path, routp, routn):
+    # every drive of the long bench lies above the trip point, so OUTP's
+    found = run("delay_overdrive", tmp_path, routp=routp, routn=routn)
+    for name in DELAYS["delay_overdrive"]:
+        assert spice.figure(found, name) == pytest.approx(rc_ns(routp), abs=0.01), name
+
+
+@pytest.mark.parametrize("bench", DELAYS)
 @pytest.mark.parametrize("tilt, worst", [
     # r at code 0 is 20k * 0.5, at code 63 20k * (1 + 0.5 * 31 / 32)
     (0.5, 20e3 * (1 + 0.5 * 31 / 32)),
     (-0.5, 20e3 * 1.5),
 ])
-def test_delay_is_the_worst_code_in_either_order(tmp_path, tilt, worst):
-    found = run("delay", tmp_path, routp=20e3, routn=20e3, tilt=tilt)
-    assert spice.figure(found, "delay_5mv_ns") == pytest.approx(rc_ns(worst), abs=0.01)
+def test_delay_is_the_worst_code_in_either_order(tmp_path, bench, tilt, worst):
+    found = run(bench, tmp_path, routp=20e3, routn=20e3, tilt=tilt)
+    for name in DELAYS[bench]:
+        assert spice.figure(found, name) == pytest.approx(rc_ns(worst), abs=0.01), name
 
 
 def test_each_overdrive_is_printed_under_its_own_name(tmp_path):
     # r = 20 kOhm * (1 + 1 mV / overdrive): 2, 1.2, 1.1 and 1.02 times 20 kOhm
-    found = run("delay", tmp_path, routp=20e3, routn=20e3, slow=1)
+    found = run("delay", tmp_path / "short", routp=20e3, routn=20e3, slow=1)
+    found += run("delay_overdrive", tmp_path / "long", routp=20e3, routn=20e3, slow=1)
     for name, millivolts in (("delay_1mv_ns", 1), ("delay_5mv_ns", 5), ("delay_10mv_ns", 10),
                              ("delay_50mv_ns", 50)):
         expected = rc_ns(20e3 * (1 + 1 / millivolts))
         assert spice.figure(found, name) == pytest.approx(expected, abs=0.01), name
 
 
-def test_delay_of_a_stuck_comparator_prints_nothing(tmp_path):
-    found = run("delay", tmp_path, stuck=1)
-    assert printed(found, DELAYS) == []
+@pytest.mark.parametrize("bench", DELAYS)
+def test_delay_of_a_stuck_comparator_prints_nothing(tmp_path, bench):
+    found = run(bench, tmp_path, stuck=1)
+    assert printed(found, DELAYS[bench]) == []
     assert "does not decide" in (tmp_path / "run.out").read_text()
 
 
-def test_delay_beyond_the_window_prints_nothing(tmp_path):
+@pytest.mark.parametrize("bench", DELAYS)
+def test_delay_beyond_the_window_prints_nothing(tmp_path, bench):
     # trip(0) = 32 * 7 = 224 mV lies outside the 200 mV window
-    found = run("delay", tmp_path, early=7.0)
-    assert printed(found, DELAYS) == []
+    found = run(bench, tmp_path, early=7.0)
+    assert printed(found, DELAYS[bench]) == []
 
 
-def test_delay_past_6ns_prints_nothing(tmp_path):
+@pytest.mark.parametrize("bench", DELAYS)
+def test_delay_past_6ns_prints_nothing(tmp_path, bench):
     # 1 MOhm * 11 fF = 11 ns: the search itself sees no decision within 6 ns
-    found = run("delay", tmp_path, routp=1e6, routn=1e6)
-    assert printed(found, DELAYS) == []
+    found = run(bench, tmp_path, routp=1e6, routn=1e6)
+    assert printed(found, DELAYS[bench]) == []
 
 
-def test_delay_longer_than_the_evaluate_phase_is_still_read(tmp_path):
+@pytest.mark.parametrize("bench", DELAYS)
+def test_delay_longer_than_the_evaluate_phase_is_still_read(tmp_path, bench):
     # 300 kOhm * 11 fF * ln 2 = 2.29 ns, past the 2 ns phase of 250 MHz
-    found = run("delay", tmp_path, routp=300e3, routn=300e3)
-    assert spice.figure(found, "delay_5mv_ns") == pytest.approx(rc_ns(300e3), abs=0.02)
+    found = run(bench, tmp_path, routp=300e3, routn=300e3)
+    for name in DELAYS[bench]:
+        assert spice.figure(found, name) == pytest.approx(rc_ns(300e3), abs=0.02), name
 
 
 # ==============================================================================
@@ -112,7 +131,7 @@ def test_delay_longer_than_the_evaluate_phase_is_still_read(tmp_path):
 @pytest.mark.parametrize("cclk", [100e-15, 200e-15])
 def test_clock_energy_is_c_vdd_squared(tmp_path, cclk):
     # 100 fF * 1.44 V^2 = 144 fJ a decision, and nothing from VDD
-    found = run("energy", tmp_path, cclk=cclk)
+    found = run("energy", tmp_path, cclk=cclk, kit=True)
     expected = 1e15 * cclk * VDD**2
     assert spice.figure(found, "clock_fj") == pytest.approx(expected, rel=0.03)
     assert spice.figure(found, "energy_fj") == pytest.approx(expected, rel=0.03)
@@ -135,6 +154,37 @@ def test_energy_is_the_worst_code_in_either_order(tmp_path, etilt, worst):
     assert spice.figure(found, "energy_fj") == pytest.approx(worst + 1.44, rel=0.03)
 
 
+def nanoseconds(text):
+    return float(text.rstrip("n")) if text.endswith("n") else 1e9 * float(text)
+
+
+def test_energy_input_changes_sign_in_the_middle_of_each_reset_phase():
+    # the counted cycles' clock: rising at 0.2 ns, high for 1.98 ns plus a
+    # 20 ps edge, every period
+    text = (BENCHES / "energy.sp").read_text()
+    period = nanoseconds(re.search(r"^set period = (\S+)$", text, flags=re.M).group(1))
+    clock = re.search(r"alter @VCLKIN\[pulse\] = \[ \$supply 0 (\S+) 20p 20p (\S+) \$period \]",
+                      text)
+    rise, high = nanoseconds(clock.group(1)), nanoseconds(clock.group(2)) + 0.02
+    sign = re.search(r"^VSIGN sign 0 pulse\((\S+) (\S+) (\S+) 20p 20p (\S+) (\S+)\)$", text,
+                     flags=re.M)
+    first, second = float(sign.group(1)), float(sign.group(2))
+    delay, width, repeat = (nanoseconds(sign.group(index)) for index in (3, 4, 5))
+    assert repeat == 2 * period and width + 0.02 == pytest.approx(period)
+
+    # every change, and the level that each rising clock edge sees
+    changes = [delay + index * period for index in range(4)]
+    for change in changes:
+        cycle = math.floor((change - rise) / period)
+        middle = rise + cycle * period + high + (period - high) / 2
+        assert change == pytest.approx(middle, abs=0.05)
+    levels = [first if ((rise + index * period - delay) // period) % 2 else second
+              for index in range(4)]
+    levels = [first if rise + index * period < delay else level
+              for index, level in enumerate(levels)]
+    assert levels == [1, -1, 1, -1]
+
+
 def test_energy_of_a_stuck_comparator_prints_nothing(tmp_path):
     found = run("energy", tmp_path, stuck=1, cclk=100e-15)
     assert printed(found, ENERGIES) == []
@@ -153,10 +203,9 @@ def test_energy_of_cycles_that_do_not_decide_prints_nothing(tmp_path):
 
 @pytest.mark.parametrize("offset", [3.0, -4.0])
 def test_offset_is_the_trip_point_at_code_32(tmp_path, offset):
-    # trip(32) = offset, trip(31) = early + offset
-    found = run("offset", tmp_path, offset=offset)
+    # trip(32) = offset
+    found = run("offset", tmp_path, offset=offset, kit=True)
     assert spice.figure(found, "offset_mv") == pytest.approx(offset, abs=STEP_MV)
-    assert spice.figure(found, "offset_31_mv") == pytest.approx(0.5 + offset, abs=STEP_MV)
     # the ramp reads the input at the clock edge, 1.98 ns before the read
     assert spice.figure(found, "ramp_offset_mv") == pytest.approx(offset, abs=0.06)
 
@@ -219,14 +268,16 @@ def kick_mv(ckick, cpin=396e-15):
 
 
 def test_kickback_is_the_charge_over_the_pin_capacitance(tmp_path):
-    found = run("kickback", tmp_path, ckickp=4e-15, ckickn=4e-15, cpin=396e-15)
+    found = run("kickback", tmp_path, ckickp=4e-15, ckickn=4e-15, cpin=396e-15, kit=True)
     assert kick_mv(4e-15) == pytest.approx(12.0)
     assert 0.92 * kick_mv(4e-15) < spice.figure(found, "kickback_mv") < kick_mv(4e-15)
 
 
 @pytest.mark.parametrize("ckickp, ckickn", [(4e-15, 2e-15), (2e-15, 4e-15)])
 def test_kickback_is_the_greater_pin_in_either_order(tmp_path, ckickp, ckickn):
-    found = run("kickback", tmp_path, ckickp=ckickp, ckickn=ckickn, cpin=396e-15)
+    # on the kit's models, because the stand-in's slower clock edge lets the
+    # kick decay further, to 10.76 mV
+    found = run("kickback", tmp_path, ckickp=ckickp, ckickn=ckickn, cpin=396e-15, kit=True)
     assert 0.92 * kick_mv(4e-15) < spice.figure(found, "kickback_mv") < kick_mv(4e-15)
 
 
@@ -271,12 +322,13 @@ def scripted(decisions):
             ".ends\n")
 
 
-def play(folder, decisions):
-    return spice.run(BENCHES / "lowvdd.sp", folder, cells=[scripted(decisions)], vdd=VDD)
+def play(folder, decisions, kit=False):
+    return spice.run(BENCHES / "lowvdd.sp", folder, cells=[scripted(decisions)], vdd=VDD,
+                     library=None if kit else STAND_IN)
 
 
 def test_right_decisions_count_none(tmp_path):
-    found = play(tmp_path, WALK + RIGHT)
+    found = play(tmp_path, WALK + RIGHT, kit=True)
     assert spice.figure(found, "wrong_decisions") == 0
     assert spice.figure(found, "code") == 31
     assert spice.figure(found, "decisions") == 3

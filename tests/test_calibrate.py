@@ -4,7 +4,9 @@
 # The counter is the updown6 subcircuit of benches/counter.sp, driven with
 # the decision sequences of tests/cases/counter_walks.toml. The bench runs on
 # the behavioural comparator of tests/cases/fake_comparator.spice, whose trip
-# point at every code is worked out by hand.
+# point at every code is worked out by hand. Both run on the level-1 stand-in
+# for the kit's devices, except the hand-worked residual, which runs on the
+# kit's own models.
 
 import re
 import tomllib
@@ -12,15 +14,16 @@ import tomllib
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT, fake
+from spice import ROOT, STAND_IN, fake
 
 BENCH = ROOT / "benches" / "calibrate.sp"
+WINDOW = ROOT / "benches" / "calibrate_window.sp"
 CASES = ROOT / "tests" / "cases"
 WALKS = tomllib.loads((CASES / "counter_walks.toml").read_text())["walk"]
 VDD = 1.2
 PERIOD_NS = 4.0
-FIGURES = ("residual_mv", "code", "untrimmed_mv", "decisions", "undecided", "trip_cm_low_mv",
-           "trip_cm_high_mv", "transient_ns")
+FIGURES = ("residual_mv", "code", "untrimmed_mv", "decisions", "undecided", "transient_ns")
+WINDOW_FIGURES = FIGURES + ("trip_cm_low_mv", "trip_cm_high_mv")
 
 
 # ==============================================================================
@@ -67,7 +70,7 @@ tran 20p {PERIOD_NS * count + 1}n
 .endc
 .end
 """
-    found = dict(spice.run(deck, folder))
+    found = dict(spice.run(deck, folder, library=STAND_IN))
     bits = lambda name, index: found[f"{name}{index}"] > VDD / 2
     codes = [sum(bits(name, index) << bit for bit, name in enumerate("abcdef"))
              for index in range(count)]
@@ -99,35 +102,57 @@ def test_the_walk_cases_are_complete():
 # Bench
 # ==============================================================================
 
-def run(folder, deck=BENCH, **values):
-    return spice.run(deck, folder, cells=[fake(**values)])
+def run(folder, deck=BENCH, kit=False, **values):
+    return spice.run(deck, folder, cells=[fake(**values)], library=None if kit else STAND_IN)
 
 
-def printed(found):
-    return [name for name, _ in found if name in FIGURES]
+def printed(found, names=FIGURES):
+    return [name for name, _ in found if name in names]
 
 
 def test_residual_worked_out_by_hand(tmp_path):
     # trip(c) = 0.2 (32 - c) + 3.3 mV from code 32 up, so 48 trips at +0.1 and
     # 49 at -0.1: the walk goes up 17 codes, turns at 49, turns back at 48 and
     # freezes at 49 on its 19th decision. The fake has no common-mode term.
-    found = run(tmp_path, offset=3.3)
+    found = run(tmp_path, offset=3.3, kit=True)
     assert spice.figure(found, "code") == 49
     assert spice.figure(found, "decisions") == 19
     assert spice.figure(found, "undecided") == 0
     assert spice.figure(found, "residual_mv") == pytest.approx(0.1, abs=0.04)
     assert spice.figure(found, "untrimmed_mv") == pytest.approx(3.3, abs=0.04)
+    assert printed(found, WINDOW_FIGURES) == list(FIGURES)
+
+
+def test_window_ends_worked_out_by_hand(tmp_path):
+    # the same walk, then the fake, which has no common-mode term, trips at
+    # -0.1 mV at both ends of the window as well
+    short = dict(run(tmp_path / "short", offset=3.3))
+    found = run(tmp_path / "window", deck=WINDOW, offset=3.3)
+    for name in ("code", "decisions", "undecided", "residual_mv", "untrimmed_mv"):
+        assert spice.figure(found, name) == short[name], name
     for name in ("trip_cm_low_mv", "trip_cm_high_mv"):
         assert spice.figure(found, name) == pytest.approx(-0.1, abs=0.04)
+    # two more searches of about ten 5 ns steps each
+    assert spice.figure(found, "transient_ns") > short["transient_ns"] + 50
+
+
+def test_window_bench_of_a_stuck_comparator_prints_nothing(tmp_path):
+    found = run(tmp_path, deck=WINDOW, stuck=1)
+    assert printed(found, WINDOW_FIGURES) == []
+
+
+def test_window_bench_without_a_comparator_fails_the_run(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(WINDOW, tmp_path, cells=["* no comparator"], library=STAND_IN)
 
 
 @pytest.mark.parametrize("offset", [-2.7, 2.9])
 def test_freezes_next_to_zero_as_the_trim_and_offset_benches_place_it(tmp_path, offset):
-    # the trim bench gives the trip points at codes 0 and 63, the offset bench
-    # at 31 and 32, and each half of the fake's curve is a straight line
+    # the trim bench gives the trip points at codes 0, 31 and 63, the offset
+    # bench at 32, and each half of the fake's curve is a straight line
     trim = dict(run(tmp_path / "trim", deck=ROOT / "benches" / "trim.sp", offset=offset))
     ends = dict(run(tmp_path / "offset", deck=ROOT / "benches" / "offset.sp", offset=offset))
-    trip = {0: trim["reach_high_mv"], 31: ends["offset_31_mv"], 32: ends["offset_mv"],
+    trip = {0: trim["reach_high_mv"], 31: trim["trip_31_mv"], 32: ends["offset_mv"],
             63: -trim["reach_low_mv"]}
 
     def at(code):
@@ -193,7 +218,7 @@ def test_both_outputs_high_prints_nothing(tmp_path):
 
 def test_a_missing_comparator_fails_the_run(tmp_path):
     with pytest.raises(spice.SimulationError):
-        spice.run(BENCH, tmp_path, cells=["* no comparator"])
+        spice.run(BENCH, tmp_path, cells=["* no comparator"], library=STAND_IN)
 
 
 # ==============================================================================
@@ -211,7 +236,8 @@ SCHEMATIC = ROOT / "build" / "spice" / "comparator.spice"
 
 def bisection(folder, seed, codes):
     deck = (ROOT / "benches" / "offset.sp").read_text()
-    deck = deck.replace("foreach code 31 32", "foreach code {} {}".format(*codes))
+    assert deck.count("foreach code 32\n") == 1
+    deck = deck.replace("foreach code 32\n", "foreach code {} {}\n".format(*codes))
     deck = deck[:deck.index("* ramp at code 32")] + ".endc\n.end\n"
     spice.run(deck, folder, cells=[SCHEMATIC.read_text()], seed=seed)
     trips = re.findall(r"^offset: code (\d+) trip (\S+) mV$", (folder / "run.out").read_text(),

@@ -5,15 +5,18 @@
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT, fake
+from spice import ROOT, STAND_IN, fake
 
 DECK = ROOT / "benches" / "trim.sp"
-FIGURES = ("reach_mv", "reach_high_mv", "reach_low_mv", "msb_step_mv")
+FIGURES = ("reach_mv", "reach_high_mv", "reach_low_mv", "msb_step_mv", "trip_31_mv", "trip_32_mv")
 STEP_MV = 1000 * 0.4001 / 2**13
 
+# library=None runs the kit's own models, as signoff runs the deck
+KIT = None
 
-def run(folder, **params):
-    return spice.run(DECK, folder, cells=[fake(**params)])
+
+def run(folder, library=STAND_IN, **params):
+    return spice.run(DECK, folder, cells=[fake(**params)], library=library)
 
 
 def printed(found):
@@ -24,16 +27,26 @@ def log(folder):
     return (folder / "run.out").read_text()
 
 
-@pytest.mark.parametrize("early, late, reach", [
+@pytest.mark.parametrize("early, late, reach, library", [
     # late side short: trip(0) = 32 * 0.5 = 16 mV, trip(63) = -31 * 0.2 = -6.2 mV
-    (0.5, 0.2, 6.2),
+    pytest.param(0.5, 0.2, 6.2, KIT, id="late-kit"),
     # early side short: trip(0) = 32 * 0.2 = 6.4 mV, trip(63) = -31 * 0.5 = -15.5 mV
-    (0.2, 0.5, 6.4),
+    pytest.param(0.2, 0.5, 6.4, STAND_IN, id="early-stand_in"),
 ])
-def test_reach_is_the_shorter_side_in_either_order(tmp_path, early, late, reach):
-    found = run(tmp_path, early=early, late=late)
+def test_reach_is_the_shorter_side_in_either_order(tmp_path, early, late, reach, library):
+    found = run(tmp_path, library=library, early=early, late=late)
     assert spice.figure(found, "reach_mv") == pytest.approx(reach, abs=0.06)
     assert spice.figure(found, "msb_step_mv") == pytest.approx(early, abs=0.06)
+
+
+@pytest.mark.parametrize("offset", [3.0, -4.0])
+def test_trip_points_either_side_of_zero_skew(tmp_path, offset):
+    # trip(31) = early + offset, trip(32) = offset
+    found = run(tmp_path, offset=offset)
+    assert spice.figure(found, "trip_31_mv") == pytest.approx(0.5 + offset, abs=STEP_MV)
+    assert spice.figure(found, "trip_32_mv") == pytest.approx(offset, abs=STEP_MV)
+    assert spice.figure(found, "msb_step_mv") == pytest.approx(
+        spice.figure(found, "trip_31_mv") - spice.figure(found, "trip_32_mv"), abs=1e-6)
 
 
 def test_step_just_past_the_bound_reads_past_it(tmp_path):
@@ -130,4 +143,4 @@ def test_flat_upper_half_prints_no_figure(tmp_path):
 
 def test_missing_comparator_fails_the_run(tmp_path):
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        spice.run(DECK, tmp_path, cells=["* no comparator"])
+        spice.run(DECK, tmp_path, cells=["* no comparator"], library=STAND_IN)
