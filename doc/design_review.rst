@@ -22,7 +22,8 @@ checks, and has no layout yet. Every comparator row but the area is
 therefore held on the schematic, and no bench has run on an extracted
 netlist. ``signoff run signoff/comparator.toml`` runs the trim, delay,
 energy, offset, calibrate, kickback, low-supply and noise benches on the
-schematic. The trim, residual offset and low-supply rows are met there, and
+schematic, and the long delay bench at the three points of its stretch
+rows. The trim, residual offset and low-supply rows are met there, and
 the delay and energy rows are missed (Comparator Sizing, Sections 12 to 16).
 Of the stretch rows, kickback is missed and the others are met. Each bench
 is also tested on a behavioural comparator. Where the covering test or run
@@ -192,12 +193,15 @@ cases are listed in the table below.
      - After the code is frozen, the trip point is measured at both ends of
        the common-mode window on samples with large offsets. The datasheet
        states as usable only the range that holds 2 mV.
-     - ``calibrate.sp`` searches the trip point at the frozen code at the
-       common mode and at both ends of the 50 mV window, in the same
-       transient. Of the residual row's 40 samples 4 lie beyond 2 mV at one
-       end, and of the 300 samples of ``make montecarlo`` 42 do (Comparator
-       Sizing, Sections 13.1 and 13.3). Not built yet: the datasheet that
-       states the usable range.
+     - ``calibrate_window.sp`` searches the trip point at the frozen code
+       at the common mode and at both ends of the 50 mV window, in the same
+       transient (``calibrate.sp`` held these searches until the short
+       benches were split off). Of the residual row's 40 samples 4 lie
+       beyond 2 mV at one end, and of the 300 samples of
+       ``make montecarlo`` 42 do (Comparator Sizing, Sections 13.1 and
+       13.3). The binding row ``low_supply_window`` runs the low-supply
+       bench at both ends of the window at 0.9 V. Not built yet: the
+       datasheet that states the usable range.
    * - S3
      - Trim steps are unequal, and only the step at tt near code 32 is bounded
        by 1.33 mV.
@@ -389,10 +393,12 @@ project that covers each, and names what is not built yet.
      - The residual row stays at the nominal common mode. The trip points at
        the window ends are printed under figures that no row binds, and the
        usable range is found by bisection in characterisation.
-     - ``calibrate.sp`` prints ``trip_cm_low_mv`` and ``trip_cm_high_mv``,
-       which no row binds. Over 300 samples they run from -4.23 to
-       +4.79 mV at 0.70 V and from -4.05 to +3.28 mV at 0.80 V. Not built
-       yet: ``make characterise``.
+     - ``calibrate_window.sp``, a long bench that no binding row uses,
+       prints ``trip_cm_low_mv`` and ``trip_cm_high_mv``. Over 300 samples
+       (with the calibrate bench that then held these searches) they ran
+       from -4.23 to +4.79 mV at 0.70 V and from -4.05 to +3.28 mV at
+       0.80 V. ``make characterise`` runs the bench at every corner and
+       temperature, and ``make montecarlo`` over 300 samples.
    * - T4
      - The step bound of S3 at every corner may be out of reach (partly run).
      - The trim sensitivity was 0.04, 0.29 and 0.6 mV/ps at a common mode of
@@ -641,9 +647,11 @@ the test or run of this sizing that covers them.
        is measured again on the extracted netlist.
      - ``calibrate.sp`` ends each transient when its last search has
        converged, and a run on the schematic takes 19.7 s on average
-       (Comparator Sizing, Section 13.4). The sizing's own checks add about
-       100 schematic runs to each CI run. Not built yet: the planted fault
-       and the table measured again on the extracted netlist.
+       (Comparator Sizing, Section 13.4), and 13 s without the window-end
+       searches, which moved to ``calibrate_window.sp`` (Section 17). The
+       sizing's own checks run outside CI (``make sizing``). Not built yet:
+       the planted fault and the table measured again on the extracted
+       netlist.
 
 8. Findings from the Built Layouts
 ==================================
@@ -688,3 +696,102 @@ are listed in the table below.
        measures 0.0 nm. The planted fault ``latch_unit_moved`` of
        ``signoff/primitives.toml`` draws the latch's second row as a copy
        of the first, and the check fails it.
+
+9. Review of Short Benches, the CI Budget and the Release-Path Study
+====================================================================
+
+The split of the benches into short decks for the rows and long decks for
+the datasheet, the CI budget that follows from it, and the plan to study the
+release path by its energy at the worst corner were given to one further
+review that saw only the specification, the plan, the lock and the
+release-timing study, and worked by reading (Design Review of the
+Architecture, Section 6). Its findings are listed below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+   * - C1
+     - A residual fault entry that runs only at a release either fails
+       every CI run or hides its miss.
+     - With ``release = true`` CI does not plant the entry, so a pending row
+       that lists its miss covers nothing and signoff fails the run, while
+       removing the row prints the miss nowhere, and a later landing can
+       undo a catch unseen.
+     - high
+     - The residual entry of the open-MSB fault runs in every CI run, first
+       among the faults, and release 0.3 is not cut while it misses.
+     - Not built yet: the ``[[fault]]`` entry on ``spec:residual_offset``,
+       which the issue that builds the trim and latch faults adds with the
+       comparator's layout (Comparator 9).
+   * - C2
+     - The release-path study could declare the energy row out of reach
+       from a core that is over budget on its own.
+     - The study's plain core drew 185.1 fJ at fs, 125 C with 16.8 mV of
+       sigma, 35.1 fJ over the 150 fJ schematic bound before any trim,
+       while the reference core drew 127.5 fJ there with about 6 mV.
+     - high
+     - The untrimmed core is settled first, to at most the reference's
+       141.6 fJ at fs, 125 C on the project's benches, a sigma near 6 mV
+       and a delay within 1.38 ns at ss, -40 C. The release path's budget
+       is 150 fJ less that figure, a point without a decision is a miss,
+       and the out-of-reach outcome needs three new attempts on that core
+       with a lower bound on the release path's energy.
+     - Not built yet: the reference attempt and the ranking table in the
+       Comparator Sizing report, which the issues that settle the core
+       (Comparator 6) and study the release path (Comparator 7) add.
+   * - C3
+     - Offset and delay against overdrive could drift without any CI
+       output.
+     - With the sizing's checks outside CI and the delay row at 5 mV only,
+       a landing that raised the untrimmed sigma or slowed decisions at
+       small overdrive would pass every row while the 40 calibrate samples
+       stayed within the usable reach.
+     - high
+     - The offset bench and its ramp stay in CI, and the untrimmed sigma of
+       the 40 calibrate samples and the delay at 1 and 50 mV beyond the
+       trip point are printed through stretch rows.
+     - Stretch rows of ``signoff/comparator.toml``: ``untrimmed_offset``
+       and ``untrimmed_offset_ramp`` (offset bench, tt, 27 C),
+       ``untrimmed_sigma`` (sigma of ``calibrate.untrimmed_mv`` over the
+       residual row's 40 samples), and ``delay_1mv`` and ``delay_50mv``
+       with their ``_cold`` and ``_hot`` rows (``delay_overdrive.sp`` at
+       tt, 27 C, ss, -40 C and fs, 125 C).
+   * - C4
+     - The CI table could not hold the residual fault entry.
+     - pytest took about 450 s against a 4 minute line, two fault entries
+       fail on the trim row, the faults run after the main checks one core
+       each, and the residual entry alone takes about 20 minutes, so the
+       table summed to about 58 minutes.
+     - medium
+     - The sizing's checks run outside CI (``make sizing``), each fault
+       runs the narrowest command that shows its catch, the rows use short
+       benches, pytest's slow cases are made cheaper, the fault line is
+       priced as the residual entry on one core after the main checks, and
+       each fault's build remakes only the comparator.
+     - The time of ``.ci/run`` on 2 cores in each closing note, and the
+       bench costs of the Comparator Sizing report, Section 17. Not built
+       yet: the comparator's fault entries (Comparator 8 and 9).
+   * - C5
+     - The common-mode window at 0.9 V lost its only checks, and the
+       datasheet could keep a stale window.
+     - The discharge check at both window ends and the window-end trip
+       points now run outside CI, while a core of lower tail current
+       lowers the pair's current at the low end of the window at 0.9 V,
+       ss, -40 C, and the low-supply row runs only at the nominal common
+       mode.
+     - medium
+     - A binding row of the project's own runs the low-supply bench at both
+       ends of the window at 0.9 V, ss and fs, -40 C, the datasheet states
+       that window, and it carries a digest of the extracted netlist so
+       that a test lists it as stale.
+     - The binding row ``low_supply_window`` of
+       ``signoff/comparator.toml`` (common mode 0.70 and 0.80 V), judged
+       on the schematic in every run. Not built yet: the datasheet and its
+       staleness test (Comparator 10).

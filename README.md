@@ -98,15 +98,17 @@ The ports are listed below.
 
 Both sides are trimmed. Side A's PMOS trim array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises and zero skew lies between codes 31 and 32. A calibrating counter must therefore count down when OUTP is high. The trim bench (`benches/trim.sp`) finds the trip point at codes 0, 31, 32 and 63 by bisection and prints `reach_mv`, the lesser of `reach_high_mv` (the trip point at code 0) and `reach_low_mv` (minus the trip point at code 63), and `msb_step_mv`. It prints none of them when the trip points do not fall from code 0 through 31 and 32 to 63, when either end of its window fails to decide, or when a step is undecided. Between codes 31 and 32 it allows one step of its bisection (0.05 mV).
 
-The delay bench (`benches/delay.sp`) finds the trip point at codes 0, 32 and 63 by the same bisection, then measures the clock edge to the rising output at 1, 5, 10 and 50 mV above each trip point and at 5 mV below it, with the clock held high for up to 6 ns. It prints `delay_5mv_ns`, the worst over the three codes and both signs, and `delay_1mv_ns`, `delay_10mv_ns` and `delay_50mv_ns`, the worst over the codes. The energy bench (`benches/energy.sp`) finds the trip point at codes 0, 31, 32 and 63 to 0.4 mV, runs four cycles at 250 MHz with the input 10 mV above and below it in turn, and counts the last two: the charge from VDD, and the charge into the CLK pin over its rising edges and high phases through a 0 V source at the pin, times the supply, per decision. It prints `energy_fj`, the worst code's figure, and `clock_fj`, that code's share from the pin. The offset bench (`benches/offset.sp`) finds the trip point at codes 31 and 32 by bisection to 0.05 mV and prints `offset_mv` (code 32) and `offset_31_mv`, then moves the input across the decision at code 32 by 0.05 mV a cycle at 250 MHz and prints `ramp_offset_mv`, the input between the last low and the first high decision, and `ramp_band_mv`, the span of input over which the cycles did not decide. Each bench prints none of its figures when a search does not converge, when a decision goes the wrong way or not at all, or when the ramp does not read low and then high. Every own ngspice run of the project takes the kit's ngspice settings (`libs.tech/ngspice/spinit`, compatibility mode hsa) as its `.spiceinit`, as signoff's runs do, so a seed draws the same mismatch sample in both.
+The delay bench (`benches/delay.sp`) finds the trip point at codes 0, 32 and 63 by the same bisection, then measures the clock edge to the rising output at 5 mV above each trip point and at 5 mV below it, with the clock held high for up to 6 ns, and prints `delay_5mv_ns`, the worst over the three codes and both signs. The energy bench (`benches/energy.sp`) finds the trip point at codes 0, 31, 32 and 63 to 1.6 mV, which is coarser than the other searches because the input is then taken 10 mV beyond it. It runs four cycles at 250 MHz with the input 10 mV above and below the trip point in turn, changing sign in the middle of each reset phase, and counts the last two: the charge from VDD, and the charge into the CLK pin over its rising edges and high phases through a 0 V source at the pin, times the supply, per decision. It prints `energy_fj`, the worst code's figure, and `clock_fj`, that code's share from the pin. The offset bench (`benches/offset.sp`) finds the trip point at code 32 by bisection to 0.05 mV and prints it as `offset_mv`, then moves the input across the decision at code 32 by 0.05 mV a cycle at 250 MHz and prints `ramp_offset_mv`, the input between the last low and the first high decision, and `ramp_band_mv`, the span of input between the clock edges of those two cycles. The trim bench prints the trip points at codes 31 and 32 as `trip_31_mv` and `trip_32_mv`. Each bench prints none of its figures when a search does not converge, when a decision goes the wrong way or not at all, or when the ramp does not read low and then high. Every own ngspice run of the project takes the kit's ngspice settings (`libs.tech/ngspice/spinit`, compatibility mode hsa) as its `.spiceinit`, as signoff's runs do, so a seed draws the same mismatch sample in both.
 
-The calibrate bench (`benches/calibrate.sp`) calibrates one mismatch sample in one transient with the paper's 6-bit up/down counter, an XSPICE gate-level model that lives in the bench only and drives TRIM through bridges. The counter starts at code 32, counts down when OUTP is high at the falling clock edge and up otherwise, saturates at 0 and 63, and freezes after its second reversal or at a rail. The bench finds the trip point at code 32 first, runs the counter at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode and at both ends of its 50 mV window, in the same transient with `stop`, `alter` and `resume`. It prints `residual_mv`, `code`, `untrimmed_mv`, `decisions`, `undecided`, `trip_cm_low_mv`, `trip_cm_high_mv` and `transient_ns`. The residual offset row runs it over 40 mismatch samples at tt. `make montecarlo` (outside CI) runs the offset and calibrate benches over 300 samples at tt into `build/montecarlo/`. The Comparator Sizing report, Section 13, gives the figures.
+The calibrate bench (`benches/calibrate.sp`) calibrates one mismatch sample in one transient with the paper's 6-bit up/down counter, an XSPICE gate-level model that lives in the bench only and drives TRIM through bridges. The counter starts at code 32, counts down when OUTP is high at the falling clock edge and up otherwise, saturates at 0 and 63, and freezes after its second reversal or at a rail. The bench finds the trip point at code 32 first, runs the counter at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode, in the same transient with `stop`, `alter` and `resume`. It prints `residual_mv`, `code`, `untrimmed_mv`, `decisions`, `undecided` and `transient_ns`. The residual offset row runs it over 40 mismatch samples at tt, and a stretch row prints the sigma of `untrimmed_mv` over the same samples. The Comparator Sizing report, Section 13, gives the figures.
+
+The rows use these short benches. Two long benches give the datasheet's other figures, and no binding row uses them. `benches/delay_overdrive.sp` measures the delay at 1, 10 and 50 mV above the trip point at codes 0, 32 and 63 and prints the worst code's figure at each (`delay_1mv_ns`, `delay_10mv_ns`, `delay_50mv_ns`). Stretch rows print the 1 and 50 mV figures at tt, 27 C, ss, -40 C and fs, 125 C in every sign-off run. `benches/calibrate_window.sp` calibrates as the calibrate bench does and then also finds the trip point at the frozen code at both ends of the common-mode window, 50 mV below and above the common mode (`trip_cm_low_mv`, `trip_cm_high_mv`). Outside CI, `make characterise` runs both long benches and the offset bench through `signoff sim` at every corner and at -40, 27 and 125 C into `build/characterise/`, with the printed figures of each bench and a CSV of them written by `python -m lustrum.characterise`, in which a point that printed no figure is a row of its own with signoff's reason, and `make montecarlo` runs the offset and window benches over 300 samples at tt into `build/montecarlo/`. A binding row of the project's own, `low_supply_window`, runs the low-supply bench at 0.9 V, ss and fs, -40 C, with the common mode at both ends of its window (0.70 and 0.80 V).
 
 The kickback bench (`benches/kickback.sp`) drives each input pin from an ideal source at the common mode through 1 kOhm, with the sources 10 mV apart either way in two transients, and prints `kickback_mv`, the greatest excursion of either pin from its source over the third cycle at 250 MHz. The low-supply bench (`benches/lowvdd.sp`) calibrates with the same counter at 50 MHz at the run's supply, then prints `wrong_decisions` over 16 decisions at +10 and -10 mV, a late decision counting as wrong.
 
 The noise bench (`benches/noise.sp`) holds the preamplifier at its mid-integration point (clock high, DA and DB held at two thirds of the supply) and takes the input-referred density at 100 MHz from `.noise`. Its source is a sum of 200 tones, one at a random frequency in each 50 MHz band up to 10 GHz, scaled to that density and written by `benches/noise_source.py` into `benches/noise_source.sp` (committed, regenerated by `python3 benches/noise_source.py`). ngspice's `trnoise` takes no seed, so it would give another figure in every run, and `trrandom`, which does, steps at every sample and made a run five times slower. In a static run with the preamplifier still held, the rms of the hold currents behind a 500 MHz low-pass must come within 10 % of the `.noise` integral at that node, or no decision is made. The bench then finds the trip point by a noiseless bisection and makes 160 decisions at 200 MHz with the tones on, 32 at each of five inputs 0.3 mV apart about it, and `benches/probit.py` (the bench's `post` script) fits the fraction of high decisions as a normal distribution function of the input by maximum likelihood. It prints `noise_mv`, its standard error `noise_se_mv`, the fitted trip point and the number of undecided decisions, which the fit leaves out. The deck prints `noise_density_nv`, `noise_static_ratio` and `noise_trip_mv`, and fails when more than 8 decisions are undecided.
 
-`python -m lustrum size --checks` (run by `make test`) adds the schematic checks of the sizing to `build/sizing.json`: the trim row at its 15 points, a sweep of all 64 codes, the untrimmed offset of 30 mismatch samples with its budget by device group, energy by supply group, delay beyond the trip point, discharge at 0.9 V and an area estimate. A check outside its bound is written as unmet, and a run that fails makes the command exit 1. `python -m lustrum size --offset-bench` (run by `make offset-bench`, outside CI, about 3 minutes on 8 cores) runs the offset bench over the sizing's 30 seeds at tt, 27 C and adds to the same file the ratio of its sigma to the sizing's, which must lie between 0.8 and 1.25. `--attempt NAME` runs a recorded size set of `lustrum/comparator/attempts.py` into `build/attempts/NAME.json`, and `--workers N` sets the number of parallel runs.
+`python -m lustrum size --checks` (run by `make sizing`, outside CI) adds the schematic checks of the sizing to `build/sizing.json`: the trim row at its 15 points, a sweep of all 64 codes, the untrimmed offset of 30 mismatch samples with its budget by device group, energy by supply group, delay beyond the trip point, discharge at 0.9 V and an area estimate. A check outside its bound is written as unmet, and a run that fails makes the command exit 1. These are design-time figures. The Comparator Sizing report names the command and commit of each, and CI does not rerun them, while the sizing code's own tests stay in pytest. `python -m lustrum size --offset-bench` (run by `make offset-bench`, outside CI, about 3 minutes on 8 cores) runs the offset bench over the sizing's 30 seeds at tt, 27 C and adds to the same file the ratio of its sigma to the sizing's, which must lie between 0.8 and 1.25. `--attempt NAME` runs a recorded size set of `lustrum/comparator/attempts.py` into `build/attempts/NAME.json`, and `--workers N` sets the number of parallel runs.
 
 ## 5. Own Checks
 

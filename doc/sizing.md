@@ -44,7 +44,7 @@ The pair's sigma is only the pair's share of the offset. The comparator's own si
 
 ## 3. Checks
 
-The checks of the sizing run on the chosen sizes are listed below. Every run is on the schematic netlist at 1.2 V unless the check names 0.9 V.
+The checks of the sizing run on the chosen sizes are listed below. Every run is on the schematic netlist at 1.2 V unless the check names 0.9 V. They are design-time figures, made by `python -m lustrum size --checks` (`make sizing`) at the commits that Section 11 names, and CI does not rerun them. The sizing code's own tests run in pytest.
 
 | Check                                        | Value           | Bound        | State | Note                                               |
 |----------------------------------------------|-----------------|--------------|-------|----------------------------------------------------|
@@ -188,7 +188,7 @@ The figures of Sections 2 to 9 for the first four attempts come from the command
 .venv/bin/python -m lustrum size --checks --attempt NAME --workers 2
 ```
 
-The chosen sizes are `flat_trim`, so `python -m lustrum size --checks` (run by `make test`) repeats its figures into `build/sizing.json`. Every run is a transient on the schematic netlist with the kit's corner models, and the mismatch runs load the tt_mm section with a fixed seed. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
+The chosen sizes are `flat_trim`, so `python -m lustrum size --checks` (run by `make sizing`, outside CI) repeats its figures into `build/sizing.json`. Until commit 82c0b60 `make test` ran that command in every CI run, where it took about 800 s of the 2-core run. Since then it runs only by hand and in the issues that resize, so a figure of this report is the one that its named run printed. Every run is a transient on the schematic netlist with the kit's corner models, and the mismatch runs load the tt_mm section with a fixed seed. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
 
 | Run       | Points                                                  | Supply | Codes and input                                               |
 |-----------|---------------------------------------------------------|--------|---------------------------------------------------------------|
@@ -212,7 +212,7 @@ The benches that signoff runs were compared with the sizing's quick runs at one 
 | Delay at 5 mV, worst            | ss, -40 C          | 1.741 ns, code 0, OUTP         | 1.741 ns, code 63, OUTN        | 0.0 %      |
 | Delay at 5 mV, worst            | fs, 125 C          | no decision within 2 ns        | 2.125 ns, code 63, OUTN        | consistent |
 
-Each difference is within 10 %, so no cause was sought beyond the different start state. Codes 0 and 63 draw the same energy within 0.005 fJ and delay within 0.3 ps, so the worst code may fall on either. The energy bench finds its trip points to 0.4 mV and the sizing to 0.05 mV, which moves the 10 mV overdrive by at most 0.4 mV. At fs, 125 C the sizing reads the outputs at the end of the 2 ns phase and finds no decision, while the delay bench holds the clock high for up to 6 ns and measures 2.12 ns, so both say that the comparator does not decide within the phase there.
+Each difference is within 10 %, so no cause was sought beyond the different start state. Codes 0 and 63 draw the same energy within 0.005 fJ and delay within 0.3 ps, so the worst code may fall on either. The energy bench found its trip points to 0.4 mV in these runs and the sizing to 0.05 mV, which moves the 10 mV overdrive by at most 0.4 mV. The bench now finds them to 1.6 mV (Section 17). At fs, 125 C the sizing reads the outputs at the end of the 2 ns phase and finds no decision, while the delay bench holds the clock high for up to 6 ns and measures 2.12 ns, so both say that the comparator does not decide within the phase there.
 
 The sigma comparison is the sizing check of Section 3. The offset bench was run over the sizing's seeds by `python -m lustrum size --offset-bench --workers 4`, and each seed's trip point at code 32 equals the sizing's to the printed digits, because both take the kit's ngspice settings and the same bisection. The same bench run by `signoff sim signoff/comparator.toml offset --corner tt --samples 30` gave trip points from -15.945 to +14.091 mV with a sigma of 6.65 mV, the range and sigma of the sizing's samples, so signoff's sample N draws the sizing's seed N. Before the settings were added, the sizing's seed 1 gave -1.977 mV and signoff's sample 1 +4.324 mV; the comparison found that. The ramp's sigma over the 30 seeds is 6.64 mV.
 
@@ -220,12 +220,12 @@ On the nominal schematic at tt, 27 C the offset bench gives -0.170 mV by bisecti
 
 Each hand comparison of the benches is a test on the behavioural comparator of `tests/cases/fake_comparator.spice`: the delay against r (cint + 10 fF) ln 2 at 153, 305 and 2290 ps, the clock energy against C VDD^2 at 100 and 200 fF (144 and 288 fJ), the supply energy against VDD^2 / R times one 4 ns cycle at 48 kOhm (120 fJ), and the offset against the fake's known trip point.
 
-One run of each bench on the schematic at tt, 27 C took 24.7 s (delay), 32.9 s (energy) and 37.5 s (offset, of which the 164 ns ramp is about 25 s), timed by the sizing's run helper with other runs on the machine's other cores. The runs of this section were made at commit fd509d7, and the offset bench command at the commit that added it.
+The runs of this section were made at commit fd509d7, and the offset bench command at the commit that added it. The delay bench then also measured 1, 10 and 50 mV beyond the trip point, and the offset bench searched code 31 as well. Section 17 gives the cost of each bench as it is now.
 
 
 ## 13. Calibration
 
-The calibrate bench (`benches/calibrate.sp`) runs the paper's 6-bit up/down counter against the schematic in one transient per mismatch sample. The counter is an XSPICE gate-level model in the bench only. It samples OUTP and OUTN where the clock falls through half the supply, starts at code 32, counts down when OUTP is high and up otherwise, saturates at 0 and 63, and freezes after its second reversal or when it sits at a rail and the next decision asks to go further. Its outputs drive TRIM through bridges at the supply's levels. The bench first finds the trip point at code 32 with the counter held, then lets the counter run at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode (0.75 V) and at both ends of the 50 mV window. The searches run on a clock that is high for 3 ns, so that the latch resolves steps within 0.05 mV of the trip point, and each transient ends when the last search has converged. It prints the figures below.
+The calibrate bench (`benches/calibrate.sp`) runs the paper's 6-bit up/down counter against the schematic in one transient per mismatch sample. The counter is an XSPICE gate-level model in the bench only. It samples OUTP and OUTN where the clock falls through half the supply, starts at code 32, counts down when OUTP is high and up otherwise, saturates at 0 and 63, and freezes after its second reversal or when it sits at a rail and the next decision asks to go further. Its outputs drive TRIM through bridges at the supply's levels. The bench first finds the trip point at code 32 with the counter held, then lets the counter run at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode (0.75 V), where the transient ends. The long bench `benches/calibrate_window.sp` does the same and then also finds the trip point at the frozen code at both ends of the 50 mV window. The searches run on a clock that is high for 3 ns, so that the latch resolves steps within 0.05 mV of the trip point. The two benches print the figures below, the last two from the long bench only.
 
 | Figure            | Meaning                                                          |
 |-------------------|------------------------------------------------------------------|
@@ -234,15 +234,15 @@ The calibrate bench (`benches/calibrate.sp`) runs the paper's 6-bit up/down coun
 | `untrimmed_mv`    | trip point at code 32                                            |
 | `decisions`       | decisions up to and including the one that froze the code        |
 | `undecided`       | decisions in which neither output had risen by the clock edge    |
+| `transient_ns`    | length of the transient                                          |
 | `trip_cm_low_mv`  | trip point at the frozen code, common mode 50 mV lower           |
 | `trip_cm_high_mv` | trip point at the frozen code, common mode 50 mV higher          |
-| `transient_ns`    | length of the transient                                          |
 
-A decision that has not resolved by the clock edge is counted up, as the counter's hardware would count it, and is not an error. The nominal schematic trips at -0.17 mV at code 32, so its first decision at zero input is one of them, and failing such a run would fail samples whose residual is smallest. A walk in which no decision resolves, both outputs high at once, a counter that has not frozen after 97 decisions (32 down, 63 up and the freeze) or a search that does not converge prints no figure.
+A decision that has not resolved by the clock edge is counted up, as the counter's hardware would count it, and is not an error. The nominal schematic trips at -0.17 mV at code 32, so its first decision at zero input is one of them, and failing such a run would fail samples whose residual is smallest. A walk in which no decision resolves, both outputs high at once, a counter that has not frozen after 97 decisions (one more than the longest walk of 32 down, 63 up and the freeze) or a search that does not converge prints no figure.
 
 ### 13.1 Residual Offset over 40 Samples
 
-`signoff sim signoff/comparator.toml calibrate --corner tt` at commit 3d70c96 ran the row's 40 samples on the schematic at tt, 27 C. Every sample met 2 mV, as summarised below.
+`signoff sim signoff/comparator.toml calibrate --corner tt` at commit 3d70c96 ran the row's 40 samples on the schematic at tt, 27 C, with the calibrate bench of that commit, which also searched the window ends that `calibrate_window.sp` now searches. Every sample met 2 mV, as summarised below.
 
 | Figure                     | Least        | Greatest    | Sigma   |
 |----------------------------|--------------|-------------|---------|
@@ -263,7 +263,7 @@ The residual row is met with the overshoot, but it is not met by the margin that
 
 ### 13.3 Residual Offset over 300 Samples
 
-`make montecarlo`, with the benches of commit 3d70c96, ran the offset and calibrate benches over 300 mismatch samples at tt, 27 C on the schematic. Their ranges and sigmas, as signoff printed them, are listed below. The mean, median and counts come from the calibrate runs' logs.
+`make montecarlo`, with the benches of commit 3d70c96 (the calibrate bench with its window ends), ran the offset and calibrate benches over 300 mismatch samples at tt, 27 C on the schematic. Their ranges and sigmas, as signoff printed them, are listed below. The mean, median and counts come from the calibrate runs' logs.
 
 | Figure                              | Least      | Greatest   | Sigma   | Other                                      |
 |-------------------------------------|------------|------------|---------|--------------------------------------------|
@@ -320,3 +320,37 @@ With 160 decisions the fit's standard error is about 15 % of the figure. For the
 The two runs took 88 s side by side on two cores, against the plan's 120 s for a run. The decisions run at 200 MHz with the clock high for 3 ns, because in a trial at 250 MHz at least nine of the first 57 decisions at 27 C had not resolved 20 ps before the clock fell. The 160 decisions are 800 ns of transient, about 80 % of the run.
 
 Neither the latch's own noise nor the precharge switches' sampled noise enters the figure, because the source stands only for the noise that the held preamplifier refers to its input. Flicker noise below 10 MHz is not in the source either, and would appear as a slow drift of the trip point.
+
+## 17. Bench Costs and CI
+
+Each row is judged with a short bench that runs only what its figure needs, and the figures that no binding row holds come from long benches that `make characterise` runs outside CI. The decks are listed below with what each runs at one point.
+
+| Deck                  | Used by                                   | Runs at one point                                                                         |
+|-----------------------|-------------------------------------------|-------------------------------------------------------------------------------------------|
+| `trim.sp`             | trim row                                  | codes 0, 31, 32 and 63, 2 window ends and 13 halvings each (0.049 mV)                     |
+| `delay.sp`            | delay row                                 | codes 0, 32 and 63, 2 window ends and 13 halvings each, then 5 mV above and below         |
+| `energy.sp`           | energy row                                | codes 0, 31, 32 and 63, 2 window ends and 8 halvings each (1.6 mV), then four cycles      |
+| `offset.sp`           | untrimmed offset stretch rows             | code 32, 2 window ends and 13 halvings, then a 41-cycle ramp                              |
+| `calibrate.sp`        | residual row, untrimmed sigma stretch row | search at code 32, the walk, search at the frozen code                                    |
+| `lowvdd.sp`           | low-supply rows, common-mode window row   | the walk at 50 MHz and 16 decisions                                                       |
+| `kickback.sp`         | kickback stretch row                      | three cycles, two transients                                                              |
+| `noise.sp`            | noise stretch row                         | `.noise`, a static run, a bisection and 160 decisions                                     |
+| `delay_overdrive.sp`  | delay stretch rows at three points        | codes 0, 32 and 63, 2 window ends and 13 halvings each, then 1, 10 and 50 mV above        |
+| `calibrate_window.sp` | `make characterise`, `make montecarlo`    | as `calibrate.sp`, then searches at both ends of the common-mode window                   |
+
+The energy bench's search is coarser than the others, because its input is taken 10 mV beyond the trip point, and 1.6 mV steps place that input within 0.8 mV. At tt, 27 C on the nominal schematic the energy was 346.599 fJ before the change, 346.593 fJ with the input's sign moved to the middle of each reset phase (it had changed 0.1 ns before each rising clock edge), and 346.649 fJ with the coarser search as well. The delay and calibrate figures at that point did not change (1.5952 ns, and code 34 with 1.3906 mV), and the delay at 1, 10 and 50 mV from the long bench equals the old bench's to the printed digits (1.7542, 1.5229 and 1.3946 ns).
+
+The cost of one run of each deck on the nominal schematic at tt, 27 C is listed below. Each pair of runs was made side by side, one core each, by `signoff sim signoff/comparator.toml BENCH -j 1 --corner tt --at temp=27`, the old decks from commit 82c0b60 and the new from the working tree that became commit NEWCOMMIT.
+
+| Deck                  | Before (s) | After (s) | Transient or runs                                   |
+|-----------------------|------------|-----------|-----------------------------------------------------|
+| `delay.sp`            | 20.5       | 17.5      | 60 transients before, 51 after                      |
+| `energy.sp`           | 26.8       | 22.4      | 4 x 13 transients before, 4 x 11 after              |
+| `offset.sp`           | 40.3       | 32.2      | code 31 no longer searched                          |
+| `calibrate.sp`        | 24.2       | 19.1      | 246.5 ns before, 156.5 ns after                     |
+| `trim.sp`             | 23.8       | 21.8      | unchanged                                           |
+| `lowvdd.sp`           | 14.1       | 14.9      | unchanged                                           |
+| `kickback.sp`         |            | 6.5       | unchanged                                           |
+| `noise.sp`            |            | 89.1      | unchanged                                           |
+| `delay_overdrive.sp`  |            | 19.5      | new, 3 points in CI                                 |
+| `calibrate_window.sp` |            | 25.4      | new, outside CI                                     |
