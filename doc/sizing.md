@@ -188,7 +188,7 @@ The figures of Sections 2 to 9 for the first four attempts come from the command
 .venv/bin/python -m lustrum size --checks --attempt NAME --workers 2
 ```
 
-The chosen sizes are `flat_trim`, so `python -m lustrum size --checks` (run by `make sizing`, outside CI) repeats its figures into `build/sizing.json`. Until commit 82c0b60 `make test` ran that command in every CI run, where it took about 800 s of the 2-core run. Since then it runs only by hand and in the issues that resize, so a figure of this report is the one that its named run printed. Every run is a transient on the schematic netlist with the kit's corner models, and the mismatch runs load the tt_mm section with a fixed seed. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
+The chosen sizes are `flat_trim`, so `python -m lustrum size --checks` (run by `make sizing`, outside CI) repeats its figures into `build/sizing.json`. Up to commit 82c0b60 `make test` ran that command in every CI run, where it took about 800 s of a 2-core run. It now runs only by hand and in the issues that resize, so each figure of this report is the one that its named run printed. Every run is a transient on the schematic netlist with the kit's corner models, and the mismatch runs load the tt_mm section with a fixed seed. Each output drives 10 fF, and CLK is driven through a transistor inverter on its own supply. The runs are listed below.
 
 | Run       | Points                                                  | Supply | Codes and input                                               |
 |-----------|---------------------------------------------------------|--------|---------------------------------------------------------------|
@@ -340,7 +340,7 @@ Each row is judged with a short bench that runs only what its figure needs, and 
 
 The energy bench's search is coarser than the others, because its input is taken 10 mV beyond the trip point, and 1.6 mV steps place that input within 0.8 mV. At tt, 27 C on the nominal schematic the energy was 346.599 fJ before the change, 346.593 fJ with the input's sign moved to the middle of each reset phase (it had changed 0.1 ns before each rising clock edge), and 346.649 fJ with the coarser search as well. The delay and calibrate figures at that point did not change (1.5952 ns, and code 34 with 1.3906 mV), and the delay at 1, 10 and 50 mV from the long bench equals the old bench's to the printed digits (1.7542, 1.5229 and 1.3946 ns).
 
-The cost of one run of each deck on the nominal schematic at tt, 27 C is listed below. Each pair of runs was made side by side, one core each, by `signoff sim signoff/comparator.toml BENCH -j 1 --corner tt --at temp=27`, the old decks from commit 82c0b60 and the new from the working tree that became commit NEWCOMMIT.
+The cost of one run of each deck on the nominal schematic at tt, 27 C is listed below. Each pair of runs was made side by side, one core each, by `signoff sim signoff/comparator.toml BENCH -j 1 --corner tt --at temp=27`, the old decks from commit 82c0b60 and the new from commit e85c5cf, on cores of their own while other runs used the machine's other cores. The two unchanged decks show how far two runs of one deck scatter, about 2 s.
 
 | Deck                  | Before (s) | After (s) | Transient or runs                                   |
 |-----------------------|------------|-----------|-----------------------------------------------------|
@@ -354,3 +354,52 @@ The cost of one run of each deck on the nominal schematic at tt, 27 C is listed 
 | `noise.sp`            |            | 89.1      | unchanged                                           |
 | `delay_overdrive.sp`  |            | 19.5      | new, 3 points in CI                                 |
 | `calibrate_window.sp` |            | 25.4      | new, outside CI                                     |
+
+The comparator's whole spec check, run by `taskset -c 4-7 signoff run signoff/comparator.toml -j 4` on clean clones, took 2879 s of CPU (753 s on 4 cores) at commit 82c0b60 and 2443 s (623 s) with the decks of commit e85c5cf, which add the three runs of the long delay bench and the four of the window row. In the 2-core CI run below its runs took 2553 s in all, of which the 40 calibrate runs took 605 s (1037 s at 82c0b60 on 4 cores).
+
+The time of each step of a clean clone's `.ci/run`, with an empty HOME and `taskset -c 0,1`, is listed below. The first column is a run at commit 82c0b60, made before this change and not repeated here, and the second the run at commit e85c5cf.
+
+| Step                                              | 82c0b60 (s)        | e85c5cf (s)              |
+|---------------------------------------------------|--------------------|--------------------------|
+| Set-up of `.venv`, build, own checks              | about 150          | 30, the checks with pytest |
+| pytest, two processes side by side                | 451 (and 323)      | 191 (and 184)            |
+| `python -m lustrum size --checks`                 | about 800          | not in CI (`make sizing`) |
+| `signoff run signoff/primitives.toml`             | about 510, faults 472 | about 35, faults 11   |
+| `signoff run signoff/comparator.toml`             | 1390 (spec)        | 1284 (spec)              |
+| Whole run                                         | 3315               | 1540                     |
+
+## 18. Characterisation
+
+`make characterise` runs the two long benches and the offset bench through `signoff sim` at every corner and at -40, 27 and 125 C, on the nominal schematic at 1.2 V, and writes each bench's printed figures and a CSV of them to `build/characterise/`. The figures below come from that command on a clean clone of commit e85c5cf, which took 453 s on 6 cores (1215 s of CPU).
+
+The delay against overdrive (`delay_overdrive.sp`, the worst of codes 0, 32 and 63) is listed below in ns, as 1 / 10 / 50 mV beyond the trip point.
+
+| Corner | -40 C              | 27 C               | 125 C              |
+|--------|--------------------|--------------------|--------------------|
+| tt     | 1.652 / 1.368 / 1.253 | 1.754 / 1.523 / 1.395 | 1.975 / 1.774 / 1.640 |
+| ss     | 2.034 / 1.649 / 1.514 | 2.118 / 1.786 / 1.635 | 2.257 / 2.000 / 1.844 |
+| ff     | 1.383 / 1.185 / 1.083 | 1.519 / 1.346 / 1.236 | 1.797 / 1.626 / 1.506 |
+| sf     | 1.853 / 1.482 / 1.333 | 1.848 / 1.571 / 1.416 | 1.919 / 1.700 / 1.560 |
+| fs     | 1.668 / 1.430 / 1.318 | 1.859 / 1.647 / 1.517 | 2.269 / 2.061 / 1.894 |
+
+The calibration of the nominal schematic (`calibrate_window.sp`) is listed below: the frozen code, the residual at the common mode, and the trip points at 50 mV below and above it, in mV. The nominal trip point at code 32 lies within 0.3 mV of zero at every point, so every residual above a step or two is the overshoot of Section 13.2, which grows where the walk holds undecided decisions.
+
+| Corner | Temperature | Code | Residual | Common mode -50 mV | Common mode +50 mV | Undecided / decisions |
+|--------|-------------|------|----------|--------------------|--------------------|-----------------------|
+| tt     | -40 C       | 34   | 1.078    | -0.656             | -1.500             | 0 / 12                |
+| tt     | 27 C        | 34   | 1.391    | -1.000             | -1.688             | 0 / 12                |
+| tt     | 125 C       | 27   | 3.242    | 2.789              | 3.602              | 1 / 9                 |
+| ss     | -40 C       | none | none     | none               | none               | search at code 32 undecided |
+| ss     | 27 C        | 35   | 1.703    | -1.125             | -2.219             | 4 / 5                 |
+| ss     | 125 C       | 41   | 6.102    | -4.867             | -7.086             | 9 / 11                |
+| ff     | -40 C       | 34   | 1.328    | -0.906             | -1.688             | 0 / 12                |
+| ff     | 27 C        | 34   | 1.641    | -1.313             | -1.875             | 0 / 12                |
+| ff     | 125 C       | 35   | 2.680    | -2.445             | -2.883             | 0 / 15                |
+| sf     | -40 C       | 33   | 0.797    | -0.563             | -0.969             | 1 / 3                 |
+| sf     | 27 C        | 28   | 2.398    | 1.852              | 2.789              | 2 / 8                 |
+| sf     | 125 C       | 27   | 3.430    | 2.914              | 3.789              | 1 / 9                 |
+| fs     | -40 C       | 34   | 0.859    | -0.500             | -1.250             | 0 / 12                |
+| fs     | 27 C        | 35   | 1.851    | -1.366             | -2.273             | 0 / 15                |
+| fs     | 125 C       | 41   | 6.242    | -5.352             | -6.883             | 8 / 11                |
+
+The residual row holds 2 mV at tt, 27 C over 40 samples, and the lock runs it there only. Outside that point the nominal schematic misses 2 mV at six of the fourteen points that print a figure, and at ss, -40 C the search at code 32 reads undecided on the 3 ns search clock. Both are open items. The offset bench printed figures at seven points (tt at -40 and 27 C, ff at every temperature, fs at -40 and 27 C), with the bisection and the ramp within 0.03 mV of each other and a band of 0.05 to 0.55 mV. At the other eight its ramp did not read low, then at most ten undecided, then high, so it printed nothing, and this is an open item too. Its stretch rows run only at tt, 27 C.
