@@ -52,14 +52,14 @@ offset-bench: sizing
 	$(PY) -m lustrum size --offset-bench
 
 # outside CI: 300 mismatch samples of the offset and calibrate benches at tt,
-# the calibrate bench with its window ends
+# the calibrate bench with its window ends; signoff prints each figure's
+# range and sigma, and each sample's log stays in its run folder
 montecarlo: build
+	rm -rf build/montecarlo
 	mkdir -p build/montecarlo
 	for bench in offset calibrate_window; do \
 	    signoff sim signoff/comparator.toml $$bench --corner tt --samples 300 \
-	        > build/montecarlo/$$bench.txt || exit 1; \
-	    cp build/signoff/comparator.sim.$$bench/spec/table.md build/montecarlo/$$bench.md; \
-	    cp build/signoff/comparator.sim.$$bench/spec/values.csv build/montecarlo/$$bench.csv; \
+	        --out build/montecarlo/runs/$$bench > build/montecarlo/$$bench.txt || exit 1; \
 	done
 	tail -n 3 build/montecarlo/*.txt
 
