@@ -18,9 +18,9 @@ comparator clock-to-output delay 5 mV beyond the trip point at codes 0, 32 and 6
 * is interpolated between the two time points of the transient that straddle
 * half the supply. No figure is printed when an end of the window does not
 * decide its own way, when a bisection step is undecided, when an output does
-* not rise within 6 ns or the other output rises instead, or when the rising
-* output crosses half the supply more than once. Sources are changed with
-* alter, which keeps the sample's mismatch.
+* not rise within 6 ns, when the other output reaches half the supply at any
+* time, or when the rising output crosses half the supply more than once.
+* Sources are changed with alter, which keeps the sample's mismatch.
 
 .param vcm = {min(0.75, vdd - 0.1)}
 
@@ -137,7 +137,7 @@ foreach code 0 32 63
       * the clock and the output each cross half the supply once, rising
       let edge = length(time) - floor(mean(v(clk) gt $half) * length(time) + 0.5)
       let cross = length(time) - floor(mean(rises gt $half) * length(time) + 0.5)
-      let valid = (edge gt 0) and (cross gt 0) and (cross le last) and (stays[last] lt $half)
+      let valid = (edge gt 0) and (cross gt 0) and (cross le last) and (vecmax(stays) lt $half)
       if valid
         let valid = (v(clk)[edge - 1] le $half) and (vecmin(v(clk)[edge, last]) gt $half)
         let valid = valid and (rises[cross - 1] le $half)

@@ -12,8 +12,8 @@ comparator clock-to-output delay at 1, 10 and 50 mV beyond the trip point
 * delay_1mv_ns, delay_10mv_ns and delay_50mv_ns are each the worst over the
 * three codes. No figure is printed when an end of the window does not decide
 * its own way, when a bisection step is undecided, when OUTP does not rise
-* within 6 ns or OUTN rises instead, or when the rising output crosses half
-* the supply more than once.
+* within 6 ns, when OUTN reaches half the supply at any time, or when OUTP
+* crosses half the supply more than once.
 
 .param vcm = {min(0.75, vdd - 0.1)}
 
@@ -127,7 +127,7 @@ foreach code 0 32 63
       * the clock and the output each cross half the supply once, rising
       let edge = length(time) - floor(mean(v(clk) gt $half) * length(time) + 0.5)
       let cross = length(time) - floor(mean(rises gt $half) * length(time) + 0.5)
-      let valid = (edge gt 0) and (cross gt 0) and (cross le last) and (stays[last] lt $half)
+      let valid = (edge gt 0) and (cross gt 0) and (cross le last) and (vecmax(stays) lt $half)
       if valid
         let valid = (v(clk)[edge - 1] le $half) and (vecmin(v(clk)[edge, last]) gt $half)
         let valid = valid and (rises[cross - 1] le $half)

@@ -103,6 +103,20 @@ def test_delay_of_a_stuck_comparator_prints_nothing(tmp_path, bench):
 
 
 @pytest.mark.parametrize("bench", DELAYS)
+def test_delay_with_the_other_output_kicked_past_half_prints_nothing(tmp_path, bench):
+    # 80 fF from the clock's copy into 80 + 1 + 10 fF would lift OUTN by
+    # 1.2 V * 80 / 91 = 1.05 V at the edge, and its reset of 1 kOhm * 91 fF
+    # holds the peak to 0.76 V (0.83 V on the kit's models): past half the
+    # supply, and back under 0.1 V 220 ps after the clock crosses it. OUTP,
+    # behind 20 kOhm (220 ps), passes 80 % 354 ps after that, so every search
+    # step reads a clean decision, and the drives above the trip point find
+    # OUTN past half the supply.
+    found = run(bench, tmp_path, cglitchn=80e-15, routp=20e3, routn=20e3)
+    assert printed(found, DELAYS[bench]) == []
+    assert "does not decide its own way" in (tmp_path / "run.out").read_text()
+
+
+@pytest.mark.parametrize("bench", DELAYS)
 def test_delay_beyond_the_window_prints_nothing(tmp_path, bench):
     # trip(0) = 32 * 7 = 224 mV lies outside the 200 mV window
     found = run(bench, tmp_path, early=7.0)

@@ -21,8 +21,10 @@
 * from VDD to VSS draws v(VDD) / rleak times 1 + etilt (code - 32) / 32. The
 * outputs draw nothing from VDD. Each input pin holds cpin and is kicked
 * through ckickp or ckickn by a copy of the clock, which takes none of the
-* clock's charge. The defaults leave the outputs practically ideal and
-* the inputs unloaded.
+* clock's charge, and OUTP and OUTN are kicked through cglitchp and cglitchn
+* by the same copy, as a latch node that rises with its partner before the
+* latch resolves. The
+* defaults leave the outputs practically ideal and the inputs unloaded.
 
 .param early  = 0.5
 .param late   = 0.2
@@ -41,6 +43,8 @@
 .param ckickp = 0
 .param ckickn = 0
 .param cpin   = 0
+.param cglitchp = 0
+.param cglitchn = 0
 
 .subckt comparator VDD VSS CLK INP INN OUTP OUTN TRIM_5 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0
 BCODE code 0 V = (v(TRIM_0) > 0.6) + 2 * (v(TRIM_1) > 0.6) + 4 * (v(TRIM_2) > 0.6)
@@ -67,6 +71,8 @@ BRN driven OUTN I = (v(driven) - v(OUTN)) / (v(driven) < 0.5 * v(VDD) ? 1k
 + * (1 + slow * 1e-3 / max(abs(v(INP) - v(INN) - v(trip)), 1e-4)))
 CP OUTP VSS {cint}
 CN OUTN VSS {cint}
+CGP OUTP copy {cglitchp}
+CGN OUTN copy {cglitchn}
 
 * clock pin and supply loads
 CCLK CLK VSS {cclk}
