@@ -275,7 +275,7 @@ The residual row is met with the overshoot, but it is not met by the margin that
 | Trip point, common mode 0.70 V      | -4.23 mV   | +4.79 mV   | 1.28 mV |                                            |
 | Trip point, common mode 0.80 V      | -4.05 mV   | +3.28 mV   | 0.98 mV | 42 samples beyond 2 mV at one end or both  |
 
-Every sample met 2 mV. The worst are samples 195 and 232 (1.983 and 1.950 mV), whose untrimmed offsets are small (-0.23 and -0.14 mV) and which froze at code 35 after overshooting the MSB carry (Section 13.2). The longest walk is 29 decisions (sample 277, +21.79 mV, frozen at code 57). The transients ran from 210 to 330 ns, 248 ns on average.
+`make montecarlo` at commit ab6470c, with `calibrate_window.sp` in place of the calibrate bench, printed the same ranges and sigmas for every figure of the table above (2889 s on 6 cores, 16860 s of CPU). Every sample met 2 mV. The worst are samples 195 and 232 (1.983 and 1.950 mV), whose untrimmed offsets are small (-0.23 and -0.14 mV) and which froze at code 35 after overshooting the MSB carry (Section 13.2). The longest walk is 29 decisions (sample 277, +21.79 mV, frozen at code 57). The transients ran from 210 to 330 ns, 248 ns on average.
 
 ### 13.4 Cost
 
