@@ -394,11 +394,11 @@ project that covers each, and names what is not built yet.
        the window ends are printed under figures that no row binds, and the
        usable range is found by bisection in characterisation.
      - ``calibrate_window.sp``, a long bench that no binding row uses,
-       prints ``trip_cm_low_mv`` and ``trip_cm_high_mv``. Over 300 samples
-       (with the calibrate bench that then held these searches) they ran
-       from -4.23 to +4.79 mV at 0.70 V and from -4.05 to +3.28 mV at
-       0.80 V. ``make characterise`` runs the bench at every corner and
-       temperature, and ``make montecarlo`` over 300 samples.
+       prints ``trip_cm_low_mv`` and ``trip_cm_high_mv``. Over the 300
+       samples of ``make montecarlo`` they run from -4.23 to +4.79 mV at
+       0.70 V and from -4.05 to +3.28 mV at 0.80 V, as they did with the
+       calibrate bench that held these searches before. ``make
+       characterise`` runs the bench at every corner and temperature.
    * - T4
      - The step bound of S3 at every corner may be out of reach (partly run).
      - The trim sensitivity was 0.04, 0.29 and 0.6 mV/ps at a common mode of
@@ -646,12 +646,12 @@ the test or run of this sizing that covers them.
      - Calibrate transients end when their search converges, and the table
        is measured again on the extracted netlist.
      - ``calibrate.sp`` ends each transient when its last search has
-       converged, and a run on the schematic takes 19.7 s on average
-       (Comparator Sizing, Section 13.4), and 13 s without the window-end
-       searches, which moved to ``calibrate_window.sp`` (Section 17). The
-       sizing's own checks run outside CI (``make sizing``). Not built yet:
-       the planted fault and the table measured again on the extracted
-       netlist.
+       converged. A run on the schematic took 19.7 s on average with the
+       window-end searches (Comparator Sizing, Section 13.4), and 15.1 s on
+       average in a 2-core CI run without them, since they moved to
+       ``calibrate_window.sp`` (Comparator Sizing, Section 17). The sizing's
+       own checks run outside CI (``make sizing``). Not built yet: the
+       planted fault and the table measured again on the extracted netlist.
 
 8. Findings from the Built Layouts
 ==================================
