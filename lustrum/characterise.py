@@ -42,9 +42,9 @@ def points(text, bench):
 
         # either every item is a figure, or the whole rest says why none was printed
         items = [item.strip() for item in rest.split(",")]
-        if all(FIGURE.match(item) for item in items):
-            figures = [(FIGURE.match(item).group(1), float(FIGURE.match(item).group(2)))
-                       for item in items]
+        parsed = [FIGURE.match(item) for item in items]
+        if all(parsed):
+            figures = [(item.group(1), float(item.group(2))) for item in parsed]
             found.append((match.group("corner"), conditions, figures, ""))
         elif any(LOOKS_LIKE_FIGURE.match(item) for item in items):
             raise CharacteriseError(f"line {number} holds a figure that cannot be read: {rest!r}")
@@ -69,7 +69,7 @@ def write(found, bench, handle):
     for corner, conditions, figures, note in found:
         temp = temperature(conditions)
         if not figures:
-            writer.writerow((bench, corner, temp, conditions, "", "", note or "no figure"))
+            writer.writerow((bench, corner, temp, conditions, "", "", note))
         for name, value in figures:
             writer.writerow((bench, corner, temp, conditions, name, f"{value:g}", ""))
 
@@ -92,9 +92,9 @@ def main(argv=None):
     write(found, bench, sys.stdout)
 
     # a point without a figure is a finding of the run, so it is named
-    missing = [(corner, conditions) for corner, conditions, figures, _ in found if not figures]
-    for corner, conditions in missing:
-        print(f"{bench}: no figure at {corner} {conditions}", file=sys.stderr)
+    for corner, conditions, figures, _ in found:
+        if not figures:
+            print(f"{bench}: no figure at {corner} {conditions}", file=sys.stderr)
     return 0
 
 
