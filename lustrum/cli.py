@@ -54,11 +54,14 @@ def size(args):
         print(f"wrote {report}")
         return 0
 
-    unmet, checks, figures, results = sizing.size_and_check(sizes, report, folder, args.workers)
+    unmet, checks, figures, results, skipped = sizing.size_and_check(sizes, report, folder,
+                                                                     args.workers)
     for item in checks:
         state = "met  " if item.met else "UNMET"
         print(f"{state} {item.name}: {item.value:.4g} {item.unit} ({item.kind} {item.bound:g})"
               + (f", {item.note}" if item.note else ""))
+    for name, reason in skipped.items():
+        print(f"SKIP  {name}: {reason}")
     for name, number in figures.items():
         print(f"      {name} = {number:.4g}")
     for key, message in runs.missing_runs(results).items():

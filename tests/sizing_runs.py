@@ -38,8 +38,9 @@ def trim(reach=130.0, trips=None, **figures):
     return Outcome(figures=tuple(found.items()), lines=lines)
 
 
-def energy(total=100.0, decisions=2, clock=10.0):
-    return Outcome(figures=(("energy_fj", total), ("clock_fj", clock), ("decisions", decisions)))
+def energy(total=100.0, decisions=2, clock=10.0, trip=0.25):
+    return Outcome(figures=(("energy_fj", total), ("clock_fj", clock), ("decisions", decisions),
+                            ("trip_mv", trip)))
 
 
 def energy_split(total=100.0, decisions=2):
@@ -71,10 +72,11 @@ def results(sizes=None, curve=None, seeds=None, budget_groups=("pair", "latch_n"
     curve = curve or curve_from([1.0] * (runs.CODES - 1))
     seeds = seeds or [1.0 if seed % 2 else -1.0 for seed in runs.SEEDS]
     found = {}
-    for point in runs.TRIM_POINTS:
-        found[("trim",) + point] = trim()
-    for first, last in runs.chunks():
-        found[("sweep", first, last)] = Outcome(lines=sweep_lines(curve, first, last))
+    if not runs.untrimmed(sizes or sizing.SIZES):
+        for point in runs.TRIM_POINTS:
+            found[("trim",) + point] = trim()
+        for first, last in runs.chunks():
+            found[("sweep", first, last)] = Outcome(lines=sweep_lines(curve, first, last))
     for seed, trip in zip(runs.SEEDS, seeds):
         found[("offset", seed)] = Outcome(lines=(f"sweep: code 32 trip {trip} mV",))
     for group, trip in zip(("none",) + tuple(budget_groups), (0.0, -10.0, 2.0)):
@@ -84,11 +86,13 @@ def results(sizes=None, curve=None, seeds=None, budget_groups=("pair", "latch_n"
             for code in runs.DISCHARGE_CODES:
                 found[("discharge",) + point + (level, code)] = Outcome(
                     figures=(("discharge_ns", 2.0),))
-    for point in runs.ENERGY_POINTS:
+    for point in runs.energy_points(sizes or sizing.SIZES):
         for code in runs.ENERGY_CODES:
             found[("energy",) + point + (code,)] = energy()
+    for point in runs.ENERGY_POINTS:
+        for code in runs.ENERGY_CODES:
             found[("energy split",) + point + (code,)] = energy_split()
-    for point in runs.DELAY_POINTS:
+    for point in runs.delay_points(sizes or sizing.SIZES):
         for code in runs.DELAY_CODES:
             found[("delay",) + point + (code,)] = delay()
     found[("area",)] = Outcome(figures=(("input pair", 300.0), ("total_um2", 1500.0)))
@@ -110,7 +114,8 @@ def budget_module():
                 for group in module.GROUPS}
 
     module.shares = shares
-    module.root_sum_of_squares = lambda found: sum(item["share_mv"] ** 2
-                                                   for item in found.values()) ** 0.5
+    module.groups = lambda sizes: list(module.GROUPS)
+    module.root_sum_of_squares = lambda found, expected=None: sum(item["share_mv"] ** 2
+                                                                  for item in found.values()) ** 0.5
     module.shifted_netlist = lambda sizes, group, shift_v=0.01: f"* {group} shifted\n"
     return module

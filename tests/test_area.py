@@ -83,3 +83,11 @@ def test_larger_size_gives_larger_area(key, value, part):
     larger_total, larger_parts = area.estimate_um2(dict(FIRST_SIZING, **{key: value}))
     assert larger_parts[part] > parts[part]
     assert larger_total > total
+
+
+def test_a_latch_too_narrow_to_halve_is_drawn_at_full_width():
+    assert area.drawn_latch("nfet", 0.84, 0.35, 1) == area.latchpair.Params("nfet", w=0.42,
+                                                                             l=0.35, units=2)
+    assert area.drawn_latch("nfet", 0.42, 0.35, 1) == area.latchpair.Params("nfet", w=0.42,
+                                                                             l=0.35, units=2)
+    assert area.drawn_latch("nfet", 0.42, 0.35, 2).units == 2

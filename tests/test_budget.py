@@ -97,8 +97,9 @@ def test_missing_size_raises(key):
     del sizes[key]
     with pytest.raises(KeyError, match=key):
         budget.shifted_netlist(sizes, "reset")
+    # a group's shape reads only its own sizes
     with pytest.raises(KeyError, match=key):
-        budget.group_sigma_mv(sizes, "reset", FIT)
+        budget.group_sigma_mv(sizes, "array" if key == "array_base" else "reset", FIT)
 
 
 def test_group_with_no_devices_raises():

@@ -85,10 +85,110 @@ def test_a_missing_or_repeated_figure_is_nan():
 
 def test_raised_and_unstarted_runs_are_told_apart():
     found = {("trim", "tt", 27): Outcome(error="Error: singular matrix", raised=True),
-             ("delay", "ss", -40, 0): runs.not_run("no trip point at code 0 from trim ss -40"),
+             ("energy split", "ss", -40, 0): runs.not_run("no trip point at code 0"),
              ("energy", "tt", 27, 0): sizing_runs.energy()}
     assert runs.failed_runs(found) == {("trim", "tt", 27): "Error: singular matrix"}
-    assert list(runs.missing_runs(found)) == [("delay", "ss", -40, 0)]
+    assert list(runs.missing_runs(found)) == [("energy split", "ss", -40, 0)]
+
+
+def test_a_failed_code_reading_is_not_a_missing_run():
+    found = {("energy", "fs", 125, 0): Outcome(error="energy: code 0 does not alternate"),
+             ("energy split", "fs", 125, 0): runs.not_run("no trip point")}
+    assert runs.missing_runs(found) == {("energy split", "fs", 125, 0): "no trip point"}
+
+
+ENERGY_LINES = ("energy: code 0 trip 20.5 mV energy 130.25 fJ clock 12.5 fJ",
+                "energy: code 31 trip 0.3 mV energy 131.5 fJ clock 12.5 fJ",
+                "energy: code 32 trip -0.2 mV energy 129.75 fJ clock 12.25 fJ",
+                "energy: code 63 trip -20.1 mV energy 128 fJ clock 12 fJ")
+
+
+def test_energy_bench_lines_are_read_by_code():
+    found = runs.energy_codes(Outcome(figures=(("energy_fj", 131.5),), lines=ENERGY_LINES))
+    assert sorted(found) == [0, 31, 32, 63]
+    assert dict(found[32].figures) == {"energy_fj": 129.75, "clock_fj": 12.25, "decisions": 2.0,
+                                       "trip_mv": -0.2}
+    assert sizing.energy_of(found[31]) == (131.5, "")
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("energy: code 32 trip -0.2 mV does not alternate its decisions", "does not alternate"),
+    ("energy: code 32 does not decide at 0.2001 V", "does not decide"),
+    ("energy: code 32 undecided at 0.0125 V", "undecided"),
+    ("energy: code 32 trip -0.2 mV energy 1x9 fJ clock 12 fJ", "unparsed"),
+    ("energy: code 32 trip -0.2 mV energy", "energy: code 32 trip -0.2 mV energy"),
+    (None, "no line for code 32"),
+])
+def test_a_failed_or_garbled_energy_code_has_no_figure(line, reason):
+    lines = [item for item in ENERGY_LINES if not item.startswith("energy: code 32 ")]
+    lines += [line] if line else []
+    found = runs.energy_codes(Outcome(lines=tuple(lines)))
+    assert found[32].failed and not found[32].raised and reason in found[32].error
+    assert math.isnan(sizing.energy_of(found[32])[0])
+    assert not found[63].failed
+
+
+def test_an_energy_code_printed_twice_has_no_figure():
+    found = runs.energy_codes(Outcome(lines=ENERGY_LINES + ENERGY_LINES[2:3]))
+    assert "printed twice" in found[32].error and not found[0].failed
+
+
+def test_a_failed_bench_run_fails_every_code_once():
+    found = runs.energy_codes(Outcome(error="Error: singular matrix", raised=True))
+    assert all(item.failed and not item.raised and "singular" in item.error
+               for item in found.values())
+    assert runs.failed_runs(found) == {}
+
+
+DELAY_LINES = ("delay: code 0 trip 20.5 mV", "delay: code 0 at 5 mV 1.2 ns",
+               "delay: code 0 at -5 mV 1.3 ns", "delay: code 32 trip 0.1 mV",
+               "delay: code 32 at 5 mV 0.9 ns", "delay: code 32 at -5 mV 1.1 ns",
+               "delay: code 63 trip -20 mV", "delay: code 63 at 5 mV 1.25 ns",
+               "delay: code 63 at -5 mV does not decide its own way within 6 ns")
+
+
+def test_delay_bench_lines_are_read_by_code_and_sign():
+    found = runs.delay_codes(Outcome(lines=DELAY_LINES))
+    assert sizing.delay_of(found[0], "high") == (1.2, "")
+    assert sizing.delay_of(found[0], "low") == (1.3, "")
+    assert sizing.delay_of(found[32], "low") == (1.1, "")
+    assert sizing.delay_of(found[63], "high") == (1.25, "")
+    assert math.isnan(sizing.delay_of(found[63], "low")[0])
+    assert sizing.delay_of(found[63], "low")[1] == "no decision within the evaluate phase"
+
+
+def test_the_worse_sign_is_the_delay_in_either_order():
+    checks, figures = {}, {}
+    for high, low in ((1.2, 1.3), (1.3, 1.2)):
+        lines = tuple(f"delay: code {code} at {drive} mV {value} ns" for code in (0, 32, 63)
+                      for drive, value in ((5, high), (-5, low)))
+        found = runs.by_code({("delay bench", "ss", -40): Outcome(lines=lines)}, sizing.SIZES)
+        made = []
+        sizing.delay_checks(found, sizing.SIZES, made, figures)
+        checks[(high, low)] = made[0]
+    assert {check.value for check in checks.values()} == {1.3}
+
+
+@pytest.mark.parametrize("drop, reason", [
+    ("delay: code 32 at -5 mV 1.1 ns", "no line at -5 mV"),
+    ("delay: code 32 at 5 mV 0.9 ns", "no line at +5 mV"),
+])
+def test_a_missing_delay_phase_fails_its_code(drop, reason):
+    found = runs.delay_codes(Outcome(lines=tuple(line for line in DELAY_LINES if line != drop)))
+    assert found[32].failed and reason in found[32].error
+    assert not found[0].failed
+
+
+@pytest.mark.parametrize("line, reason, replaced", [
+    ("delay: code 32 at 5 mV 0.x9 ns", "0.x9", True),
+    ("delay: code 32 undecided at 0.0125 V", "undecided", False),
+    ("delay: code 32 at 5 mV 0.95 ns", "printed twice", False),
+])
+def test_a_garbled_or_repeated_delay_line_fails_its_code(line, reason, replaced):
+    lines = [item for item in DELAY_LINES if not (replaced and item.startswith(line[:22]))]
+    found = runs.delay_codes(Outcome(lines=tuple(lines) + (line,)))
+    assert found[32].failed and reason in found[32].error
+    assert not found[63].failed
 
 
 # ==============================================================================
@@ -99,7 +199,16 @@ def test_stage_one_holds_every_run(quick, tmp_path):
     jobs = runs.stage_one(DECK_RULE_SIZES, tmp_path)
     kinds = [key[0] for key in jobs]
     assert {kind: kinds.count(kind) for kind in set(kinds)} == {
-        "sweep": 8, "trim": 15, "budget": 3, "offset": 30, "discharge": 8}
+        "sweep": 8, "trim": 15, "budget": 3, "offset": 30, "discharge": 8, "energy bench": 3,
+        "delay bench": 3, "overdrive bench": 3, "leakage": 1}
+    benches = {key: job for key, job in jobs.items() if key[0].endswith("bench")}
+    assert {(key[0], job.deck.name, job.corner, job.temp) for key, job in benches.items()} == (
+        {("energy bench", "energy.sp") + point for point in runs.ENERGY_POINTS}
+        | {("delay bench", "delay.sp") + point for point in runs.DELAY_POINTS}
+        | {("overdrive bench", "delay_overdrive.sp") + point for point in runs.DELAY_POINTS})
+    assert all(job.deck.parent == runs.BENCHES and job.cells == ("* plain\n",)
+               for job in benches.values())
+    assert jobs[("leakage", "fs", 125)].cells == ("* split\n",)
     assert all(isinstance(job, Job) for job in jobs.values())
 
     sweeps = [dict(jobs[key].params) for key in jobs if key[0] == "sweep"]
@@ -144,34 +253,44 @@ def test_a_budget_netlist_that_raises_is_a_failed_run(quick, tmp_path):
     assert "no devices of latch_n" in jobs[("budget", "latch_n")].error
 
 
-def test_stage_two_runs_about_each_trip_point(quick, tmp_path):
+def test_stage_two_splits_the_energy_about_the_benchs_trip_points(quick, tmp_path):
     found = sizing_runs.results()
-    found[("trim", "fs", 125)] = sizing_runs.trim(trips={0: 40.0, 31: 0.3, 32: -0.2, 63: -50.5})
+    found[("energy", "fs", 125, 63)] = sizing_runs.energy(trip=-50.5)
     jobs = runs.stage_two(DECK_RULE_SIZES, tmp_path, found)
-    assert len(jobs) == 33
+    assert len(jobs) == 12 and {key[0] for key in jobs} == {"energy split"}
     split = jobs[("energy split", "fs", 125, 63)]
     assert split.deck.name == "energy_split.sp" and split.cells == ("* split\n",)
     assert dict(split.params) == {"code": 63, "vtrip": pytest.approx(-0.0505)}
-    delay = jobs[("delay", "sf", -40, 0)]
-    assert delay.deck.name == "delay.sp" and dict(delay.params)["vtrip"] == pytest.approx(0.135)
-
-    # delay also at fs, 125 C, about that point's own trip points
-    hot = {key[-1]: job for key, job in jobs.items() if key[:3] == ("delay", "fs", 125)}
-    assert sorted(hot) == [0, 32, 63]
-    assert {code: dict(job.params)["vtrip"] for code, job in hot.items()} == {
-        0: pytest.approx(0.04), 32: pytest.approx(-0.0002), 63: pytest.approx(-0.0505)}
-    assert all(job.deck.name == "delay.sp" and job.cells == ("* plain\n",)
-               and (job.corner, job.temp) == ("fs", 125) for job in hot.values())
+    assert dict(jobs[("energy split", "tt", 27, 0)].params)["vtrip"] == pytest.approx(0.00025)
 
 
-def test_stage_two_after_a_failed_trim_run_starts_nothing_there(quick, tmp_path):
+def test_stage_two_after_a_failed_energy_bench_starts_nothing_there(quick, tmp_path):
     found = sizing_runs.results()
-    found[("trim", "tt", 27)] = Outcome(error="Error: timestep too small", raised=True)
+    bench = Outcome(error="Error: timestep too small", raised=True)
+    for code, outcome in runs.energy_codes(bench).items():
+        found[("energy", "tt", 27, code)] = outcome
     jobs = runs.stage_two(sizing.SIZES, tmp_path, found)
     for code in runs.ENERGY_CODES:
-        assert jobs[("energy", "tt", 27, code)].failed
-        assert not jobs[("energy", "tt", 27, code)].raised
-    assert isinstance(jobs[("energy", "ff", 125, 0)], Job)
+        assert jobs[("energy split", "tt", 27, code)].failed
+        assert not jobs[("energy split", "tt", 27, code)].raised
+    assert isinstance(jobs[("energy split", "ff", 125, 0)], Job)
+
+
+def test_the_untrimmed_core_runs_energy_and_delay_everywhere_and_no_trim(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "netlist",
+                        lambda sizes, split=False: "* split\n" if split else "* plain\n")
+    from lustrum.comparator import attempts, budget
+    core = attempts.ATTEMPTS["reference_core"]
+    jobs = runs.stage_one(core, tmp_path)
+    kinds = [key[0] for key in jobs]
+    assert {kind: kinds.count(kind) for kind in set(kinds)} == {
+        "budget": 6, "offset": 30, "discharge": 8, "energy bench": 15, "delay bench": 15,
+        "overdrive bench": 3, "leakage": 1}
+    assert sorted(key[1] for key in jobs if key[0] == "budget") == sorted(
+        ["none", "pair", "reset", "precharge", "latch_n", "latch_p"])
+    assert budget.groups(core) == ["pair", "reset", "precharge", "latch_n", "latch_p"]
+    assert all(dict(job.params)["vcm"] == 0.6 for key, job in jobs.items()
+               if isinstance(job, Job) and key[0] != "discharge")
 
 
 def test_execute_keeps_outcomes_that_are_already_made(monkeypatch, tmp_path):
@@ -222,16 +341,6 @@ def test_sweep_deck_names_a_stuck_comparator(tmp_path, monkeypatch):
     assert math.isnan(trip) and "does not decide" in why
 
 
-def test_energy_of_a_known_clock_load(tmp_path):
-    # 100 fF at 1.2 V takes C VDD^2 = 144 fJ per decision through the CLK pin
-    cells = (CASES / "energy_capacitor.spice").read_text()
-    found = spice.run(runs.DECKS / "energy.sp", tmp_path, cells=[cells])
-    assert spice.figure(found, "decisions") == 2
-    assert spice.figure(found, "clock_fj") == pytest.approx(144.0, rel=0.03)
-    assert spice.figure(found, "energy_fj") - spice.figure(found, "clock_fj") == \
-        pytest.approx(0.0, abs=0.5)
-
-
 def test_energy_by_group_of_a_known_load(tmp_path):
     # the 1 Mohm on VPRE takes 1.2^2 / 1e6 x 4 ns = 5.76 fJ per decision
     cells = (CASES / "energy_capacitor_split.spice").read_text()
@@ -242,6 +351,19 @@ def test_energy_by_group_of_a_known_load(tmp_path):
         assert spice.figure(found, group) == pytest.approx(0.0, abs=0.5)
     assert spice.figure(found, "energy_fj") == pytest.approx(
         spice.figure(found, "clock_fj") + 5.76, rel=0.01)
+
+
+def test_leakage_by_group_of_a_known_load(tmp_path):
+    # the 1 Mohm on VPRE draws 1.2 uA in both phases, so 1.2 V x 1.2 uA x 4 ns
+    cells = (CASES / "energy_capacitor_split.spice").read_text()
+    found = spice.run(runs.DECKS / "leakage.sp", tmp_path, cells=[cells])
+    assert spice.figure(found, "precharge_reset_na") == pytest.approx(1200.0, rel=0.001)
+    assert spice.figure(found, "precharge_decided_na") == pytest.approx(1200.0, rel=0.001)
+    assert spice.figure(found, "precharge_fj") == pytest.approx(5.76, rel=0.001)
+    for group in ("release", "latch", "buffer", "clock_inverter", "other"):
+        assert spice.figure(found, f"{group}_fj") == pytest.approx(0.0, abs=1e-3)
+    assert spice.figure(found, "leakage_fj") == pytest.approx(5.76, rel=0.001)
+    assert spice.figure(found, "decisions") == 1
 
 
 # ==============================================================================

@@ -119,7 +119,9 @@ def test_a_carried_common_mode_is_kept_in_the_report(tmp_path):
 def test_size_and_check_takes_sizes_and_paths(made_up, tmp_path):
     sizes = dict(sizing.SIZES, common_mode_v=0.7)
     report = tmp_path / "attempts" / "low_cm.json"
-    unmet, checks, figures, found = sizing.size_and_check(sizes, report, tmp_path / "runs", 2)
+    unmet, checks, figures, found, skipped = sizing.size_and_check(sizes, report,
+                                                                   tmp_path / "runs", 2)
+    assert skipped == {}
     assert made_up == [(sizes, tmp_path / "runs", 2)]
     assert unmet == 0 and len(checks) == 14
     written = json.loads(report.read_text())
@@ -167,17 +169,19 @@ def test_a_run_that_raised_fails_the_command(made_up, monkeypatch, tmp_path, cap
     def broken(sizes, folder, workers=None):
         found = sizing_runs.results(sizes)
         found[("trim", "ss", -40)] = Outcome(error="run.sp: Error: singular matrix", raised=True)
-        found[("delay", "ss", -40, 0)] = runs.not_run("no trip point at code 0 from trim ss -40")
+        found[("energy split", "ff", 125, 0)] = runs.not_run("no trip point at code 0")
+        found[("delay", "ss", -40, 0)] = Outcome(error="delay: code 0 undecided at 0.0125 V")
         return found
 
     monkeypatch.setattr(runs, "run_all", broken)
     assert cli.main(["size", "--checks"]) == 1
     out = capsys.readouterr().out
     assert "ERROR sizing run trim ss -40 failed: run.sp: Error: singular matrix" in out
-    assert "NOT RUN sizing run delay ss -40 0: no trip point at code 0" in out
+    assert "NOT RUN sizing run energy split ff 125 0: no trip point at code 0" in out
+    assert "NOT RUN sizing run delay" not in out
     assert "UNMET least reach" in out and "UNMET delay at ss, -40 C" in out
     problems = json.loads((tmp_path / "sizing.json").read_text())["problems"]
-    assert set(problems) == {"trim ss -40", "delay ss -40 0"}
+    assert set(problems) == {"trim ss -40", "energy split ff 125 0", "delay ss -40 0"}
 
 
 def test_an_unmet_bound_alone_does_not_fail_the_command(made_up, monkeypatch, tmp_path, capsys):

@@ -28,8 +28,9 @@ def budget(monkeypatch):
     return module
 
 
-def checked(found):
-    checks, figures = sizing.checks_from(found)
+def checked(found, sizes=sizing.SIZES):
+    checks, figures, skipped = sizing.checks_from(found, sizes)
+    assert skipped == {}
     return {check.name: check for check in checks}, figures
 
 
@@ -148,7 +149,6 @@ def test_trim_figures_from_a_log_in_its_folder(monkeypatch, tmp_path):
     # systematic offset is the tt, 27 C trip point at code 32
     assert figures["systematic offset"] == 1.25
     assert figures["3.5 sigma plus systematic offset"] == pytest.approx(3.5 * SIGMA + 1.25)
-    assert dict(jobs[("energy", "tt", 27, 63)].params)["vtrip"] == pytest.approx(-0.14525)
     assert [name for name, check in checks.items() if not check.met] == []
 
 
@@ -161,9 +161,6 @@ def test_trim_figures_from_a_log_in_its_folder(monkeypatch, tmp_path):
 def test_a_garbled_or_missing_trip_line_fails(monkeypatch, tmp_path, old, new, code):
     checks, figures, jobs = from_trim_log(monkeypatch, tmp_path, TRIM_LOG.replace(old, new, 1))
     assert math.isnan(figures[f"trim tt 27 code {code} trip mV"])
-    check = checks["energy at tt, 27 C"]
-    assert math.isnan(check.value) and not check.met
-    assert f"no trip point at code {code} from trim tt 27" in check.note
     assert math.isnan(figures["systematic offset"]) is (code == 32)
 
 
@@ -517,15 +514,20 @@ def test_a_delay_run_that_raised_is_a_failed_run():
 def test_a_stage_two_run_without_a_trip_point_is_unmet(monkeypatch, tmp_path):
     monkeypatch.setattr(runs, "netlist", lambda sizes, split=False: "* comparator\n")
     found = results()
-    found[("trim", "ss", -40)] = trim(trips={0: 140.0, 31: 0.25, 32: -0.25})
+    lines = tuple(f"energy: code {code} trip 0.5 mV energy 100 fJ clock 10 fJ"
+                  for code in (0, 31, 32))
+    for code, outcome in runs.energy_codes(Outcome(lines=lines)).items():
+        found[("energy", "ff", 125, code)] = outcome
     jobs = runs.stage_two(sizing.SIZES, tmp_path, found)
-    assert isinstance(jobs[("delay", "ss", -40, 32)], runs.Job)
-    missing = runs.not_run("no trip point at code 63 from trim ss -40")
-    assert jobs[("delay", "ss", -40, 63)] == missing
-    found[("delay", "ss", -40, 63)] = jobs[("delay", "ss", -40, 63)]
-    check = checked(found)[0]["delay at ss, -40 C"]
-    assert math.isnan(check.value) and not check.met
-    assert "no trip point at code 63" in check.note
+    assert isinstance(jobs[("energy split", "ff", 125, 32)], runs.Job)
+    missing = runs.not_run("no trip point at code 63 from the energy bench at ff 125")
+    assert jobs[("energy split", "ff", 125, 63)] == missing
+    found[("energy split", "ff", 125, 63)] = jobs[("energy split", "ff", 125, 63)]
+    checks = checked(found)[0]
+    for name, why in (("energy split against single supply", "no trip point at code 63"),
+                      ("energy at ff, 125 C", "no line for code 63")):
+        assert math.isnan(checks[name].value) and not checks[name].met
+        assert why in checks[name].note
 
 
 @pytest.mark.parametrize("time, met", [(10.0, True), (10.01, False)])

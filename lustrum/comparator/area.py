@@ -62,7 +62,9 @@ def transistors(instance):
 def row_groups(sizes):
     """Fingers of every device outside the primitives, by kind and finger size."""
     top = schematic.module(sizes)
-    missing = [name for name in PRIMITIVES if name not in top.instances]
+    drawn = [name for name in PRIMITIVES
+             if not (schematic.untrimmed(sizes) and name in ("arraya", "arrayb"))]
+    missing = [name for name in drawn if name not in top.instances]
     if missing:
         raise AreaError(f"the comparator has no instance {', '.join(missing)}")
     fingers = Counter()
@@ -89,27 +91,34 @@ def drawn_latch(kind, w, l, units):
 
     The common-centroid quad needs an even number of units a side, so an odd
     count is drawn as twice the units at half the width, which keeps the gate
-    area.
+    area. Where half the width is below the kit's minimum, twice the units
+    are drawn at the full width, which overstates the area.
     """
-    if units % 2:
+    if units % 2 == 0:
+        return latchpair.Params(kind, w=w, l=l, units=units)
+    try:
         return latchpair.Params(kind, w=w / 2, l=l, units=2 * units)
-    return latchpair.Params(kind, w=w, l=l, units=units)
+    except mos.ParameterError:
+        return latchpair.Params(kind, w=w, l=l, units=2 * units)
 
 
 def primitive_parts(sizes):
     l = sizes["l"]
-    array = switcharray.Params("pfet", w=sizes["array_w"], l=sizes["array_l"],
-                               bits=schematic.TRIM_BITS, base_units=sizes["array_base"])
-    return {
+    parts = {
         "input pair":   (diffpair, diffpair.Params("nfet", w=sizes["pair_w"], l=sizes["pair_l"],
                                                    units=sizes["pair_units"])),
         "n latch":      (latchpair, drawn_latch("nfet", sizes["latch_n_w"], l,
                                             sizes["latch_units"])),
-        "p latch":      (latchpair, drawn_latch("pfet", sizes["latch_p_w"], l,
-                                            sizes["latch_units"])),
-        "trim array a": (switcharray, array),
-        "trim array b": (switcharray, array),
+        "p latch":      (latchpair, drawn_latch("pfet", sizes["latch_p_w"],
+                                            sizes.get("latch_p_l", l), sizes["latch_units"])),
     }
+    if schematic.untrimmed(sizes):
+        return parts
+    array = switcharray.Params("pfet", w=sizes["array_w"], l=sizes["array_l"],
+                               bits=schematic.TRIM_BITS, base_units=sizes["array_base"])
+    parts["trim array a"] = (switcharray, array)
+    parts["trim array b"] = (switcharray, array)
+    return parts
 
 
 def estimate_um2(sizes):

@@ -78,6 +78,66 @@ FAST_LATCH = dict(FLAT_TRIM, **{
 WIDE_SIDE = dict(FLAT_TRIM, side_p_w=2.0)
 WIDER_SIDE = dict(FLAT_TRIM, side_p_w=4.0)
 
+# the plain double-tail core without trim, precharge gates on CLK, at the
+# reference core's sizes (the latch pair's two fingers a side make its nfet
+# 0.84 um, where the reference has 0.42 um)
+REFERENCE_CORE = {
+    "untrimmed":          1,
+    "l":                  0.35,
+    "pair_w":             2.0,
+    "pair_l":             0.35,
+    "pair_units":         2,
+    "tail_w":             3.0,
+    "tail_fingers":       1,
+    "precharge_w":        0.55,
+    "precharge_fingers":  1,
+    "clock_n_w":          1.0,
+    "clock_p_w":          2.0,
+    "clock_fingers":      1,
+    "latch_n_w":          0.42,
+    "latch_p_w":          0.63,
+    "latch_units":        1,
+    "latch_tail_w":       1.2,
+    "latch_tail_fingers": 1,
+    "reset_w":            0.55,
+    "reset_fingers":      1,
+    "buffer_n_w":         0.42,
+    "buffer_p_w":         0.84,
+    "buffer_fingers":     1,
+    "common_mode_v":      0.6,
+}
+
+# the reference core with its common mode raised, so that the pair is
+# further above threshold at ss, -40 C
+CORE_CM = dict(REFERENCE_CORE, common_mode_v=0.65)
+
+# a small clock inverter and narrow, longer precharge switches against the
+# CLK charge and pfet leakage, and a stronger latch tail, wider reset devices
+# and a narrow first buffer pfet against the latch pfets' offset share
+LEAN_CLOCK = dict(REFERENCE_CORE, **{
+    "clock_n_w":          0.42,
+    "clock_p_w":          0.42,
+    "clock_l":            0.5,
+    "precharge_w":        0.42,
+    "precharge_l":        0.5,
+    "first_p_w":          0.42,
+    "reset_w":            0.7,
+    "latch_tail_w":       1.6,
+    "common_mode_v":      0.63,
+})
+
+# the lean clock with a longer, narrower input pair of the same gate area
+# and a smaller tail
+SETTLED_CORE = dict(LEAN_CLOCK, **{
+    "pair_w":             1.4,
+    "pair_l":             0.5,
+    "tail_w":             2.0,
+    "common_mode_v":      0.65,
+})
+
+# the settled core with a narrower pair and second buffer pfet
+LEAN_BUFFER = dict(SETTLED_CORE, pair_w=1.3, buffer_p_w=0.63)
+
 # the attempt whose sizes are the chosen SIZES of sizing.py
 CHOSEN = "flat_trim"
 
@@ -88,4 +148,12 @@ ATTEMPTS = {
     "fast_latch":  dict(FIRST_SIZING, **FAST_LATCH),
     "wide_side":   dict(FIRST_SIZING, **WIDE_SIDE),
     "wider_side":  dict(FIRST_SIZING, **WIDER_SIDE),
+    "reference_core": REFERENCE_CORE,
+    "core_cm":        CORE_CM,
+    "lean_clock":     LEAN_CLOCK,
+    "settled_core":   SETTLED_CORE,
+    "lean_buffer":    LEAN_BUFFER,
 }
+
+# the untrimmed core whose energy and delay are the floor of the release path
+SETTLED = "settled_core"

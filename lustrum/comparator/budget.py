@@ -26,6 +26,9 @@ GROUPS = {
     "array":     "side A trim array, every unit and the base group",
 }
 
+# groups that only the trimmed comparator has
+TRIM_GROUPS = ("side_n", "side_p", "array")
+
 MODELS = {kind: mos.device(kind).name for kind in mos.KINDS}
 
 
@@ -36,6 +39,13 @@ class BudgetError(ValueError):
 def check_group(group):
     if group not in GROUPS:
         raise BudgetError(f"unknown group {group!r}, not one of {', '.join(GROUPS)}")
+
+
+def groups(sizes):
+    """The groups of GROUPS that the sizes build, in order."""
+    if schematic.untrimmed(sizes):
+        return [group for group in GROUPS if group not in TRIM_GROUPS]
+    return list(GROUPS)
 
 
 def check_shift_v(shift_v):
@@ -59,25 +69,33 @@ class Shape(NamedTuple):
 def shape(sizes, group):
     """Kind and finger size of a group, its side A fingers and those on at code 32."""
     check_group(group)
+    if group not in groups(sizes):
+        raise BudgetError(f"the untrimmed core has no {GROUPS[group]}")
     l = sizes["l"]
     pair = diffpair.Params("nfet", w=sizes["pair_w"], l=sizes["pair_l"],
                            units=sizes["pair_units"]).fingers
     latch = latchpair.Params("nfet", w=sizes["latch_n_w"], l=l, units=sizes["latch_units"]).fingers
+    reset, precharge = sizes["reset_fingers"], sizes["precharge_fingers"]
+    reset_l, precharge_l = sizes.get("reset_l", l), sizes.get("precharge_l", l)
+    latch_p_l = sizes.get("latch_p_l", l)
+    shapes = {
+        "pair":      Shape("nfet", sizes["pair_w"],      sizes["pair_l"], pair,      pair),
+        "reset":     Shape("nfet", sizes["reset_w"],     reset_l,         reset,     reset),
+        "precharge": Shape("pfet", sizes["precharge_w"], precharge_l,     precharge, precharge),
+        "latch_n":   Shape("nfet", sizes["latch_n_w"],   l,               latch,     latch),
+        "latch_p":   Shape("pfet", sizes["latch_p_w"],   latch_p_l,       latch,     latch),
+    }
+    if group in shapes:
+        return shapes[group]
+    side_l = sizes.get("side_l", l)
     array = switcharray.Params("pfet", w=sizes["array_w"], l=sizes["array_l"],
                                bits=schematic.TRIM_BITS, base_units=sizes["array_base"])
-    reset, precharge = sizes["reset_fingers"], sizes["precharge_fingers"]
     on = schematic.MID_CODE + sizes["array_base"]
-    shapes = {
-        "pair":      Shape("nfet", sizes["pair_w"],      sizes["pair_l"],  pair,        pair),
-        "reset":     Shape("nfet", sizes["reset_w"],     l,                reset,       reset),
-        "precharge": Shape("pfet", sizes["precharge_w"], l,                precharge,   precharge),
-        "side_n":    Shape("nfet", sizes["side_n_w"],    l,                1,           1),
-        "side_p":    Shape("pfet", sizes["side_p_w"],    l,                1,           1),
-        "latch_n":   Shape("nfet", sizes["latch_n_w"],   l,                latch,       latch),
-        "latch_p":   Shape("pfet", sizes["latch_p_w"],   l,                latch,       latch),
+    return {
+        "side_n":    Shape("nfet", sizes["side_n_w"],    side_l,          1,         1),
+        "side_p":    Shape("pfet", sizes["side_p_w"],    side_l,          1,         1),
         "array":     Shape("pfet", sizes["array_w"],     sizes["array_l"], array.units, on),
-    }
-    return shapes[group]
+    }[group]
 
 
 def group_sigma_mv(sizes, group, fit):
@@ -116,7 +134,7 @@ def kind(device):
 PLACES = {
     "pair":      ("pair",   lambda device: net(device.conns["g"]) == "GA"),
     "reset":     (None,     lambda device: net(device.conns["g"]) == "da"),
-    "precharge": (None,     lambda device: net(device.conns["g"]) == "pa"),
+    "precharge": (None,     lambda device: kind(device) == "pfet" and net(device.conns["d"]) == "da"),
     "side_n":    ("sidea",  lambda device: kind(device) == "nfet"),
     "side_p":    ("sidea",  lambda device: kind(device) == "pfet"),
     "latch_n":   ("nlatch", lambda device: net(device.conns["d"]) == "DA"),
@@ -382,34 +400,40 @@ def trip(trips, key):
 def shares(trips, sizes, fit, shift_v=SHIFT_V):
     """Sensitivity (mV per mV) and share in mV of every group, from trip points in mV.
 
-    `trips` must hold "none" (the plain netlist) and every group of GROUPS,
-    and nothing else. A missing or unknown key, or a value that is not a
+    `trips` must hold "none" (the plain netlist) and every group that the
+    sizes build (groups(sizes)), and nothing else. A missing or unknown key, or a value that is not a
     number, raises BudgetError. A failed run, given as None or NaN, is not
     raised on: it makes its group's sensitivity and share NaN (every group's,
     for "none"), so the root sum of squares is NaN and the caller's check
     unmet.
     """
-    unknown = sorted(set(trips) - set(GROUPS) - {"none"})
+    built = groups(sizes)
+    unknown = sorted(set(trips) - set(built) - {"none"})
     if unknown:
         raise BudgetError(f"trip points for unknown groups {', '.join(map(str, unknown))}")
     check_shift_v(shift_v)
     plain = trip(trips, "none")
     found = {}
-    for group in GROUPS:
+    for group in built:
         sensitivity = (trip(trips, group) - plain) / (shift_v * 1e3)
         share = abs(sensitivity) * group_sigma_mv(sizes, group, fit)
         found[group] = {"sensitivity": sensitivity, "share_mv": share}
     return found
 
 
-def root_sum_of_squares(shares):
-    """Predicted offset sigma in mV; NaN when any share is NaN."""
-    missing = [group for group in GROUPS if group not in shares]
-    unknown = sorted(set(shares) - set(GROUPS))
+def root_sum_of_squares(shares, expected=None):
+    """Predicted offset sigma in mV; NaN when any share is NaN.
+
+    The shares must hold exactly the groups `expected` (every group of GROUPS
+    unless given).
+    """
+    expected = list(GROUPS) if expected is None else list(expected)
+    missing = [group for group in expected if group not in shares]
+    unknown = sorted(set(shares) - set(expected))
     if missing or unknown:
         raise BudgetError(f"shares missing {missing}, unknown {unknown}")
     total = 0.0
-    for group in GROUPS:
+    for group in expected:
         value = shares[group].get("share_mv") if isinstance(shares[group], dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise BudgetError(f"share of {group} is {value!r}, not a number")

@@ -64,10 +64,11 @@ def plain(data):
     return data
 
 
-def write_report(path, sizes, checks, figures, problems=None):
+def write_report(path, sizes, checks, figures, problems=None, skipped=None):
     """Sizes, checks and figures as JSON; returns the count of unmet checks.
 
-    Problems, when given, map a run's name to why it gave no figures.
+    Problems, when given, map a run's name to why it gave no figures, and
+    skipped maps a check that was not made to the reason.
     """
     report = {
         "sizes":   plain(sizes),
@@ -76,6 +77,8 @@ def write_report(path, sizes, checks, figures, problems=None):
     }
     if problems is not None:
         report["problems"] = {str(name): str(text) for name, text in problems.items()}
+    if skipped:
+        report["skipped"] = {str(name): str(text) for name, text in skipped.items()}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=2, allow_nan=False) + "\n")

@@ -14,7 +14,11 @@ from lustrum.comparator import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "lustrum" / "comparator" / "decks"
-TRIM_DECK = ROOT / "benches" / "trim.sp"
+BENCHES = ROOT / "benches"
+TRIM_DECK = BENCHES / "trim.sp"
+ENERGY_DECK = BENCHES / "energy.sp"
+DELAY_DECK = BENCHES / "delay.sp"
+OVERDRIVE_DECK = BENCHES / "delay_overdrive.sp"
 
 # ==============================================================================
 # Points, codes and the common mode
@@ -38,10 +42,13 @@ TRIM_POINTS = tuple((corner, temp) for corner in ("tt", "ss", "ff", "sf", "fs")
 SWEEP_POINT = ("tt", 27)
 ENERGY_POINTS = (("tt", 27), ("ff", 125), ("fs", 125))
 ENERGY_CODES = (0, 31, 32, 63)
-# The chosen sizes release slowest with slow pfets hot, so fs, 125 C is run
-# beside the two cold points.
+# In the kit's fs corner the nfets are slow and the pfets fast and leaky, and
+# the trimmed comparator decides slowest at fs, 125 C, so it is run beside
+# the two cold points.
 DELAY_POINTS = (("ss", -40), ("sf", -40), ("fs", 125))
 DELAY_CODES = (0, 32, 63)
+OVERDRIVES_MV = (1, 10, 50)
+LEAKAGE_POINT = ("fs", 125)
 DISCHARGE_POINTS = (("ss", -40), ("fs", -40))
 DISCHARGE_CODES = (0, 63)
 
@@ -151,17 +158,25 @@ def failed_runs(results):
     return {key: outcome.error for key, outcome in results.items() if outcome.raised}
 
 
+# readings of one code from a bench run, which are not runs of their own
+READINGS = ("energy", "delay")
+
+
 def missing_runs(results):
-    """Runs that gave nothing without raising, such as one never started."""
+    """Runs that gave nothing without raising, such as one never started.
+
+    A code's reading of a bench run is left out, because its reason is
+    already in the check that reads it.
+    """
     return {key: outcome.error for key, outcome in results.items()
-            if outcome.failed and not outcome.raised}
+            if outcome.failed and not outcome.raised and key[0] not in READINGS}
 
 
 # ==============================================================================
 # Log readers
 # ==============================================================================
 
-DECK_LINE = re.compile(r"^(trim|sweep): ")
+DECK_LINE = re.compile(r"^(trim|sweep|energy|delay): ")
 CODE_LINE = re.compile(r"^(?P<deck>trim|sweep): code (?P<code>\d+) ")
 TRIP_LINE = re.compile(r"^(?P<deck>trim|sweep): code (?P<code>\d+) trip (?P<trip>\S+) mV$")
 FAILED_LINE = re.compile(r"^(?P<deck>trim|sweep): code (?P<code>\d+) "
@@ -211,6 +226,114 @@ def only_trip(outcome, code, deck="sweep"):
     return trips[code], ""
 
 
+def code_lines(outcome, deck, codes):
+    """Each code's lines of a bench run, and the lines that name no code of `codes`."""
+    found, others = {code: [] for code in codes}, []
+    for line in outcome.lines:
+        match = CODE_LINE_ANY.match(line)
+        if match and match.group("deck") == deck and int(match.group("code")) in found:
+            found[int(match.group("code"))].append(line)
+        elif line.startswith(f"{deck}: "):
+            others.append(line)
+    return found, others
+
+
+CODE_LINE_ANY = re.compile(r"^(?P<deck>\w+): code (?P<code>\d+) ")
+ENERGY_LINE = re.compile(r"^energy: code (?P<code>\d+) trip (?P<trip>\S+) mV energy "
+                         r"(?P<energy>\S+) fJ clock (?P<clock>\S+) fJ$")
+DELAY_LINE = re.compile(r"^delay: code (?P<code>\d+) at (?P<drive>-?\d+) mV (?P<delay>\S+) ns$")
+DELAY_MISS = re.compile(r"^delay: code (?P<code>\d+) at (?P<drive>-?\d+) mV does not decide "
+                        r"its own way within 6 ns$")
+DELAY_TRIP = re.compile(r"^delay: code (?P<code>\d+) trip (?P<trip>\S+) mV$")
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return math.nan
+    return value if math.isfinite(value) else math.nan
+
+
+def energy_codes(outcome, codes=ENERGY_CODES):
+    """One outcome a code from a run of the energy bench, in the sizing deck's terms.
+
+    A code with exactly one energy line gets energy_fj, clock_fj, its trip
+    point (trip_mv) and two decisions. A code named as not deciding, not
+    alternating or undecided, a code without a line, a code printed twice and
+    an unparsed line give a failed outcome that names the reason.
+    """
+    if outcome.failed:
+        return {code: Outcome(error=f"energy bench: {outcome.error}") for code in codes}
+    found, _ = code_lines(outcome, "energy", codes)
+    split = {}
+    for code, lines in found.items():
+        read = [ENERGY_LINE.match(line) for line in lines]
+        if not lines:
+            split[code] = Outcome(error=f"energy: no line for code {code}")
+        elif len(lines) > 1 and all(read):
+            split[code] = Outcome(error=f"energy: code {code} printed twice")
+        elif not all(read):
+            split[code] = Outcome(error=next(line for line, match in zip(lines, read)
+                                             if not match))
+        else:
+            values = [number(read[0].group(name)) for name in ("trip", "energy", "clock")]
+            if not all(math.isfinite(value) for value in values):
+                split[code] = Outcome(error=f"energy: unparsed line: {lines[0]}")
+            else:
+                trip, energy, clock = values
+                split[code] = Outcome(figures=(("energy_fj", energy), ("clock_fj", clock),
+                                               ("decisions", 2.0), ("trip_mv", trip)))
+    return split
+
+
+def delay_codes(outcome, codes=DELAY_CODES, drive=5):
+    """One outcome a code from a run of the delay bench, in the sizing deck's terms.
+
+    The delay at +drive mV is the high phase (OUTP rises) and at -drive mV the
+    low phase. A phase that the bench names as not deciding its own way gets
+    decided 0 and no delay. A failed search, a missing or repeated phase and an
+    unparsed line give a failed outcome that names the reason.
+    """
+    if outcome.failed:
+        return {code: Outcome(error=f"delay bench: {outcome.error}") for code in codes}
+    found, _ = code_lines(outcome, "delay", codes)
+    split = {}
+    for code, lines in found.items():
+        phases, problems = {}, []
+        for line in lines:
+            timed, missed = DELAY_LINE.match(line), DELAY_MISS.match(line)
+            match = timed or missed
+            if DELAY_TRIP.match(line):
+                continue
+            if not match:
+                problems.append(line)
+                continue
+            if abs(int(match.group("drive"))) != drive:
+                continue
+            side = "high" if int(match.group("drive")) > 0 else "low"
+            if side in phases:
+                problems.append(f"delay: code {code} at {match.group('drive')} mV printed twice")
+                continue
+            phases[side] = number(timed.group("delay")) if timed else None
+            if timed and not math.isfinite(phases[side]):
+                problems.append(f"delay: unparsed line: {line}")
+        missing = [side for side in ("high", "low") if side not in phases]
+        if problems or missing:
+            split[code] = Outcome(error="; ".join(problems) or
+                                  f"delay: code {code} has no line at "
+                                  + " and ".join(f"{'+' if side == 'high' else '-'}{drive} mV"
+                                                 for side in missing))
+            continue
+        figures = []
+        for side in ("high", "low"):
+            figures.append((f"decided_{side}", 0.0 if phases[side] is None else 1.0))
+            if phases[side] is not None:
+                figures.append((f"delay_{side}_ns", phases[side]))
+        split[code] = Outcome(figures=tuple(figures))
+    return split
+
+
 # ==============================================================================
 # Job table
 # ==============================================================================
@@ -222,35 +345,66 @@ def parameters(sizes, vdd, **params):
     return tuple(params.items())
 
 
-def stage_one(sizes, folder):
-    """Trim points, sweep chunks, budget runs, offset seeds and discharge runs.
+def untrimmed(sizes):
+    from lustrum.comparator import schematic
+    return schematic.untrimmed(sizes)
 
-    Longer runs come first so that the pool's last slots go to short runs.
+
+def energy_points(sizes):
+    """Energy points: every trim point for the untrimmed core, whose figures are the floor."""
+    return TRIM_POINTS if untrimmed(sizes) else ENERGY_POINTS
+
+
+def delay_points(sizes):
+    return TRIM_POINTS if untrimmed(sizes) else DELAY_POINTS
+
+
+def stage_one(sizes, folder):
+    """Every run that needs no figure of another run.
+
+    The energy and delay runs are the benches' own decks, one run a point
+    for every code. The untrimmed core has no trim, so it gets no trim points
+    and no sweep. Longer runs come first so that the pool's last slots go to
+    short runs.
     """
     folder = Path(folder)
     plain = (netlist(sizes),)
     sweep = DECKS / "sweep.sp"
     corner, temp = SWEEP_POINT
+    core = untrimmed(sizes)
     jobs = {}
 
-    # sweep chunks
-    for first, last in chunks():
-        key = ("sweep", first, last)
-        jobs[key] = Job(sweep, folder / folder_name(key), plain, corner, temp,
-                        params=parameters(sizes, SUPPLY_V, code_first=first, code_last=last))
-
-    # trim points
-    for point in TRIM_POINTS:
-        key = ("trim",) + point
-        jobs[key] = Job(TRIM_DECK, folder / folder_name(key), plain, *point,
+    # energy and delay benches
+    for point in energy_points(sizes):
+        key = ("energy bench",) + point
+        jobs[key] = Job(ENERGY_DECK, folder / folder_name(key), plain, *point,
                         params=parameters(sizes, SUPPLY_V))
+    for point in delay_points(sizes):
+        key = ("delay bench",) + point
+        jobs[key] = Job(DELAY_DECK, folder / folder_name(key), plain, *point,
+                        params=parameters(sizes, SUPPLY_V))
+    for point in DELAY_POINTS:
+        key = ("overdrive bench",) + point
+        jobs[key] = Job(OVERDRIVE_DECK, folder / folder_name(key), plain, *point,
+                        params=parameters(sizes, SUPPLY_V))
+
+    # sweep chunks and trim points
+    if not core:
+        for first, last in chunks():
+            key = ("sweep", first, last)
+            jobs[key] = Job(sweep, folder / folder_name(key), plain, corner, temp,
+                            params=parameters(sizes, SUPPLY_V, code_first=first, code_last=last))
+        for point in TRIM_POINTS:
+            key = ("trim",) + point
+            jobs[key] = Job(TRIM_DECK, folder / folder_name(key), plain, *point,
+                            params=parameters(sizes, SUPPLY_V))
 
     # offset budget, the unshifted run first
     mid = parameters(sizes, SUPPLY_V, code_first=MID_CODE, code_last=MID_CODE)
     jobs[("budget", "none")] = Job(sweep, folder / "budget_none", plain, corner, temp, params=mid)
     try:
         from lustrum.comparator import budget
-        groups = list(budget.GROUPS)
+        groups = list(budget.groups(sizes))
     except Exception as error:
         jobs[("budget", "groups")] = Outcome(error=f"no budget groups: {error}", raised=True)
         groups = []
@@ -269,6 +423,11 @@ def stage_one(sizes, folder):
         jobs[key] = Job(sweep, folder / folder_name(key), plain, corner, temp, seed=seed,
                         params=mid)
 
+    # static current by group
+    key = ("leakage",) + LEAKAGE_POINT
+    jobs[key] = Job(DECKS / "leakage.sp", folder / folder_name(key), (netlist(sizes, split=True),),
+                    *LEAKAGE_POINT, params=parameters(sizes, SUPPLY_V))
+
     # discharge at the low supply
     for point in DISCHARGE_POINTS:
         for level in window(sizes):
@@ -280,34 +439,39 @@ def stage_one(sizes, folder):
     return jobs
 
 
+def by_code(results, sizes):
+    """Each energy and delay bench run read out by code, under the keys of the checks."""
+    found = {}
+    for point in energy_points(sizes):
+        outcome = results.get(("energy bench",) + point, NO_RESULT)
+        for code, item in energy_codes(outcome).items():
+            found[("energy",) + point + (code,)] = item
+    for point in delay_points(sizes):
+        outcome = results.get(("delay bench",) + point, NO_RESULT)
+        for code, item in delay_codes(outcome).items():
+            found[("delay",) + point + (code,)] = item
+    return found
+
+
 def stage_two(sizes, folder, results):
-    """Energy and delay runs about the trip points of the trim runs."""
+    """Energy split runs about the trip point that the energy bench found at each code.
+
+    The results must hold the energy bench's runs read out by code (by_code).
+    """
     folder = Path(folder)
-    plain = (netlist(sizes),)
     split = (netlist(sizes, split=True),)
-    trips = {}
-    for point in set(ENERGY_POINTS + DELAY_POINTS):
-        outcome = results.get(("trim",) + point, NO_RESULT)
-        trips[point] = read_trips(outcome.lines, "trim")[0] if not outcome.failed else {}
-
-    def job(kind, deck, cells, point, code):
-        key = (kind,) + point + (code,)
-        if code not in trips[point]:
-            return key, not_run(f"no trip point at code {code} from trim {name(point)}")
-        vtrip = trips[point][code] * 1e-3
-        return key, Job(deck, folder / folder_name(key), cells, *point,
-                        params=parameters(sizes, SUPPLY_V, code=code, vtrip=vtrip))
-
     jobs = {}
     for point in ENERGY_POINTS:
         for code in ENERGY_CODES:
-            for key, item in (job("energy split", DECKS / "energy_split.sp", split, point, code),
-                              job("energy", DECKS / "energy.sp", plain, point, code)):
-                jobs[key] = item
-    for point in DELAY_POINTS:
-        for code in DELAY_CODES:
-            key, item = job("delay", DECKS / "delay.sp", plain, point, code)
-            jobs[key] = item
+            key = ("energy split",) + point + (code,)
+            reading = results.get(("energy",) + point + (code,), NO_RESULT)
+            trip = figure(reading, "trip_mv")
+            if not math.isfinite(trip):
+                jobs[key] = not_run(f"no trip point at code {code} from the energy bench at "
+                                    f"{name(point)}")
+                continue
+            jobs[key] = Job(DECKS / "energy_split.sp", folder / folder_name(key), split, *point,
+                            params=parameters(sizes, SUPPLY_V, code=code, vtrip=trip * 1e-3))
     return jobs
 
 
@@ -316,5 +480,6 @@ def run_all(sizes, folder, workers=None):
     workers = workers or len(os.sched_getaffinity(0))
     with concurrent.futures.ProcessPoolExecutor(workers) as pool:
         results = execute(stage_one(sizes, folder), pool)
+        results.update(by_code(results, sizes))
         results.update(execute(stage_two(sizes, folder, results), pool))
     return results

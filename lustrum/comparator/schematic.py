@@ -29,13 +29,34 @@ REQUIRED_SIZES = {
     "buffer_fingers",
 }
 OPTIONAL_SIZES = {"tail_l", "side_l", "static_l", "latch_p_l", "latch_tail_l", "first_n_w",
-                  "first_p_w", "common_mode_v"}
+                  "first_p_w", "common_mode_v", "reset_l", "precharge_l", "buffer_l", "clock_l"}
+
+# The untrimmed core (size untrimmed = 1) is the plain double-tail comparator:
+# its precharge gates are on CLK, and it has no side inverters, arrays, bit
+# drivers or LOW holder, so it takes none of these sizes. Its TRIM pins stay,
+# unconnected, so that every bench runs it unchanged.
+TRIM_SIZES = {"side_n_w", "side_p_w", "side_l", "array_w", "array_l", "array_base", "low_w",
+              "static_l"}
+
+
+def untrimmed(sizes):
+    """True for the untrimmed core; any value but 0 or 1 raises."""
+    flag = sizes.get("untrimmed", 0)
+    if flag not in (0, 1) or isinstance(flag, float) and not flag.is_integer():
+        raise KeyError(f"sizes: untrimmed is {flag!r}, not 0 or 1")
+    return flag == 1
 
 
 def check_sizes(sizes):
     """Raise on a missing or unknown size name, so that a misspelled one is not run."""
-    missing = sorted(REQUIRED_SIZES - set(sizes))
-    unknown = sorted(set(sizes) - REQUIRED_SIZES - OPTIONAL_SIZES)
+    if untrimmed(sizes):
+        required = REQUIRED_SIZES - TRIM_SIZES
+        allowed = required | (OPTIONAL_SIZES - TRIM_SIZES) | {"untrimmed"}
+    else:
+        required = REQUIRED_SIZES
+        allowed = REQUIRED_SIZES | OPTIONAL_SIZES | {"untrimmed"}
+    missing = sorted(required - set(sizes))
+    unknown = sorted(set(sizes) - allowed)
     if missing or unknown:
         raise KeyError(f"sizes: missing {', '.join(missing) or 'none'}; "
                        f"unknown {', '.join(unknown) or 'none'}")
@@ -86,6 +107,7 @@ def module(sizes, name="comparator", split=False):
     one without split.
     """
     check_sizes(sizes)
+    core = untrimmed(sizes)
     l = sizes["l"]
     top = h.Module(name=name)
     for port in PORTS:
@@ -113,15 +135,26 @@ def module(sizes, name="comparator", split=False):
     repeat(top, "mtail", sizes["tail_fingers"],
            unit("nfet", sizes["tail_w"], sizes.get("tail_l", l)),
            d=top.tail, g=top.CLK, s=vss, b=vss)
-    repeat(top, "mprea", sizes["precharge_fingers"], unit("pfet", sizes["precharge_w"], l),
-           d=top.da, g=top.pa, s=vpre, b=vdd)
-    repeat(top, "mpreb", sizes["precharge_fingers"], unit("pfet", sizes["precharge_w"], l),
-           d=top.db, g=top.pb, s=vpre, b=vdd)
+    precharge = unit("pfet", sizes["precharge_w"], sizes.get("precharge_l", l))
+    repeat(top, "mprea", sizes["precharge_fingers"], precharge,
+           d=top.da, g=top.CLK if core else top.pa, s=vpre, b=vdd)
+    repeat(top, "mpreb", sizes["precharge_fingers"], precharge,
+           d=top.db, g=top.CLK if core else top.pb, s=vpre, b=vdd)
 
-    # clock path and trimmed release
-    clock = inverter(f"{name}_clock_inverter", sizes["clock_n_w"], sizes["clock_p_w"], l,
-                     sizes["clock_fingers"])
+    # clock path
+    clock = inverter(f"{name}_clock_inverter", sizes["clock_n_w"], sizes["clock_p_w"],
+                     sizes.get("clock_l", l), sizes["clock_fingers"])
     top.clock = clock(A=top.CLK, Y=top.clkb, VDD=vclk, VSS=vss)
+    if not core:
+        trimmed_release(top, sizes, name, vrel)
+    latch_and_buffers(top, sizes, name, vlat, vbuf)
+    return top
+
+
+def trimmed_release(top, sizes, name, vrel):
+    """Side inverters, trim arrays, bit drivers and the LOW holder."""
+    l = sizes["l"]
+    vdd, vss = top.VDD, top.VSS
     side = side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"],
                          sizes.get("side_l", l))
     top.sidea = side(A=top.clkb, Y=top.pa, TOP=top.ta, VSS=vss, VDD=vdd)
@@ -152,6 +185,12 @@ def module(sizes, name="comparator", split=False):
                                             VDD=vdd, VSS=vss))
     top.mlow = unit("nfet", sizes["low_w"], l)(d=top.low, g=vdd, s=vss, b=vss)
 
+
+def latch_and_buffers(top, sizes, name, vlat, vbuf):
+    """Latch with its reset devices and tail, and the output buffers."""
+    l = sizes["l"]
+    vdd, vss = top.VDD, top.VSS
+
     # latch with its reset devices and tail
     nlatch = latchpair.module(latchpair.Params("nfet", w=sizes["latch_n_w"], l=l,
                                                units=sizes["latch_units"]), name=f"{name}_latch_n")
@@ -163,18 +202,17 @@ def module(sizes, name="comparator", split=False):
     repeat(top, "mltail", sizes["latch_tail_fingers"],
            unit("pfet", sizes["latch_tail_w"], sizes.get("latch_tail_l", l)),
            d=top.xt, g=top.clkb, s=vlat, b=vdd)
-    repeat(top, "mreseta", sizes["reset_fingers"], unit("nfet", sizes["reset_w"], l),
-           d=top.xa, g=top.da, s=vss, b=vss)
-    repeat(top, "mresetb", sizes["reset_fingers"], unit("nfet", sizes["reset_w"], l),
-           d=top.xb, g=top.db, s=vss, b=vss)
+    reset = unit("nfet", sizes["reset_w"], sizes.get("reset_l", l))
+    repeat(top, "mreseta", sizes["reset_fingers"], reset, d=top.xa, g=top.da, s=vss, b=vss)
+    repeat(top, "mresetb", sizes["reset_fingers"], reset, d=top.xb, g=top.db, s=vss, b=vss)
 
     # output buffers, low during reset like the latch nodes
+    buffer_l = sizes.get("buffer_l", l)
     first = inverter(f"{name}_buffer_first", sizes.get("first_n_w", sizes["buffer_n_w"]),
-                     sizes.get("first_p_w", sizes["buffer_p_w"]), l)
-    second = inverter(f"{name}_buffer_second", sizes["buffer_n_w"], sizes["buffer_p_w"], l,
+                     sizes.get("first_p_w", sizes["buffer_p_w"]), buffer_l)
+    second = inverter(f"{name}_buffer_second", sizes["buffer_n_w"], sizes["buffer_p_w"], buffer_l,
                       sizes["buffer_fingers"])
     top.bufa1 = first(A=top.xa, Y=top.ya, VDD=vbuf, VSS=vss)
     top.bufb1 = first(A=top.xb, Y=top.yb, VDD=vbuf, VSS=vss)
     top.bufa2 = second(A=top.ya, Y=top.OUTP, VDD=vbuf, VSS=vss)
     top.bufb2 = second(A=top.yb, Y=top.OUTN, VDD=vbuf, VSS=vss)
-    return top

@@ -46,8 +46,16 @@ AREA_BOUND_UM2     = 2000.0
 OFFSET_SIGMAS      = 3.5
 DECISIONS          = 2
 
+# the reference core of the Comparator Sizing report on the project's benches
+REFERENCE_ENERGY_FJ = 141.6
+REFERENCE_ENERGY_POINT = ("fs", 125)
+REFERENCE_DELAY_NS = 1.38
+REFERENCE_DELAY_POINT = ("ss", -40)
+
 ENERGY_GROUPS = ("precharge_fj", "release_fj", "latch_fj", "buffer_fj", "clock_inverter_fj",
                  "other_fj", "clock_fj")
+LEAKAGE_GROUPS = ("precharge", "release", "latch", "buffer", "clock_inverter", "other")
+OVERDRIVE_FIGURES = tuple(f"delay_{drive}mv_ns" for drive in runs.OVERDRIVES_MV)
 
 
 def with_common_mode(sizes):
@@ -268,15 +276,24 @@ def worst_of(values):
     return label, values[label][0], ""
 
 
-def energy_checks(results, checks, figures):
-    ratios = {}
-    for point in runs.ENERGY_POINTS:
+def energy_checks(results, sizes, checks, figures):
+    ratios, worst_at = {}, {}
+    for point in runs.energy_points(sizes):
         label = "energy " + runs.name(point)
         single = {}
         for code in runs.ENERGY_CODES:
             energy, why = energy_of(results.get(("energy",) + point + (code,), runs.NO_RESULT))
             single[f"code {code}"] = (energy, why)
             figures[f"{label} code {code} energy_fj"] = energy
+        code, worst, note = worst_of(single)
+        worst_at[point] = (worst, note)
+        checks.append(Check(f"energy at {where(point)}", worst, ENERGY_BOUND_FJ, "max", "fJ",
+                            note or f"worst at {code}"))
+    for point in runs.ENERGY_POINTS:
+        label = "energy " + runs.name(point)
+        for code in runs.ENERGY_CODES:
+            energy = figures[f"{label} code {code} energy_fj"]
+            why = energy_of(results.get(("energy",) + point + (code,), runs.NO_RESULT))[1]
             outcome = results.get(("energy split",) + point + (code,), runs.NO_RESULT)
             total, split_why = energy_of(outcome)
             for group in ENERGY_GROUPS:
@@ -284,12 +301,10 @@ def energy_checks(results, checks, figures):
             figures[f"{label} code {code} split energy_fj"] = total
             ratio = 100 * abs(total - energy) / energy if finite(energy) and energy else math.nan
             ratios[f"{runs.name(point)} code {code}"] = (ratio, split_why or why)
-        code, worst, note = worst_of(single)
-        checks.append(Check(f"energy at {where(point)}", worst, ENERGY_BOUND_FJ, "max", "fJ",
-                            note or f"worst at {code}"))
     label, worst, note = worst_of(ratios)
     checks.append(Check("energy split against single supply", worst, SPLIT_BOUND_PCT, "max", "%",
                         note or f"worst at {label}"))
+    return worst_at
 
 
 def delay_of(outcome, side):
@@ -319,9 +334,10 @@ def delay_of(outcome, side):
     return delay, ""
 
 
-def delay_checks(results, checks, figures):
+def delay_checks(results, sizes, checks, figures):
     sides = {"high": "OUTP at vtrip + 5 mV", "low": "OUTN at vtrip - 5 mV"}
-    for point in runs.DELAY_POINTS:
+    worst_at = {}
+    for point in runs.delay_points(sizes):
         values = {}
         for code in runs.DELAY_CODES:
             outcome = results.get(("delay",) + point + (code,), runs.NO_RESULT)
@@ -335,8 +351,39 @@ def delay_checks(results, checks, figures):
             if outcome.failed:
                 values[f"code {code}"] = (math.nan, outcome.error)
         label, worst, note = worst_of(values)
+        worst_at[point] = (worst, note)
         checks.append(Check(f"delay at {where(point)}", worst, DELAY_BOUND_NS, "max", "ns",
                             note or f"worst at {label}"))
+    return worst_at
+
+
+def reference_checks(energy, delay, checks):
+    """The untrimmed core against the reference core's energy and delay."""
+    for (label, found, point, bound, unit) in (
+            ("energy", energy, REFERENCE_ENERGY_POINT, REFERENCE_ENERGY_FJ, "fJ"),
+            ("delay", delay, REFERENCE_DELAY_POINT, REFERENCE_DELAY_NS, "ns")):
+        value, note = found.get(point, (math.nan, f"no {label} run at {where(point)}"))
+        checks.append(Check(f"{label} at {where(point)} against the reference core", value, bound,
+                            "max", unit, note or "the reference core's figure on these benches"))
+
+
+def overdrive_figures(results, figures):
+    for point in runs.DELAY_POINTS:
+        outcome = results.get(("overdrive bench",) + point, runs.NO_RESULT)
+        for name in OVERDRIVE_FIGURES:
+            figures[f"delay {runs.name(point)} {name}"] = runs.figure(outcome, name)
+
+
+def leakage_figures(results, figures):
+    point = runs.LEAKAGE_POINT
+    outcome = results.get(("leakage",) + point, runs.NO_RESULT)
+    label = "leakage " + runs.name(point)
+    for group in LEAKAGE_GROUPS:
+        for part in ("reset_na", "decided_na", "fj"):
+            figures[f"{label} {group}_{part}"] = runs.figure(outcome, f"{group}_{part}")
+    decided = runs.figure(outcome, "decisions")
+    figures[f"{label} leakage_fj"] = (runs.figure(outcome, "leakage_fj") if decided == 1
+                                      else math.nan)
 
 
 def discharge_checks(results, sizes, checks, figures):
@@ -374,13 +421,31 @@ def area_checks(results, checks, figures):
                         outcome.error or "drawn primitives and rows, plus the wiring share"))
 
 
+# checks that only a trimmed comparator can meet
+TRIM_CHECKS = ("least reach", "offset range above zero", "offset range below zero",
+               "largest step over the needed codes")
+
+
 def checks_from(results, sizes=SIZES):
-    """Check records and figures from the runs; a failed run is unmet."""
-    checks, figures = [], {}
-    trips = trim_checks(results, checks, figures)
-    sigma = curve_checks(results, trips, checks, figures)
-    energy_checks(results, checks, figures)
-    delay_checks(results, checks, figures)
+    """Check records, figures and skipped checks from the runs; a failed run is unmet.
+
+    The untrimmed core has no trim, so the trim's checks are skipped and
+    named with the reason, and its energy and delay are checked against the
+    reference core as well.
+    """
+    checks, figures, skipped = [], {}, {}
+    if runs.untrimmed(sizes):
+        sigma = offset_samples(results, figures)[0]
+        skipped = {name: "the untrimmed core has no trim" for name in TRIM_CHECKS}
+    else:
+        trips = trim_checks(results, checks, figures)
+        sigma = curve_checks(results, trips, checks, figures)
+    energy = energy_checks(results, sizes, checks, figures)
+    delay = delay_checks(results, sizes, checks, figures)
+    if runs.untrimmed(sizes):
+        reference_checks(energy, delay, checks)
+    overdrive_figures(results, figures)
+    leakage_figures(results, figures)
     discharge_checks(results, sizes, checks, figures)
     area_checks(results, checks, figures)
     budget_figures(results, sigma, figures)
@@ -389,7 +454,7 @@ def checks_from(results, sizes=SIZES):
     energy = figures[f"energy {runs.name(runs.SWEEP_POINT)} code {runs.MID_CODE} energy_fj"]
     figures["fom_untrimmed_fj"] = (fom_fj(energy, figures["denob_untrimmed_bits"])
                                    if finite(energy) else math.nan)
-    return checks, figures
+    return checks, figures, skipped
 
 
 # ==============================================================================
@@ -433,9 +498,9 @@ def budget_outcome(results, sizes):
         from lustrum.comparator import budget
         trips = {group: runs.only_trip(results.get(("budget", group), runs.NO_RESULT),
                                        runs.MID_CODE)[0]
-                 for group in ["none"] + list(budget.GROUPS)}
+                 for group in ["none"] + list(budget.groups(sizes))}
         shares = budget.shares(trips, sizes, pelgrom.read(), budget.SHIFT_V)
-        total = budget.root_sum_of_squares(shares)
+        total = budget.root_sum_of_squares(shares, budget.groups(sizes))
     except Exception as error:
         return runs.Outcome(error=f"offset budget: {error}", raised=True)
     figures = []
@@ -450,7 +515,7 @@ def size_and_check(sizes=SIZES, path=REPORT, folder=RUNS, workers=None):
     results = runs.run_all(sizes, folder, workers)
     results[("area",)] = estimate_area(sizes)
     results[("budget shares",)] = budget_outcome(results, sizes)
-    checks, figures = checks_from(results, sizes)
+    checks, figures, skipped = checks_from(results, sizes)
     problems = {runs.name(key): outcome.error for key, outcome in results.items() if outcome.failed}
-    unmet = write_report(path, with_common_mode(sizes), checks, figures, problems)
-    return unmet, checks, figures, results
+    unmet = write_report(path, with_common_mode(sizes), checks, figures, problems, skipped)
+    return unmet, checks, figures, results, skipped

@@ -33,9 +33,10 @@ VCLKPIN clkdrv clk 0
 
 * inputs about the common mode, and the trim code
 VCM cm 0 {vcm}
-VIDP inp cm pulse({(vtrip - overdrive) / 2} {(vtrip + overdrive) / 2} 0.1n 20p 20p
+* the sign changes in the middle of each reset phase, as in the energy bench
+VIDP inp cm pulse({(vtrip + overdrive) / 2} {(vtrip - overdrive) / 2} {period * 0.8} 20p 20p
 + {period - 20p} {2 * period})
-VIDN cm inn pulse({(vtrip - overdrive) / 2} {(vtrip + overdrive) / 2} 0.1n 20p 20p
+VIDN cm inn pulse({(vtrip + overdrive) / 2} {(vtrip - overdrive) / 2} {period * 0.8} 20p 20p
 + {period - 20p} {2 * period})
 VT0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 VT1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}

@@ -1,60 +1,0 @@
-comparator energy per decision at one code
-* ==============================================================================
-* energy.sp    Supply and CLK pin charge over alternating decisions
-* ==============================================================================
-* Four cycles at 250 MHz, the input alternating overdrive either side of
-* vtrip. The last two cycles are counted: the charge from VDD, and the charge
-* into the CLK pin over each rising edge and high phase, read through a 0 V
-* source at the pin. The driver's own supply is not counted, and the pin's
-* charge is not counted while the clock is low, because the driver takes it
-* back then.
-
-.param vcm = {min(0.75, vdd - 0.1)}
-.param code = 32
-.param vtrip = 0
-.param overdrive = 0.01
-.param period = 4n
-
-* supplies, the clock driver on its own
-VDD vdd 0 {vdd}
-VSS vss 0 0
-VDDCLK vddclk 0 {vdd}
-VCLKIN clkin 0 pulse({vdd} 0 0.2n 20p 20p {period / 2 - 20p} {period})
-XCN clkdrv clkin 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
-XCP clkdrv clkin vddclk vddclk sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-VCLKPIN clkdrv clk 0
-
-* inputs about the common mode, and the trim code
-VCM cm 0 {vcm}
-VIDP inp cm pulse({(vtrip - overdrive) / 2} {(vtrip + overdrive) / 2} 0.1n 20p 20p
-+ {period - 20p} {2 * period})
-VIDN cm inn pulse({(vtrip - overdrive) / 2} {(vtrip + overdrive) / 2} 0.1n 20p 20p
-+ {period - 20p} {2 * period})
-VT0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
-VT1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-VT2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-VT3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-VT4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-VT5 trim5 0 {vdd * floor(code / 32)}
-
-XDUT vdd vss clk inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 comparator
-COUTP outp 0 10f
-COUTN outn 0 10f
-
-.control
-set num_threads=1
-tran 10p 16.2n
-meas tran charge_vdd integ i(VDD) from=8.2n to=16.2n
-meas tran charge_pin_1 integ i(VCLKPIN) from=8.2n to=10.2n
-meas tran charge_pin_2 integ i(VCLKPIN) from=12.2n to=14.2n
-meas tran decided_1 find v(outp) at=10.1n
-meas tran decided_2 find v(outn) at=14.1n
-let supply = v(vdd)[0]
-let clock_fj = 1e15 * supply * (charge_pin_1 + charge_pin_2) / 2
-let energy_fj = -1e15 * supply * charge_vdd / 2 + clock_fj
-let decisions = (decided_1 gt 0.5 * supply) + (decided_2 gt 0.5 * supply)
-print energy_fj
-print clock_fj
-print decisions
-.endc
-.end
