@@ -743,9 +743,11 @@ Architecture, Section 6). Its findings are listed below with their cover.
        is 150 fJ less that figure, a point without a decision is a miss,
        and the out-of-reach outcome needs three new attempts on that core
        with a lower bound on the release path's energy.
-     - Not built yet: the reference attempt and the ranking table in the
-       Comparator Sizing report, which the issues that settle the core
-       (Comparator 6) and study the release path (Comparator 7) add.
+     - The reference attempt ``reference_core`` and the settled core
+       ``settled_core`` in the Comparator Sizing report, Section 19, from
+       ``python -m lustrum size --checks --attempt NAME``. The ranking
+       table of release paths is not built yet; the issue that studies the
+       release path (Comparator 7) adds it.
    * - C3
      - Offset and delay against overdrive could drift without any CI
        output.

@@ -176,7 +176,7 @@ Before these attempts, exploratory runs from a scratch script that is not kept t
 
 **Energy.** No attempt came within 150 fJ at any of the three points, and the sizes that meet the offset checks draw more than the others. At tt, 27 C the precharge switches and the latch tail draw 113 and 102 fJ, against 40 and 30 fJ of budget. The precharge share is mostly the current that flows through the held switches and the input pair from the tail's turn-on to each side's release, and the latch share is the current of the latch tail through the reset devices until DA and DB fall. Both grow with the release delay, and the trim needs that delay. The reach comes from a large precharge gate that keeps the release from being set by the charge stored behind the side inverter, and the same gate is charged every cycle. The untrimmed core of the architecture (Section 5.4) already draws 127.5 fJ at fs, 125 C, which leaves about 22 fJ for the release path, while the release group alone drew 29 to 85 fJ in every attempt. The 150 fJ bound is therefore out of reach in this topology at any size that meets the offset checks. The tail timing of the architecture (Section 5.4) would remove part of the held-switch current, but not the latch tail's share, and it is not built.
 
-**Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.23 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all, because the slow pfets release the large precharge gates late. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
+**Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.23 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C, where the kit's nfets are slow and its pfets fast (a 1 um by 0.35 um lvt pfet carries 79 uA there against 80 uA at ff, 125 C and 52 uA at sf, 125 C), the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
 
 **Area.** The two trim arrays are drawn as single rows of 79 units 1.5 um long, 1069.5 um2 each, so the estimate is 3733 um2 with the two-row latch pair (3657 um2 with the one-row latch of Section 9). With the two-row latch `offset_core`, with 67 units 1 um long, estimates 2656 um2 (2580 um2 in Section 9), and `study_g` 2425 um2 (2349 um2), from `area.estimate_um2` of each attempt's sizes at commit 2398571. A smaller array loses the flat curve that the offset range needs. Folding each array into two rows in the generator would cut the ring and dummy overhead, and is left to the comparator layout.
 
@@ -198,11 +198,15 @@ The chosen sizes are `flat_trim`, so `python -m lustrum size --checks` (run by `
 | Budget    | tt, 27 C, one run per group and one unshifted           | 1.2 V  | 32, trip point by bisection                                   |
 | Energy    | tt 27 C, ff 125 C, fs 125 C, split and single supply    | 1.2 V  | 0, 31, 32, 63, 10 mV either side of the trip point, 250 MHz   |
 | Delay     | ss -40 C, sf -40 C, fs 125 C                            | 1.2 V  | 0, 32, 63, 5 mV either side of the trip point                 |
+| Overdrive | ss -40 C, sf -40 C, fs 125 C                            | 1.2 V  | 0, 32, 63, 1, 10 and 50 mV beyond the trip point              |
+| Leakage   | fs 125 C, split supply                                  | 1.2 V  | 32, 20 ns of reset, then 20 ns high after a 50 mV decision    |
 | Discharge | ss -40 C, fs -40 C, both ends of the common-mode window | 0.9 V  | 0 and 63, 10 mV, one evaluate phase at 50 MHz                 |
+
+From commit 9a11b95 the trim, energy, delay and overdrive runs are the benches' own decks (`trim.sp`, `energy.sp`, `delay.sp` and `delay_overdrive.sp`), one run a point for all its codes, and the sizing reads each code's figure from the bench's own lines. The energy split takes each code's trip point from the energy bench's run at the same point, and its input changes sign in the middle of each reset phase, as the bench's does. The decks of the sizing alone are the code sweep and the offset seeds (`sweep.sp`), the budget's shifted gates, the energy split, the static current by group (`leakage.sp`) and the discharge. An untrimmed core gets no trim or sweep runs, and its energy and delay runs cover all 15 points (Section 19).
 
 ## 12. Benches against the Sizing
 
-The benches that signoff runs were compared with the sizing's quick runs at one point each, on the schematic of the chosen sizes. The sizing's decks start from a reset phase of a 250 MHz clock and take each code's trip point from the trim runs, while the benches start each transient from the operating point with the clock low and find the trip point in the same run.
+The benches that signoff runs were compared with the sizing's quick runs at one point each, on the schematic of the chosen sizes, before the sizing ran the benches' decks (Section 11). The sizing's decks start from a reset phase of a 250 MHz clock and take each code's trip point from the trim runs, while the benches start each transient from the operating point with the clock low and find the trip point in the same run.
 
 | Figure                          | Point              | Sizing                         | Bench                          | Difference |
 |---------------------------------|--------------------|--------------------------------|--------------------------------|------------|
@@ -403,3 +407,116 @@ The calibration of the nominal schematic (`calibrate_window.sp`) is listed below
 | fs     | 125 C       | 41   | 6.242    | -5.352             | -6.883             | 8 / 11                |
 
 The residual row holds 2 mV at tt, 27 C over 40 samples, and the lock runs it there only. Outside that point the nominal schematic misses 2 mV at six of the fourteen points that print a figure, and at ss, -40 C the search at code 32 reads undecided on the 3 ns search clock. Both are open items. The offset bench printed figures at seven points (tt at -40 and 27 C, ff at every temperature, fs at -40 and 27 C), with the bisection and the ramp within 0.03 mV of each other and a band of 0.05 to 0.55 mV. At the other eight its ramp did not read low, then at most ten undecided, then high, so it printed nothing, and this is an open item too. Its stretch rows run only at tt, 27 C.
+
+## 19. Untrimmed Core
+
+The untrimmed core is the plain double-tail comparator without trim: the preamplifier, latch and buffers of Section 1, with both precharge gates on CLK and no side inverters, arrays, bit drivers or LOW holder. Its TRIM pins stay, unconnected, so that every bench runs it unchanged. It is built from the same schematic with the size `untrimmed = 1`, and its energy and delay at every corner and temperature are the floor against which a trimmed release path's cost is stated. The sizes of the settled core (attempt `settled_core`) are listed below. Every device is an lvt device, and widths are per finger.
+
+| Group            | Device                                  | W (um)      | L (um) | Fingers |
+|------------------|-----------------------------------------|-------------|--------|---------|
+| Input pair       | nfet, each side                         | 1.4         | 0.5    | 4       |
+| Tail             | nfet                                    | 2.0         | 0.35   | 1       |
+| Precharge switch | pfet, each side, gate on CLK            | 0.42        | 0.5    | 1       |
+| Clock inverter   | nfet / pfet                             | 0.42 / 0.42 | 0.5    | 1       |
+| Latch            | nfet pair, each side                    | 0.42        | 0.35   | 2       |
+| Latch            | pfet pair, each side                    | 0.63        | 0.35   | 2       |
+| Latch            | pfet tail                               | 1.6         | 0.35   | 1       |
+| Latch            | reset nfet, each side                   | 0.7         | 0.35   | 1       |
+| Buffer           | first inverter nfet / pfet              | 0.42 / 0.42 | 0.35   | 1       |
+| Buffer           | second inverter nfet / pfet             | 0.42 / 0.84 | 0.35   | 1       |
+
+The input common mode is 0.65 V at 1.2 V and at 0.9 V, and the common-mode window at 0.9 V runs from 0.6 to 0.7 V.
+
+### 19.1 Attempts
+
+Five size sets of the core are kept in `lustrum/comparator/attempts.py`. `reference_core` has the sizes of the reference core that the architecture cites (Section 5.4): an input pair of 4 x 2 um a side at L 0.35, a 3 um tail, 0.55 um precharge and reset devices, a latch of 0.42 / 1.26 um, a 1.2 um latch tail and a common mode of 0.6 V. The latch pair primitive draws two fingers a side, so its nfet is 2 x 0.42 um where the reference has 0.42 um, and its pfet 2 x 0.63 um. The clock inverter (1.0 / 2.0 um) and the buffers (0.42 / 0.84 um) are the trimmed comparator's. The other sets change it as listed below.
+
+| Attempt          | Changes                                                                                                                                                   |
+|------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `reference_core` | none                                                                                                                                                      |
+| `core_cm`        | common mode 0.65 V                                                                                                                                        |
+| `lean_clock`     | clock inverter 0.42 / 0.42 um at L 0.5, precharge 0.42 um at L 0.5, first buffer pfet 0.42 um, reset 0.7 um, latch tail 1.6 um, common mode 0.63 V       |
+| `settled_core`   | as `lean_clock`, with an input pair of 4 x 1.4 um a side at L 0.5 (the same gate area), a 2 um tail and a common mode of 0.65 V (chosen)                   |
+| `lean_buffer`    | as `settled_core`, with pair fingers of 1.3 um and a second buffer pfet of 0.63 um                                                                       |
+
+Each was run whole by `python -m lustrum size --checks --attempt NAME --workers 2` at commit 9a11b95, four at a time on 8 cores and the fifth on 4 cores, 454 s of wall time and 2157 s of CPU for the five. The figures are listed below. Energy is the worst of codes 0, 31, 32 and 63 in fJ, delay the worst code and sign at 5 mV beyond the trip point in ns, and sigma the untrimmed trip point at code 32 over seeds 1 to 30 at tt, 27 C. Budget is the root sum of squares of the offset budget, and leakage the static energy at fs, 125 C (Section 19.4).
+
+| Attempt          | Energy tt 27 / ff 125 / fs 125 | Delay ss -40 / sf -40 / fs 125 | Worst delay       | Sigma (mV) | Budget (mV) | Leakage (fJ) | Unmet checks |
+|------------------|--------------------------------|--------------------------------|-------------------|------------|-------------|--------------|--------------|
+| `reference_core` | 118.2 / 148.2 / 162.5          | 1.632 / 1.190 / 1.247          | 1.632 (ss, -40 C) | 6.50       | 6.41        | 27.1         | 7            |
+| `core_cm`        | 117.4 / 150.0 / 162.0          | 1.321 / 1.226 / 1.180          | 1.375 (ss, 125 C) | 8.08       | 8.35        | 27.1         | 5            |
+| `lean_clock`     | 107.5 / 131.9 / 141.2          | 1.271 / 1.065 / 1.063          | 1.271 (ss, -40 C) | 6.14       | 6.10        | 18.7         | 0            |
+| `settled_core`   | 100.2 / 123.7 / 133.2          | 1.289 / 1.081 / 1.103          | 1.289 (ss, -40 C) | 6.08       | 5.99        | 18.7         | 0            |
+| `lean_buffer`    | 97.6 / 120.3 / 129.5           | 1.356 / 1.144 / 1.119          | 1.356 (ss, -40 C) | 6.20       | 6.10        | 18.0         | 3            |
+
+On the project's benches the reference sizes do not reach the reference's own figures (102.9 fJ at tt, 27 C, 141.6 fJ at fs, 125 C and 1.38 ns at ss, -40 C). They draw 118.2 and 162.5 fJ and take 1.632 ns, with 6.50 mV of sigma over 30 seeds (6.19 mV over seeds 1 to 20, against the reference's 5.95 mV). The clock inverter and buffers, which the reference does not give, and the latch nfet at twice the reference's width are the differences that these runs know of. At 0.6 V the input pair is close to threshold at ss, -40 C, where DA takes 1.23 ns to cross half the supply against 0.38 ns at sf, -40 C, in a transient of a scratch deck that is not kept. `core_cm` takes 0.31 ns off there, but its sigma rises to 8.08 mV, and the budget puts the rise in the latch pfets, whose sensitivity grows from 0.24 to 0.38 mV per mV. `lean_clock` wins the sigma back with a stronger latch tail, wider reset devices and a lighter load on the latch nodes (the first buffer pfet at 0.42 um), and cuts the CLK pin's charge, the clock inverter's own current and the pfet leakage with the small clock inverter and the narrow, longer precharge switches. `settled_core` moves the input pair to the same gate area at L 0.5 with a smaller tail and a common mode of 0.65 V, which takes another 8 fJ off at fs, 125 C. `lean_buffer` saves 3.7 fJ more but misses the 1.3 ns delay check at every ss point, so `settled_core` is the least energy found that meets the delay and offset targets. About 50 variants were screened before these sets from a scratch script that is not kept, by energy at fs, 125 C, delay at the three delay points and a sigma from the offset budget. Among them, on `core_cm`, the latch tail and the reset devices at L 0.7 slowed the decision at ss, -40 C by 0.26 and 0.07 ns and raised the budget's sigma by 2.8 and 3.9 mV, the latch pfets at L 0.7 left a bisection step of the delay bench undecided within 6 ns at ss and sf, -40 C, so that it printed no figure, and the clock inverter at L 1.0 took 1.54 ns at sf, -40 C. Their other figures are not quoted.
+
+### 19.2 Floor at Every Point
+
+The settled core's energy (fJ) and delay at 5 mV (ns) at every corner and temperature are listed below, from the run of Section 19.1. Every run decided at every code.
+
+| Corner | Energy -40 C | Energy 27 C | Energy 125 C | Delay -40 C | Delay 27 C | Delay 125 C |
+|--------|--------------|-------------|--------------|-------------|------------|-------------|
+| tt     | 95.7         | 100.2       | 111.5        | 0.983       | 1.007      | 1.034       |
+| ss     | 92.7         | 95.9        | 104.7        | 1.289       | 1.278      | 1.280       |
+| ff     | 98.5         | 104.6       | 123.7        | 0.783       | 0.812      | 0.858       |
+| sf     | 85.3         | 92.0        | 102.5        | 1.081       | 1.078      | 1.054       |
+| fs     | 113.1        | 113.0       | 133.2        | 1.122       | 1.077      | 1.103       |
+
+The worst energy is 133.2 fJ at fs, 125 C and the worst delay 1.289 ns at ss, -40 C, both inside the reference's 141.6 fJ and 1.38 ns and inside the sizing's 150 fJ and 1.3 ns. The release path's budget at the worst corner is therefore 150 - 133.2 = 16.8 fJ on the schematic. In the kit's fs corner the nfets are slow and the pfets fast (a 1 um by 0.35 um lvt pfet carries 79 uA at fs, 125 C, 80 uA at ff and 52 uA at sf), so fs, 125 C is where the pfets leak most.
+
+### 19.3 Energy by Supply Group
+
+The settled core's energy at code 32 by supply group is listed below in fJ, from the split variant of the schematic in the run of Section 19.1. The sum of the groups matches the single-supply bench within 0.071 % at every code of the three points. The untrimmed core has no arrays or side inverters, so that group draws nothing, and VDD keeps only the bodies.
+
+| Supply group                   | tt 27 C | ff 125 C | fs 125 C |
+|--------------------------------|---------|----------|----------|
+| Precharge switches             | 32.8    | 38.0     | 37.8     |
+| Arrays and side inverters      | 0.0     | 0.0      | 0.0      |
+| Latch tail                     | 25.2    | 32.3     | 38.6     |
+| Output buffers                 | 22.0    | 30.0     | 33.2     |
+| Clock inverter                 | 6.9     | 8.3      | 8.8      |
+| Bodies                         | 0.0     | 0.0      | 0.0      |
+| Charge drawn at CLK            | 13.4    | 15.2     | 15.0     |
+| Total                          | 100.3   | 123.8    | 133.3    |
+
+The buffers' share holds the 10 fF load on the output that rises, 14.4 fJ at 1.2 V, which no size of the core removes.
+
+### 19.4 Leakage at fs, 125 C
+
+The static current of each supply group was read at the end of 20 ns of reset and at the end of 20 ns with the clock high after a 50 mV decision (`lustrum/comparator/decks/leakage.sp`, one run on the split variant), and the leakage energy is what those currents draw at 250 MHz, half of each 4 ns cycle in each phase. It is listed below for the reference sizes and the settled core, from their runs of Section 19.1.
+
+| Supply group       | Reference reset (nA) | Reference decided (nA) | Reference (fJ) | Settled reset (nA) | Settled decided (nA) | Settled (fJ) |
+|--------------------|----------------------|------------------------|----------------|--------------------|----------------------|--------------|
+| Precharge switches | 0.5                  | 1855                   | 4.45           | 0.4                | 252                  | 0.61         |
+| Latch tail         | 1206                 | 1885                   | 7.42           | 1474               | 1899                 | 8.10         |
+| Output buffers     | 2150                 | 2272                   | 10.61          | 2150               | 1893                 | 9.70         |
+| Clock inverter     | 0.04                 | 1926                   | 4.62           | 0.02               | 126                  | 0.30         |
+| Bodies             | 0.03                 | 0.01                   | 0.00           | 0.03               | 0.01                 | 0.00         |
+| Total              |                      |                        | 27.11          |                    |                      | 18.71        |
+
+Almost all of it is the off current of lvt pfets at L 0.35. In reset the buffers' leakage is that of the two second-inverter pfets of 0.84 um, which are off while the outputs are low: one such pfet alone drew 1085 nA at fs, 125 C with 1.2 V across it in an operating-point run of a deck that is not kept, so two draw 2170 nA against the 2150 nA measured. In a sweep of single devices from a scratch deck that is not kept, the off current per um of an lvt pfet at fs, 125 C fell from 1170 nA at L 0.35 to 324 nA at L 0.5 and 51 nA at L 1.0, while its on current fell to 62 % and 30 %, so only the precharge switches and the clock inverter, whose speed the delay does not need, were made longer. The latch tail, latch pfets and output pfets stay at L 0.35 because each longer variant missed the delay. The trimmed comparator's bit drivers and LOW holder, which the core does not have, are measured apart in the same deck: at the chosen sizes of Section 1 they draw 136 nA in both phases at fs, 125 C, 0.65 fJ a decision, in a run of `python -m lustrum size --checks --workers 6` at commit 9a11b95. That run gives the trimmed comparator 80.7 fJ of leakage a decision at fs, 125 C, 45.1 fJ of it in its precharge switches of five 2 um fingers a side.
+
+### 19.5 Delay against Overdrive
+
+The settled core's delay beyond the trip point is listed below in ns, the worst of codes 0, 32 and 63 and of both signs, from `delay_overdrive.sp` and `delay.sp` in the run of Section 19.1.
+
+| Point     | 1 mV  | 5 mV  | 10 mV | 50 mV |
+|-----------|-------|-------|-------|-------|
+| ss, -40 C | 1.595 | 1.289 | 1.199 | 1.026 |
+| sf, -40 C | 1.351 | 1.081 | 0.980 | 0.825 |
+| fs, 125 C | 1.233 | 1.103 | 1.053 | 0.933 |
+
+### 19.6 Offset Budget and Discharge
+
+The offset budget of the settled core, from the run of Section 19.1, is listed below, each share the sensitivity of the trip point to a 10 mV gate shift on side A times the group's Pelgrom sigma. Its root sum of squares is 5.99 mV against the measured 6.08 mV over 30 seeds (ratio 0.985), with a mean of 1.20 mV.
+
+| Group                       | Sensitivity (mV/mV) | Share (mV) |
+|-----------------------------|---------------------|------------|
+| Input pair                  | -0.996              | 4.19       |
+| Reset devices               | 0.112               | 1.60       |
+| Precharge switches          | -0.010              | 0.26       |
+| Latch nfet pair             | 0.015               | 0.19       |
+| Latch pfet pair             | 0.215               | 3.95       |
+
+The preamplifier's discharge at 0.9 V, clock edge to the slower of DA and DB at half supply with 10 mV of input, is 1.804 and 0.679 ns at ss, -40 C and 2.231 and 0.728 ns at fs, -40 C at the window's ends of 0.6 and 0.7 V, against 10 ns.
