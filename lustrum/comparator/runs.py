@@ -226,19 +226,19 @@ def only_trip(outcome, code, deck="sweep"):
     return trips[code], ""
 
 
+CODE_LINE_ANY = re.compile(r"^(?P<deck>\w+): code (?P<code>\d+) ")
+
+
 def code_lines(outcome, deck, codes):
-    """Each code's lines of a bench run, and the lines that name no code of `codes`."""
-    found, others = {code: [] for code in codes}, []
+    """The lines of a bench run that name each code of `codes`, by code."""
+    found = {code: [] for code in codes}
     for line in outcome.lines:
         match = CODE_LINE_ANY.match(line)
         if match and match.group("deck") == deck and int(match.group("code")) in found:
             found[int(match.group("code"))].append(line)
-        elif line.startswith(f"{deck}: "):
-            others.append(line)
-    return found, others
+    return found
 
 
-CODE_LINE_ANY = re.compile(r"^(?P<deck>\w+): code (?P<code>\d+) ")
 ENERGY_LINE = re.compile(r"^energy: code (?P<code>\d+) trip (?P<trip>\S+) mV energy "
                          r"(?P<energy>\S+) fJ clock (?P<clock>\S+) fJ$")
 DELAY_LINE = re.compile(r"^delay: code (?P<code>\d+) at (?P<drive>-?\d+) mV (?P<delay>\S+) ns$")
@@ -265,7 +265,7 @@ def energy_codes(outcome, codes=ENERGY_CODES):
     """
     if outcome.failed:
         return {code: Outcome(error=f"energy bench: {outcome.error}") for code in codes}
-    found, _ = code_lines(outcome, "energy", codes)
+    found = code_lines(outcome, "energy", codes)
     split = {}
     for code, lines in found.items():
         read = [ENERGY_LINE.match(line) for line in lines]
@@ -297,7 +297,7 @@ def delay_codes(outcome, codes=DELAY_CODES, drive=5):
     """
     if outcome.failed:
         return {code: Outcome(error=f"delay bench: {outcome.error}") for code in codes}
-    found, _ = code_lines(outcome, "delay", codes)
+    found = code_lines(outcome, "delay", codes)
     split = {}
     for code, lines in found.items():
         phases, problems = {}, []
