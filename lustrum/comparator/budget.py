@@ -401,8 +401,8 @@ def shares(trips, sizes, fit, shift_v=SHIFT_V):
     """Sensitivity (mV per mV) and share in mV of every group, from trip points in mV.
 
     `trips` must hold "none" (the plain netlist) and every group that the
-    sizes build (groups(sizes)), and nothing else. A missing or unknown key, or a value that is not a
-    number, raises BudgetError. A failed run, given as None or NaN, is not
+    sizes build (groups(sizes)), and nothing else. A missing or unknown key,
+    or a value that is not a number, raises BudgetError. A failed run, given as None or NaN, is not
     raised on: it makes its group's sensitivity and share NaN (every group's,
     for "none"), so the root sum of squares is NaN and the caller's check
     unmet.

@@ -177,10 +177,18 @@ def missing_runs(results):
 # ==============================================================================
 
 DECK_LINE = re.compile(r"^(trim|sweep|energy|delay): ")
-CODE_LINE = re.compile(r"^(?P<deck>trim|sweep): code (?P<code>\d+) ")
+CODE_LINE = re.compile(r"^(?P<deck>\w+): code (?P<code>\d+) ")
 TRIP_LINE = re.compile(r"^(?P<deck>trim|sweep): code (?P<code>\d+) trip (?P<trip>\S+) mV$")
 FAILED_LINE = re.compile(r"^(?P<deck>trim|sweep): code (?P<code>\d+) "
                          r"(does not decide|undecided) at ")
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return math.nan
+    return value if math.isfinite(value) else math.nan
 
 
 def read_trips(lines, deck):
@@ -205,10 +213,7 @@ def read_trips(lines, deck):
         elif code in trips:
             failed.setdefault(code, "trip point printed twice")
         else:
-            try:
-                trips[code] = float(trip.group("trip"))
-            except ValueError:
-                trips[code] = math.nan
+            trips[code] = number(trip.group("trip"))
             if not math.isfinite(trips[code]):
                 failed.setdefault(code, f"unparsed trip point: {line}")
     return {code: trip for code, trip in trips.items() if code not in failed}, failed
@@ -226,14 +231,11 @@ def only_trip(outcome, code, deck="sweep"):
     return trips[code], ""
 
 
-CODE_LINE_ANY = re.compile(r"^(?P<deck>\w+): code (?P<code>\d+) ")
-
-
 def code_lines(outcome, deck, codes):
     """The lines of a bench run that name each code of `codes`, by code."""
     found = {code: [] for code in codes}
     for line in outcome.lines:
-        match = CODE_LINE_ANY.match(line)
+        match = CODE_LINE.match(line)
         if match and match.group("deck") == deck and int(match.group("code")) in found:
             found[int(match.group("code"))].append(line)
     return found
@@ -245,14 +247,6 @@ DELAY_LINE = re.compile(r"^delay: code (?P<code>\d+) at (?P<drive>-?\d+) mV (?P<
 DELAY_MISS = re.compile(r"^delay: code (?P<code>\d+) at (?P<drive>-?\d+) mV does not decide "
                         r"its own way within 6 ns$")
 DELAY_TRIP = re.compile(r"^delay: code (?P<code>\d+) trip (?P<trip>\S+) mV$")
-
-
-def number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        return math.nan
-    return value if math.isfinite(value) else math.nan
 
 
 def energy_codes(outcome, codes=ENERGY_CODES):
@@ -302,10 +296,10 @@ def delay_codes(outcome, codes=DELAY_CODES, drive=5):
     for code, lines in found.items():
         phases, problems = {}, []
         for line in lines:
-            timed, missed = DELAY_LINE.match(line), DELAY_MISS.match(line)
-            match = timed or missed
             if DELAY_TRIP.match(line):
                 continue
+            timed, missed = DELAY_LINE.match(line), DELAY_MISS.match(line)
+            match = timed or missed
             if not match:
                 problems.append(line)
                 continue

@@ -42,7 +42,7 @@ TRIM_SIZES = {"side_n_w", "side_p_w", "side_l", "array_w", "array_l", "array_bas
 def untrimmed(sizes):
     """True for the untrimmed core; any value but 0 or 1 raises."""
     flag = sizes.get("untrimmed", 0)
-    if flag not in (0, 1) or isinstance(flag, float) and not flag.is_integer():
+    if flag not in (0, 1):
         raise KeyError(f"sizes: untrimmed is {flag!r}, not 0 or 1")
     return flag == 1
 

@@ -277,23 +277,23 @@ def worst_of(values):
 
 
 def energy_checks(results, sizes, checks, figures):
-    ratios, worst_at = {}, {}
+    ratios, worst_at, single = {}, {}, {}
     for point in runs.energy_points(sizes):
         label = "energy " + runs.name(point)
-        single = {}
-        for code in runs.ENERGY_CODES:
-            energy, why = energy_of(results.get(("energy",) + point + (code,), runs.NO_RESULT))
-            single[f"code {code}"] = (energy, why)
+        single[point] = {code: energy_of(results.get(("energy",) + point + (code,),
+                                                      runs.NO_RESULT))
+                         for code in runs.ENERGY_CODES}
+        for code, (energy, _) in single[point].items():
             figures[f"{label} code {code} energy_fj"] = energy
-        code, worst, note = worst_of(single)
+        code, worst, note = worst_of({f"code {code}": value
+                                      for code, value in single[point].items()})
         worst_at[point] = (worst, note)
         checks.append(Check(f"energy at {where(point)}", worst, ENERGY_BOUND_FJ, "max", "fJ",
                             note or f"worst at {code}"))
     for point in runs.ENERGY_POINTS:
         label = "energy " + runs.name(point)
         for code in runs.ENERGY_CODES:
-            energy = figures[f"{label} code {code} energy_fj"]
-            why = energy_of(results.get(("energy",) + point + (code,), runs.NO_RESULT))[1]
+            energy, why = single[point][code]
             outcome = results.get(("energy split",) + point + (code,), runs.NO_RESULT)
             total, split_why = energy_of(outcome)
             for group in ENERGY_GROUPS:
@@ -434,7 +434,8 @@ def checks_from(results, sizes=SIZES):
     reference core as well.
     """
     checks, figures, skipped = [], {}, {}
-    if runs.untrimmed(sizes):
+    core = runs.untrimmed(sizes)
+    if core:
         sigma = offset_samples(results, figures)[0]
         skipped = {name: "the untrimmed core has no trim" for name in TRIM_CHECKS}
     else:
@@ -442,7 +443,7 @@ def checks_from(results, sizes=SIZES):
         sigma = curve_checks(results, trips, checks, figures)
     energy = energy_checks(results, sizes, checks, figures)
     delay = delay_checks(results, sizes, checks, figures)
-    if runs.untrimmed(sizes):
+    if core:
         reference_checks(energy, delay, checks)
     overdrive_figures(results, figures)
     leakage_figures(results, figures)
