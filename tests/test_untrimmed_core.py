@@ -7,24 +7,15 @@ import math
 import pytest
 
 import sizing_runs
-from lustrum.comparator import attempts, budget, runs, schematic, sizing
+from lustrum.comparator import attempts, budget, runs, sizing
 from lustrum.comparator.runs import Outcome
 
 CORE = attempts.ATTEMPTS["reference_core"]
 
 
-def top_level(text):
-    lines = text.splitlines()
-    start = lines.index(".SUBCKT comparator")
-    body = lines[start:lines.index(".ENDS", start)]
-    devices, current = {}, None
-    for line in body[2:]:
-        if line.startswith("x"):
-            current = line
-            devices[current] = []
-        elif line.startswith("+") and current:
-            devices[current].append(line[1:].split())
-    return {name: parts[0] for name, parts in devices.items()}
+def devices(sizes):
+    """Every device of the netlist by path, on flat nets."""
+    return budget.flatten(runs.netlist(sizes))
 
 
 # ==============================================================================
@@ -32,13 +23,14 @@ def top_level(text):
 # ==============================================================================
 
 def test_the_core_precharges_on_clk_and_has_no_trim():
-    pins = top_level(runs.netlist(CORE))
-    assert pins["xmprea0"] == ["da", "CLK", "VDD", "VDD"]
-    assert pins["xmpreb0"] == ["db", "CLK", "VDD", "VDD"]
-    assert not [name for name in pins if name.startswith(("xside", "xarray", "xbitinv", "xmlow",
+    core = devices(CORE)
+    assert core["xmprea0"].pins == ("da", "clk", "vdd", "vdd")
+    assert core["xmpreb0"].pins == ("db", "clk", "vdd", "vdd")
+    assert not [path for path in core if path.startswith(("xside", "xarray", "xbitinv", "xmlow",
                                                           "xtriminv"))]
-    trimmed = top_level(runs.netlist(sizing.SIZES))
-    assert trimmed["xmprea0"][1] == "pa" and "xarraya" in trimmed
+    trimmed = devices(sizing.SIZES)
+    assert trimmed["xmprea0"].pins[1] == "pa"
+    assert any(path.startswith("xarraya/") for path in trimmed)
 
 
 def test_the_core_refuses_trim_sizes_and_a_bad_flag():
@@ -52,11 +44,11 @@ def test_the_core_refuses_trim_sizes_and_a_bad_flag():
 
 
 def test_optional_lengths_reach_their_devices():
-    pins = runs.netlist(dict(CORE, reset_l=0.5, precharge_l=0.6, buffer_l=0.7, clock_l=0.8))
-    for name, length in (("xmreseta0", 0.5), ("xmprea0", 0.6)):
-        block = pins[pins.index(f"\n{name}\n"):]
-        assert f"l='{length:g}'" in block.split("\n\n")[0], name
-    assert "l='0.7'" in pins and "l='0.8'" in pins
+    found = devices(dict(CORE, reset_l=0.5, precharge_l=0.6, buffer_l=0.7, clock_l=0.8))
+    for path, length in (("xmreseta0", 0.5), ("xmprea0", 0.6), ("xbufa1/xmp0", 0.7),
+                         ("xbufb2/xmn0", 0.7), ("xclock/xmp0", 0.8)):
+        assert f"l={length:g}" in found[path].params, path
+    assert "l=0.35" in found["xmtail0"].params
 
 
 # ==============================================================================
