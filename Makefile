@@ -30,7 +30,8 @@ build: setup
 	$(PY) -m lustrum build
 
 # pytest in two processes, the bench tests in one, to use both cores of CI
-BENCH_TESTS := tests/test_benches.py tests/test_trim_bench.py tests/test_discharge_deck.py
+BENCH_TESTS := tests/test_benches.py tests/test_trim_bench.py tests/test_discharge_deck.py \
+               tests/test_settling_deck.py
 OTHER_TESTS  = $(filter-out $(BENCH_TESTS),$(wildcard tests/test_*.py))
 
 check: build

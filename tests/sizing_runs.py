@@ -63,6 +63,12 @@ def delay(high=0.8, low=0.8):
 # Whole result sets
 # ==============================================================================
 
+def settling(error=0.01, settled=0.2):
+    """A settling run whose trip point after the step is error mV from the settled one."""
+    return Outcome(figures=(("stepped_mv", settled + error), ("settled_mv", settled),
+                            ("step_error_mv", error)))
+
+
 def results(sizes=None, curve=None, seeds=None, budget_groups=("pair", "latch_n")):
     """Outcomes of every run, all within their bounds.
 
@@ -77,6 +83,9 @@ def results(sizes=None, curve=None, seeds=None, budget_groups=("pair", "latch_n"
             found[("trim",) + point] = trim()
         for first, last in runs.chunks():
             found[("sweep", first, last)] = Outcome(lines=sweep_lines(curve, first, last))
+        for point in runs.SETTLING_POINTS:
+            for first, final in runs.SETTLING_STEPS:
+                found[("settling",) + point + (first, final)] = settling()
     for seed, trip in zip(runs.SEEDS, seeds):
         found[("offset", seed)] = Outcome(lines=(f"sweep: code 32 trip {trip} mV",))
     for group, trip in zip(("none",) + tuple(budget_groups), (0.0, -10.0, 2.0)):

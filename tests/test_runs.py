@@ -200,7 +200,7 @@ def test_stage_one_holds_every_run(quick, tmp_path):
     kinds = [key[0] for key in jobs]
     assert {kind: kinds.count(kind) for kind in set(kinds)} == {
         "sweep": 8, "trim": 15, "budget": 3, "offset": 30, "discharge": 8, "energy bench": 3,
-        "delay bench": 3, "overdrive bench": 3, "leakage": 1}
+        "delay bench": 3, "overdrive bench": 3, "leakage": 1, "settling": 4}
     benches = {key: job for key, job in jobs.items() if key[0].endswith("bench")}
     assert {(key[0], job.deck.name, job.corner, job.temp) for key, job in benches.items()} == (
         {("energy bench", "energy.sp") + point for point in runs.ENERGY_POINTS}
@@ -210,6 +210,12 @@ def test_stage_one_holds_every_run(quick, tmp_path):
                for job in benches.values())
     assert jobs[("leakage", "fs", 125)].cells == ("* split\n",)
     assert all(isinstance(job, Job) for job in jobs.values())
+    settling = {key[1:]: dict(jobs[key].params) for key in jobs if key[0] == "settling"}
+    assert set(settling) == {point + step for point in runs.SETTLING_POINTS
+                             for step in runs.SETTLING_STEPS}
+    assert all(jobs[("settling",) + key].deck == runs.SETTLING_DECK for key in settling)
+    assert all((params["code_from"], params["code_to"]) == key[2:]
+               for key, params in settling.items())
 
     sweeps = [dict(jobs[key].params) for key in jobs if key[0] == "sweep"]
     assert [(item["code_first"], item["code_last"]) for item in sweeps] == runs.chunks()

@@ -123,7 +123,7 @@ def test_size_and_check_takes_sizes_and_paths(made_up, tmp_path):
                                                                    tmp_path / "runs", 2)
     assert skipped == {}
     assert made_up == [(sizes, tmp_path / "runs", 2)]
-    assert unmet == 0 and len(checks) == 14
+    assert unmet == 0 and len(checks) == 16
     written = json.loads(report.read_text())
     assert written["sizes"]["common_mode_v"] == 0.7
     assert written["problems"] == {}

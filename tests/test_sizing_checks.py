@@ -12,7 +12,8 @@ import lustrum.comparator
 import sizing_runs
 from lustrum.comparator import runs, sizing
 from lustrum.comparator.runs import Outcome
-from sizing_runs import curve_from, delay, energy, energy_split, results, sweep_lines, trim
+from sizing_runs import (curve_from, delay, energy, energy_split, results, settling,
+                         sweep_lines, trim)
 
 SIGMA = math.sqrt(30 / 29)
 
@@ -41,7 +42,7 @@ def with_curve(curve, **options):
 def test_made_up_runs_meet_every_check():
     checks, figures = checked(results(sizing.SIZES))
     assert [name for name, check in checks.items() if not check.met] == []
-    assert len(checks) == 14
+    assert len(checks) == 16
 
 
 # ==============================================================================
@@ -554,6 +555,46 @@ def test_a_missing_discharge_run_is_unmet():
     del found[("discharge", "ss", -40, LOW, 63)]
     check = checked(found)[0]["preamplifier discharge at 0.9 V, ss, -40 C"]
     assert math.isnan(check.value) and not check.met
+
+
+# ==============================================================================
+# Settling after a code step
+# ==============================================================================
+
+@pytest.mark.parametrize("error, met", [(0.1, True), (0.1001, False), (-0.1001, False)])
+def test_settling_just_past_its_bound(error, met):
+    found = results(sizing.SIZES)
+    found[("settling", "ss", -40, 32, 31)] = settling(error=error)
+    check = checked(found)[0]["trim settling at ss, -40 C"]
+    assert check.value == pytest.approx(abs(error)) and check.met is met
+    assert check.note == "worst at code 32 to 31, 2 ns after the step"
+
+
+@pytest.mark.parametrize("worse, better", [((31, 32), (32, 31)), ((32, 31), (31, 32))])
+def test_worst_settling_step_in_either_order(worse, better):
+    found = results(sizing.SIZES)
+    found[("settling", "tt", 27) + worse] = settling(error=-0.3)
+    found[("settling", "tt", 27) + better] = settling(error=0.2)
+    check = checked(found)[0]["trim settling at tt, 27 C"]
+    assert check.value == pytest.approx(0.3) and not check.met
+    assert check.note == f"worst at code {worse[0]} to {worse[1]}, 2 ns after the step"
+
+
+@pytest.mark.parametrize("outcome, why", [
+    (None, "no result for this run"),
+    (Outcome(figures=(("stepped_mv", 0.3), ("settled_mv", 0.2))), "no step_error_mv"),
+    (Outcome(figures=(("step_error_mv", 0.01), ("step_error_mv", 0.02))), "no step_error_mv"),
+    (Outcome(error="ngspice: no figures", raised=True), "ngspice: no figures"),
+])
+def test_a_missing_or_garbled_settling_run_is_unmet(outcome, why):
+    found = results(sizing.SIZES)
+    if outcome is None:
+        del found[("settling", "tt", 27, 31, 32)]
+    else:
+        found[("settling", "tt", 27, 31, 32)] = outcome
+    check = checked(found)[0]["trim settling at tt, 27 C"]
+    assert math.isnan(check.value) and not check.met
+    assert why in check.note
 
 
 # ==============================================================================

@@ -138,6 +138,76 @@ SETTLED_CORE = dict(LEAN_CLOCK, **{
 # the settled core with a narrower pair and second buffer pfet
 LEAN_BUFFER = dict(SETTLED_CORE, pair_w=1.3, buffer_p_w=0.63)
 
+# ------------------------------------------------------------------------------
+# Release paths on the settled core
+# ------------------------------------------------------------------------------
+# Each adds a trimmed release path to the settled core, at a common mode of
+# 0.75 V, which raised the least reach at ss, -40 C from 6.9 to 28.3 mV in a
+# screening run of the built path (Comparator Sizing report, Section 20).
+
+# the built release path: each side inverter's pfet reaches the supply
+# through its array, with minimum units, a base group of 4, and 2 um
+# precharge switches on the release
+SETTLED_RELEASE = dict(SETTLED_CORE, **{
+    "untrimmed":          0,
+    "common_mode_v":      0.75,
+    "precharge_w":        2.0,
+    "precharge_l":        0.35,
+    "precharge_fingers":  2,
+    "side_n_w":           0.42,
+    "side_p_w":           1.0,
+    "array_w":            0.42,
+    "array_l":            0.35,
+    "array_base":         4,
+    "low_w":              0.42,
+    "static_l":           1.0,
+})
+
+# the built path with three precharge fingers, for reach
+WIDE_RELEASE = dict(SETTLED_RELEASE, precharge_fingers=3)
+
+# the built path with a base group of 8, against the large steps near
+# codes 0 and 63
+FLAT_RELEASE = dict(WIDE_RELEASE, array_base=8)
+
+# the built path with a stronger tail, latch tail and first buffer nfet and
+# narrower reset devices, for delay
+FAST_RELEASE = dict(SETTLED_RELEASE, **{
+    "tail_w":             3.0,
+    "latch_tail_w":       2.4,
+    "reset_w":            0.55,
+    "first_n_w":          0.84,
+})
+
+# the array between the side inverter's pfet drain and the precharge gate,
+# so that no charge stored on the supply side is dumped into the gate
+GATE_RELEASE = dict(SETTLED_RELEASE, release="gate", precharge_fingers=1, array_base=8)
+
+# the gate-side array with a 1 um precharge switch and a 2 um side pfet
+GATE_SMALL = dict(GATE_RELEASE, precharge_w=1.0, side_p_w=2.0)
+
+# the gate-side array with a base group of 16 and two precharge fingers
+GATE_FLAT = dict(GATE_RELEASE, precharge_fingers=2, array_base=16)
+
+# the built path with its tail driven from the inverted clock through a
+# timing inverter, so that it turns on nearer the earliest release
+TIMED_RELEASE = dict(WIDE_RELEASE, **{
+    "tail_timing":        1,
+    "timing_n_w":         0.42,
+    "timing_p_w":         1.0,
+})
+
+# the timed tail on two precharge fingers with a stronger timing inverter
+TIMED_FAST = dict(SETTLED_RELEASE, **{
+    "tail_timing":        1,
+    "timing_n_w":         0.42,
+    "timing_p_w":         2.0,
+})
+
+# the timed tail with a weak, longer timing inverter, so that it turns on
+# later still
+TIMED_LATE = dict(TIMED_RELEASE, timing_p_w=0.42, timing_l=0.5)
+
 # the attempt whose sizes are the chosen SIZES of sizing.py
 CHOSEN = "flat_trim"
 
@@ -153,6 +223,16 @@ ATTEMPTS = {
     "lean_clock":     LEAN_CLOCK,
     "settled_core":   SETTLED_CORE,
     "lean_buffer":    LEAN_BUFFER,
+    "settled_release": SETTLED_RELEASE,
+    "wide_release":    WIDE_RELEASE,
+    "flat_release":    FLAT_RELEASE,
+    "fast_release":    FAST_RELEASE,
+    "gate_release":    GATE_RELEASE,
+    "gate_small":      GATE_SMALL,
+    "gate_flat":       GATE_FLAT,
+    "timed_release":   TIMED_RELEASE,
+    "timed_fast":      TIMED_FAST,
+    "timed_late":      TIMED_LATE,
 }
 
 # the untrimmed core whose energy and delay are the floor of the release path

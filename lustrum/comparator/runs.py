@@ -19,6 +19,7 @@ TRIM_DECK = BENCHES / "trim.sp"
 ENERGY_DECK = BENCHES / "energy.sp"
 DELAY_DECK = BENCHES / "delay.sp"
 OVERDRIVE_DECK = BENCHES / "delay_overdrive.sp"
+SETTLING_DECK = DECKS / "settling.sp"
 
 # ==============================================================================
 # Points, codes and the common mode
@@ -51,6 +52,9 @@ OVERDRIVES_MV = (1, 10, 50)
 LEAKAGE_POINT = ("fs", 125)
 DISCHARGE_POINTS = (("ss", -40), ("fs", -40))
 DISCHARGE_CODES = (0, 63)
+# the trim's settling after a code step across the MSB carry, both ways
+SETTLING_POINTS = (("tt", 27), ("ss", -40))
+SETTLING_STEPS = ((31, 32), (32, 31))
 
 
 def common_mode(vdd, level=COMMON_MODE_V):
@@ -176,7 +180,7 @@ def missing_runs(results):
 # Log readers
 # ==============================================================================
 
-DECK_LINE = re.compile(r"^(trim|sweep|energy|delay): ")
+DECK_LINE = re.compile(r"^(trim|sweep|energy|delay|settling): ")
 CODE_LINE = re.compile(r"^(?P<deck>\w+): code (?P<code>\d+) ")
 TRIP_LINE = re.compile(r"^(?P<deck>trim|sweep): code (?P<code>\d+) trip (?P<trip>\S+) mV$")
 FAILED_LINE = re.compile(r"^(?P<deck>trim|sweep): code (?P<code>\d+) "
@@ -382,8 +386,14 @@ def stage_one(sizes, folder):
         jobs[key] = Job(OVERDRIVE_DECK, folder / folder_name(key), plain, *point,
                         params=parameters(sizes, SUPPLY_V))
 
-    # sweep chunks and trim points
+    # sweep chunks, trim points and the settling after a code step
     if not core:
+        for point in SETTLING_POINTS:
+            for first, final in SETTLING_STEPS:
+                key = ("settling",) + point + (first, final)
+                jobs[key] = Job(SETTLING_DECK, folder / folder_name(key), plain, *point,
+                                params=parameters(sizes, SUPPLY_V, code_from=first,
+                                                  code_to=final))
         for first, last in chunks():
             key = ("sweep", first, last)
             jobs[key] = Job(sweep, folder / folder_name(key), plain, corner, temp,

@@ -29,14 +29,47 @@ REQUIRED_SIZES = {
     "buffer_fingers",
 }
 OPTIONAL_SIZES = {"tail_l", "side_l", "static_l", "latch_p_l", "latch_tail_l", "first_n_w",
-                  "first_p_w", "common_mode_v", "reset_l", "precharge_l", "buffer_l", "clock_l"}
+                  "first_p_w", "common_mode_v", "reset_l", "precharge_l", "buffer_l", "clock_l",
+                  "release", "tail_timing", "timing_n_w", "timing_p_w", "timing_l", "low_l",
+                  "bit_l"}
+
+# Where each side's trim array sits (size release). With "supply", the
+# built release path, the array lies between the supply and the side
+# inverter's pfet source. With "gate", the pfet's source is on the supply
+# and the array lies between its drain and the precharge gate, so that no
+# charge stored on the supply side of the array is dumped into the gate at
+# the release.
+RELEASES = ("supply", "gate")
+
+# With tail_timing = 1 the preamplifier tail is driven from the inverted
+# clock through a timing inverter (timing_n_w, timing_p_w, timing_l), so that
+# it turns on one inverter delay after the clock edge, nearer the earliest
+# release, rather than at the edge.
+TIMING_SIZES = {"timing_n_w", "timing_p_w", "timing_l"}
 
 # The untrimmed core (size untrimmed = 1) is the plain double-tail comparator:
 # its precharge gates are on CLK, and it has no side inverters, arrays, bit
 # drivers or LOW holder, so it takes none of these sizes. Its TRIM pins stay,
 # unconnected, so that every bench runs it unchanged.
 TRIM_SIZES = {"side_n_w", "side_p_w", "side_l", "array_w", "array_l", "array_base", "low_w",
-              "static_l"}
+              "static_l", "release", "tail_timing", "timing_n_w", "timing_p_w", "timing_l", "low_l",
+              "bit_l"}
+
+
+def release(sizes):
+    """Where the trim arrays sit, one of RELEASES; any other value raises."""
+    found = sizes.get("release", "supply")
+    if found not in RELEASES:
+        raise KeyError(f"sizes: release is {found!r}, not one of {', '.join(RELEASES)}")
+    return found
+
+
+def tail_timing(sizes):
+    """True when the tail is driven through the timing inverter; any value but 0 or 1 raises."""
+    flag = sizes.get("tail_timing", 0)
+    if flag not in (0, 1):
+        raise KeyError(f"sizes: tail_timing is {flag!r}, not 0 or 1")
+    return flag == 1
 
 
 def untrimmed(sizes):
@@ -55,6 +88,12 @@ def check_sizes(sizes):
     else:
         required = REQUIRED_SIZES
         allowed = REQUIRED_SIZES | OPTIONAL_SIZES | {"untrimmed"}
+    if not untrimmed(sizes):
+        release(sizes)
+        if tail_timing(sizes):
+            required = required | {"timing_n_w", "timing_p_w"}
+        else:
+            allowed = allowed - TIMING_SIZES
     missing = sorted(required - set(sizes))
     unknown = sorted(set(sizes) - allowed)
     if missing or unknown:
@@ -70,6 +109,16 @@ def inverter(name, n_w, p_w, l, fingers=1):
     for finger in range(fingers):
         setattr(cell, f"mn{finger}", unit("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS))
         setattr(cell, f"mp{finger}", unit("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD))
+    return cell
+
+
+def gate_side_inverter(name, n_w, p_w, l):
+    """Inverter whose pfet drain MID is brought out, for a trim array between it and Y."""
+    cell = h.Module(name=name)
+    for port in ("A", "Y", "MID", "TOP", "VSS", "VDD"):
+        setattr(cell, port, h.Inout())
+    cell.mn = unit("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
+    cell.mp = unit("pfet", p_w, l)(d=cell.MID, g=cell.A, s=cell.TOP, b=cell.VDD)
     return cell
 
 
@@ -122,7 +171,7 @@ def module(sizes, name="comparator", split=False):
     vpre, vrel, vlat, vbuf, vclk = ([getattr(top, port) for port in SUPPLY_GROUPS] if split
                                     else [vdd] * len(SUPPLY_GROUPS))
     for net in ("tail", "da", "db", "clkb", "pa", "pb", "ta", "tb", "xa", "xb", "xt", "ya", "yb",
-                "low"):
+                "low", "clkt"):
         setattr(top, net, h.Signal())
     top.bita = h.Signal(width=TRIM_BITS)
     top.bitb = h.Signal(width=TRIM_BITS)
@@ -132,9 +181,10 @@ def module(sizes, name="comparator", split=False):
     pair = diffpair.module(diffpair.Params("nfet", w=sizes["pair_w"], l=sizes["pair_l"],
                                            units=sizes["pair_units"]), name=f"{name}_pair")
     top.pair = pair(DA=top.da, DB=top.db, GA=top.INP, GB=top.INN, S=top.tail, B=vss)
+    timed = not core and tail_timing(sizes)
     repeat(top, "mtail", sizes["tail_fingers"],
            unit("nfet", sizes["tail_w"], sizes.get("tail_l", l)),
-           d=top.tail, g=top.CLK, s=vss, b=vss)
+           d=top.tail, g=top.clkt if timed else top.CLK, s=vss, b=vss)
     precharge = unit("pfet", sizes["precharge_w"], sizes.get("precharge_l", l))
     repeat(top, "mprea", sizes["precharge_fingers"], precharge,
            d=top.da, g=top.CLK if core else top.pa, s=vpre, b=vdd)
@@ -145,6 +195,10 @@ def module(sizes, name="comparator", split=False):
     clock = inverter(f"{name}_clock_inverter", sizes["clock_n_w"], sizes["clock_p_w"],
                      sizes.get("clock_l", l), sizes["clock_fingers"])
     top.clock = clock(A=top.CLK, Y=top.clkb, VDD=vclk, VSS=vss)
+    if timed:
+        timing = inverter(f"{name}_timing_inverter", sizes["timing_n_w"], sizes["timing_p_w"],
+                          sizes.get("timing_l", l))
+        top.timing = timing(A=top.clkb, Y=top.clkt, VDD=vrel, VSS=vss)
     if not core:
         trimmed_release(top, sizes, name, vrel)
     latch_and_buffers(top, sizes, name, vlat, vbuf)
@@ -155,15 +209,23 @@ def trimmed_release(top, sizes, name, vrel):
     """Side inverters, trim arrays, bit drivers and the LOW holder."""
     l = sizes["l"]
     vdd, vss = top.VDD, top.VSS
-    side = side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"],
-                         sizes.get("side_l", l))
-    top.sidea = side(A=top.clkb, Y=top.pa, TOP=top.ta, VSS=vss, VDD=vdd)
-    top.sideb = side(A=top.clkb, Y=top.pb, TOP=top.tb, VSS=vss, VDD=vdd)
     array = switcharray.module(switcharray.Params("pfet", w=sizes["array_w"], l=sizes["array_l"],
                                                   bits=TRIM_BITS, base_units=sizes["array_base"]),
                                name=f"{name}_trim_array")
-    top.arraya = array(COM=top.ta, TOP=vrel, BIT=top.bita, ON=top.low, B=vdd)
-    top.arrayb = array(COM=top.tb, TOP=vrel, BIT=top.bitb, ON=top.low, B=vdd)
+    if release(sizes) == "supply":
+        side = side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"],
+                             sizes.get("side_l", l))
+        top.sidea = side(A=top.clkb, Y=top.pa, TOP=top.ta, VSS=vss, VDD=vdd)
+        top.sideb = side(A=top.clkb, Y=top.pb, TOP=top.tb, VSS=vss, VDD=vdd)
+        top.arraya = array(COM=top.ta, TOP=vrel, BIT=top.bita, ON=top.low, B=vdd)
+        top.arrayb = array(COM=top.tb, TOP=vrel, BIT=top.bitb, ON=top.low, B=vdd)
+    else:
+        side = gate_side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"],
+                                  sizes.get("side_l", l))
+        top.sidea = side(A=top.clkb, Y=top.pa, MID=top.ta, TOP=vrel, VSS=vss, VDD=vdd)
+        top.sideb = side(A=top.clkb, Y=top.pb, MID=top.tb, TOP=vrel, VSS=vss, VDD=vdd)
+        top.arraya = array(COM=top.pa, TOP=top.ta, BIT=top.bita, ON=top.low, B=vdd)
+        top.arrayb = array(COM=top.pb, TOP=top.tb, BIT=top.bitb, ON=top.low, B=vdd)
 
     # Side A's array takes the inverted TRIM bits and side B's the bits
     # themselves, through one more inverter of the same size, so code c turns
@@ -174,7 +236,7 @@ def trimmed_release(top, sizes, name, vrel):
     # their own to ground, the 32-unit group was kicked harder than the five
     # below it, and code 31 released side A earlier than code 32.
     static_l = sizes.get("static_l", l)
-    bit = bit_driver(f"{name}_bit_driver", 0.42, 0.42, static_l)
+    bit = bit_driver(f"{name}_bit_driver", 0.42, 0.42, sizes.get("bit_l", static_l))
     complement = inverter(f"{name}_trim_inverter", 0.42, 0.42, static_l)
     for index in range(TRIM_BITS):
         setattr(top, f"bitinva{index}", bit(A=top.TRIM[index], Y=top.bita[index], LOW=top.low,
@@ -183,7 +245,8 @@ def trimmed_release(top, sizes, name, vrel):
                                                    VDD=vdd, VSS=vss))
         setattr(top, f"bitinvb{index}", bit(A=top.trimn[index], Y=top.bitb[index], LOW=top.low,
                                             VDD=vdd, VSS=vss))
-    top.mlow = unit("nfet", sizes["low_w"], l)(d=top.low, g=vdd, s=vss, b=vss)
+    top.mlow = unit("nfet", sizes["low_w"], sizes.get("low_l", l))(d=top.low, g=vdd, s=vss,
+                                                                   b=vss)
 
 
 def latch_and_buffers(top, sizes, name, vlat, vbuf):

@@ -42,6 +42,7 @@ ENERGY_BOUND_FJ    = 150.0
 SPLIT_BOUND_PCT    = 1.0
 DELAY_BOUND_NS     = 1.3
 DISCHARGE_BOUND_NS = 10.0
+SETTLING_BOUND_MV  = 0.1
 AREA_BOUND_UM2     = 2000.0
 OFFSET_SIGMAS      = 3.5
 DECISIONS          = 2
@@ -401,6 +402,26 @@ def discharge_checks(results, sizes, checks, figures):
                             DISCHARGE_BOUND_NS, "max", "ns", note or f"worst at {label}"))
 
 
+def settling_checks(results, checks, figures):
+    """The trip point after a code step against its settled value, worst of both steps.
+
+    A failed run or a missing figure is a miss named in the note.
+    """
+    for point in runs.SETTLING_POINTS:
+        values = {}
+        for first, final in runs.SETTLING_STEPS:
+            outcome = results.get(("settling",) + point + (first, final), runs.NO_RESULT)
+            label = f"settling {runs.name(point)} code {first} to {final}"
+            for name in ("stepped_mv", "settled_mv", "step_error_mv"):
+                figures[f"{label} {name}"] = runs.figure(outcome, name)
+            error = figures[f"{label} step_error_mv"]
+            why = outcome.error or ("" if finite(error) else "no step_error_mv")
+            values[f"code {first} to {final}"] = (abs(error), why)
+        label, worst, note = worst_of(values)
+        checks.append(Check(f"trim settling at {where(point)}", worst, SETTLING_BOUND_MV, "max",
+                            "mV", note or f"worst at {label}, 2 ns after the step"))
+
+
 def budget_figures(results, sigma, figures):
     outcome = results.get(("budget shares",), runs.NO_RESULT)
     for name, value in outcome.figures:
@@ -423,7 +444,8 @@ def area_checks(results, checks, figures):
 
 # checks that only a trimmed comparator can meet
 TRIM_CHECKS = ("least reach", "offset range above zero", "offset range below zero",
-               "largest step over the needed codes")
+               "largest step over the needed codes") + tuple(
+                   f"trim settling at {where(point)}" for point in runs.SETTLING_POINTS)
 
 
 def checks_from(results, sizes=SIZES):
@@ -441,6 +463,7 @@ def checks_from(results, sizes=SIZES):
     else:
         trips = trim_checks(results, checks, figures)
         sigma = curve_checks(results, trips, checks, figures)
+        settling_checks(results, checks, figures)
     energy = energy_checks(results, sizes, checks, figures)
     delay = delay_checks(results, sizes, checks, figures)
     if core:

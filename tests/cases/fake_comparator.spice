@@ -9,7 +9,8 @@
 * hand. Every code from 32 up trips carry mV higher, which plants a fault at
 * the MSB carry, and every code trips offset mV higher, as a systematic offset
 * would. With stuck = 1 neither output ever rises, and with both = 1 both rise
-* at every decision.
+* at every decision. The code is read through an RC of time constant tcode
+* (1 ps unless set), so after a code step it settles as 1 - exp(-t / tcode).
 *
 * Each output is charged from an ideal step through a behavioural resistor
 * into cint and the testbench's 10 fF and is reset through 1 kOhm, so its
@@ -45,9 +46,10 @@
 .param cpin   = 0
 .param cglitchp = 0
 .param cglitchn = 0
+.param tcode  = 1p
 
 .subckt comparator VDD VSS CLK INP INN OUTP OUTN TRIM_5 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0
-BCODE code 0 V = (v(TRIM_0) > 0.6) + 2 * (v(TRIM_1) > 0.6) + 4 * (v(TRIM_2) > 0.6)
+BCODE rawcode 0 V = (v(TRIM_0) > 0.6) + 2 * (v(TRIM_1) > 0.6) + 4 * (v(TRIM_2) > 0.6)
 + + 8 * (v(TRIM_3) > 0.6) + 16 * (v(TRIM_4) > 0.6) + 32 * (v(TRIM_5) > 0.6)
 BTRIP trip 0 V = 1e-3 * ((32 - v(code)) * (v(code) < 31.5 ? early : late)
 + + (v(code) > 31.5 ? carry : 0) + offset)
@@ -55,7 +57,8 @@ BP drivep 0 V = (1 - stuck) * v(VDD) * (v(gate) > 0.5)
 + * ((v(INP) - v(INN) > v(trip)) + both > 0.5)
 BN driven 0 V = (1 - stuck) * v(VDD) * (v(gate) > 0.5)
 + * ((v(INP) - v(INN) <= v(trip)) + both > 0.5)
-RCODE code 0 1meg
+RTCODE rawcode code 1k
+CTCODE code 0 {tcode / 1k}
 BCOPY copy 0 V = v(CLK)
 RLAG copy lag 50k
 CLAG lag 0 1f
