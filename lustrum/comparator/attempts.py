@@ -179,6 +179,11 @@ FAST_RELEASE = dict(SETTLED_RELEASE, **{
     "first_n_w":          0.84,
 })
 
+# the built path with three precharge fingers and trim drivers that settle
+# within a reset phase: bit drivers and trim inverters at L 0.35 and a 4 um
+# LOW holder, for the calibration walk
+SETTLED_TRIM = dict(WIDE_RELEASE, static_l=0.35, low_w=4.0)
+
 # the array between the side inverter's pfet drain and the precharge gate,
 # so that no charge stored on the supply side is dumped into the gate
 GATE_RELEASE = dict(SETTLED_RELEASE, release="gate", precharge_fingers=1, array_base=8)
@@ -227,6 +232,7 @@ ATTEMPTS = {
     "wide_release":    WIDE_RELEASE,
     "flat_release":    FLAT_RELEASE,
     "fast_release":    FAST_RELEASE,
+    "settled_trim":    SETTLED_TRIM,
     "gate_release":    GATE_RELEASE,
     "gate_small":      GATE_SMALL,
     "gate_flat":       GATE_FLAT,
