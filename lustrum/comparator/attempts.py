@@ -184,6 +184,10 @@ FAST_RELEASE = dict(SETTLED_RELEASE, **{
 # LOW holder, for the calibration walk
 SETTLED_TRIM = dict(WIDE_RELEASE, static_l=0.35, low_w=4.0)
 
+# settled_trim with two precharge fingers of 2.5 um, between the reach of
+# two and three 2 um fingers, for the delay
+MIDDLE_TRIM = dict(SETTLED_TRIM, precharge_w=2.5, precharge_fingers=2)
+
 # the array between the side inverter's pfet drain and the precharge gate,
 # so that no charge stored on the supply side is dumped into the gate
 GATE_RELEASE = dict(SETTLED_RELEASE, release="gate", precharge_fingers=1, array_base=8)
@@ -233,6 +237,7 @@ ATTEMPTS = {
     "flat_release":    FLAT_RELEASE,
     "fast_release":    FAST_RELEASE,
     "settled_trim":    SETTLED_TRIM,
+    "middle_trim":     MIDDLE_TRIM,
     "gate_release":    GATE_RELEASE,
     "gate_small":      GATE_SMALL,
     "gate_flat":       GATE_FLAT,
