@@ -138,6 +138,10 @@ SETTLED_CORE = dict(LEAN_CLOCK, **{
 # the settled core with a narrower pair and second buffer pfet
 LEAN_BUFFER = dict(SETTLED_CORE, pair_w=1.3, buffer_p_w=0.63)
 
+# the settled core at the benches' common mode of 0.75 V, the floor of the
+# release paths below
+BENCH_CORE = dict(SETTLED_CORE, common_mode_v=0.75)
+
 # ------------------------------------------------------------------------------
 # Release paths on the settled core
 # ------------------------------------------------------------------------------
@@ -232,6 +236,7 @@ ATTEMPTS = {
     "lean_clock":     LEAN_CLOCK,
     "settled_core":   SETTLED_CORE,
     "lean_buffer":    LEAN_BUFFER,
+    "bench_core":     BENCH_CORE,
     "settled_release": SETTLED_RELEASE,
     "wide_release":    WIDE_RELEASE,
     "flat_release":    FLAT_RELEASE,
