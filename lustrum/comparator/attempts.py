@@ -192,6 +192,13 @@ SETTLED_TRIM = dict(WIDE_RELEASE, static_l=0.35, low_w=4.0)
 # two and three 2 um fingers, for the delay
 MIDDLE_TRIM = dict(SETTLED_TRIM, precharge_w=2.5, precharge_fingers=2)
 
+# settled_trim with a base group of 12 and five 2 um precharge fingers, for
+# a flatter curve near codes 0 and 63
+BASE_TRIM = dict(SETTLED_TRIM, array_base=12, precharge_fingers=5)
+
+# base_trim with 2.2 um fingers, for the reach at fs, -40 C
+BROAD_TRIM = dict(BASE_TRIM, precharge_w=2.2)
+
 # the array between the side inverter's pfet drain and the precharge gate,
 # so that no charge stored on the supply side is dumped into the gate
 GATE_RELEASE = dict(SETTLED_RELEASE, release="gate", precharge_fingers=1, array_base=8)
@@ -243,6 +250,8 @@ ATTEMPTS = {
     "fast_release":    FAST_RELEASE,
     "settled_trim":    SETTLED_TRIM,
     "middle_trim":     MIDDLE_TRIM,
+    "base_trim":       BASE_TRIM,
+    "broad_trim":      BROAD_TRIM,
     "gate_release":    GATE_RELEASE,
     "gate_small":      GATE_SMALL,
     "gate_flat":       GATE_FLAT,
