@@ -6,7 +6,7 @@ The comparator is the double-tail latched comparator of the architecture (Sectio
 
 Both sides are trimmed, in opposite directions. Side A's array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B and every TRIM bit drives two equal gates. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises, and zero skew lies between codes 31 and 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, held low by one NMOS. The bit drivers and the trim inverters are static and 1 um long, because 0.35 um drivers leaked about 4.5 uA at fs, 125 C, or 21.7 fJ a decision.
 
-The chosen sizes are listed below. They are the attempt `flat_trim` of Section 9. Every device is an lvt device, widths are per finger, and every finger and trim unit is an instance of its own.
+The chosen sizes are listed below. They are the attempt `flat_trim` of Section 9, and they stay chosen after the release paths on the settled core of Section 20, none of which keeps the residual row met. Every device is an lvt device, widths are per finger, and every finger and trim unit is an instance of its own.
 
 | Group            | Device                                       | W (um)      | L (um) | Fingers                  |
 |------------------|----------------------------------------------|-------------|--------|--------------------------|
@@ -53,18 +53,20 @@ The checks of the sizing run on the chosen sizes are listed below. Every run is 
 | Offset range below zero (3.5 sigma)          | 23.28 mV        | max 21.12 mV | unmet | as above                                           |
 | Largest step over the needed codes           | 1.514 mV        | max 1.33 mV  | unmet | code 3 to 4, bracketing steps included             |
 | Energy at tt, 27 C                           | 346.6 fJ        | max 150 fJ   | unmet | worst at codes 0 and 63                            |
-| Energy at ff, 125 C                          | 478.0 fJ        | max 150 fJ   | unmet | worst at code 63                                   |
-| Energy at fs, 125 C                          | no value        | max 150 fJ   | unmet | 0 of 2 decisions within the phase at every code    |
+| Energy at ff, 125 C                          | 477.9 fJ        | max 150 fJ   | unmet | worst at code 63                                   |
+| Energy at fs, 125 C                          | no value        | max 150 fJ   | unmet | decisions do not alternate at any code             |
 | Energy split against single supply           | no value        | max 1 %      | unmet | 0.0012 % at tt and ff, no value at fs, 125 C       |
-| Delay at ss, -40 C                           | 1.741 ns        | max 1.3 ns   | unmet | code 0, OUTP                                       |
+| Delay at ss, -40 C                           | 1.741 ns        | max 1.3 ns   | unmet | code 63, OUTN                                      |
 | Delay at sf, -40 C                           | 1.582 ns        | max 1.3 ns   | unmet | code 0, OUTN                                       |
-| Delay at fs, 125 C                           | no value        | max 1.3 ns   | unmet | no decision within the evaluate phase              |
+| Delay at fs, 125 C                           | 2.125 ns        | max 1.3 ns   | unmet | code 63, OUTN                                      |
 | Preamplifier discharge at 0.9 V, ss, -40 C   | 1.832 ns        | max 10 ns    | met   | common mode 0.70 V, code 63                        |
 | Preamplifier discharge at 0.9 V, fs, -40 C   | 1.877 ns        | max 10 ns    | met   | common mode 0.70 V, code 63                        |
 | Area estimate                                | 3733 um2        | max 2000 um2 | unmet | the two trim arrays are 2139 um2 of it             |
+| Trim settling at tt, 27 C                    | 3.551 mV        | max 0.1 mV   | unmet | code 32 to 31, 2 ns after the step                 |
+| Trim settling at ss, -40 C                   | 1.558 mV        | max 0.1 mV   | unmet | code 32 to 31, 2 ns after the step                 |
 | Offset bench sigma over the predicted sigma  | 1.000           | 0.8 to 1.25  | met   | 30 seeds, same trip points seed by seed            |
 
-Ten checks are unmet. Energy, delay and area were missed by every attempt of Section 9, and Section 10 gives the reasons. The offset range and the largest needed step were met at commit b0149ea with a sigma of 5.76 mV, from mismatch runs that did not take the kit's ngspice settings. Run with those settings, as signoff runs every deck, the same 30 seeds draw other samples, whose sigma is 6.65 mV, and both checks are missed (Section 4).
+Twelve checks are unmet. Energy, delay and area were missed by every attempt of Section 9, and Section 10 gives the reasons. The delay at fs, 125 C, the energy at ff, 125 C and the settling rows come from `python -m lustrum size --checks --workers 2` at commit 57389f1 (1072 s on 2 cores), which printed the same values for the other checks of its run (every row but the last, which `--offset-bench` makes). In the earlier run the delay at fs, 125 C made no decision within the evaluate phase, the energy there printed no decision within the phase, and the worst delay at ss, -40 C was at code 0 and OUTP, 1.741 ns as now. The settling check is the trim's settling after a code step across the MSB carry (Section 20.5), and its failing case is the walk's overshoot of Section 13.2. The offset range and the largest needed step were met at commit b0149ea with a sigma of 5.76 mV, from mismatch runs that did not take the kit's ngspice settings. Run with those settings, as signoff runs every deck, the same 30 seeds draw other samples, whose sigma is 6.65 mV, and both checks are missed (Section 4).
 
 ## 4. Offset
 
@@ -174,7 +176,7 @@ Before these attempts, exploratory runs from a scratch script that is not kept t
 
 **Offset range and needed step.** With the kit's settings the offset range of `flat_trim` is 23.28 mV against a usable reach of 21.12 mV, and the largest step it needs is 1.51 mV, from code 3 to 4. The usable reach ends where the steps near codes 0 and 63 pass 1.33 mV, and the steps there are large because few units are on at one side, so the reach at those codes is spent on steps that calibration cannot use. Every lever tried moves the usable reach and the sigma together: the base group of 16 flattened the ends and cost reach per code (`offset_core` to `flat_trim`), and the wider side pfets cut the sigma by a quarter and the reach by a half (`wide_side`, `wider_side`). The nearest attempt, `wide_side`, misses by 0.8 mV and loses the least reach. The side pfet's share can only come down without that loss if the charge stored between the array and the side pfet is kept small against the precharge gate while the pfet grows, for example with a longer rather than a wider device. That was not tried, and the checks stay unmet at their best values.
 
-**Energy.** No attempt came within 150 fJ at any of the three points, and the sizes that meet the offset checks draw more than the others. At tt, 27 C the precharge switches and the latch tail draw 113 and 102 fJ, against 40 and 30 fJ of budget. The precharge share is mostly the current that flows through the held switches and the input pair from the tail's turn-on to each side's release, and the latch share is the current of the latch tail through the reset devices until DA and DB fall. Both grow with the release delay, and the trim needs that delay. The reach comes from a large precharge gate that keeps the release from being set by the charge stored behind the side inverter, and the same gate is charged every cycle. The untrimmed core of the architecture (Section 5.4) already draws 127.5 fJ at fs, 125 C, which leaves about 22 fJ for the release path, while the release group alone drew 29 to 85 fJ in every attempt. The 150 fJ bound is therefore out of reach in this topology at any size that meets the offset checks. The tail timing of the architecture (Section 5.4) would remove part of the held-switch current, but not the latch tail's share, and it is not built.
+**Energy.** No attempt came within 150 fJ at any of the three points, and the sizes that meet the offset checks draw more than the others. At tt, 27 C the precharge switches and the latch tail draw 113 and 102 fJ, against 40 and 30 fJ of budget. The precharge share is mostly the current that flows through the held switches and the input pair from the tail's turn-on to each side's release, and the latch share is the current of the latch tail through the reset devices until DA and DB fall. Both grow with the release delay, and the trim needs that delay. The reach comes from a large precharge gate that keeps the release from being set by the charge stored behind the side inverter, and the same gate is charged every cycle. The untrimmed core of the architecture (Section 5.4) already draws 127.5 fJ at fs, 125 C, which leaves about 22 fJ for the release path, while the release group alone drew 29 to 85 fJ in every attempt. The 150 fJ bound is therefore out of reach in this topology at any size that meets the offset checks. The tail timing of the architecture (Section 5.4) was built and run on the settled core, where it took 6.7 fJ off the charge at CLK and added 14.5 fJ in its timing inverter (Section 20.2). Section 20.8 gives the lower bounds of each release structure tried there.
 
 **Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.23 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C, where the kit's nfets are slow and its pfets fast (a 1 um by 0.35 um lvt pfet carries 79 uA there against 80 uA at ff, 125 C and 52 uA at sf, 125 C), the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
 
@@ -201,6 +203,7 @@ The chosen sizes are `flat_trim`, so `python -m lustrum size --checks` (run by `
 | Overdrive | ss -40 C, sf -40 C, fs 125 C                            | 1.2 V  | 0, 32, 63, 1, 10 and 50 mV beyond the trip point              |
 | Leakage   | fs 125 C, split supply                                  | 1.2 V  | 32, 20 ns of reset, then 20 ns high after a 50 mV decision    |
 | Discharge | ss -40 C, fs -40 C, both ends of the common-mode window | 0.9 V  | 0 and 63, 10 mV, one evaluate phase at 50 MHz                 |
+| Settling  | tt 27 C, ss -40 C                                       | 1.2 V  | 31 to 32 and 32 to 31, trip point by bisection to 0.005 mV    |
 
 From commit 9a11b95 the trim, energy, delay and overdrive runs are the benches' own decks (`trim.sp`, `energy.sp`, `delay.sp` and `delay_overdrive.sp`), one run a point for all its codes, and the sizing reads each code's figure from the bench's own lines. The energy split takes each code's trip point from the energy bench's run at the same point, and its input changes sign in the middle of each reset phase, as the bench's does. The decks of the sizing alone are the code sweep and the offset seeds (`sweep.sp`), the budget's shifted gates, the energy split, the static current by group (`leakage.sp`) and the discharge. An untrimmed core gets no trim or sweep runs, and its energy and delay runs cover all 15 points (Section 19).
 
@@ -263,7 +266,7 @@ The worst residual is 1.703 mV at sample 8, frozen at code 29. The longest walk 
 
 The walks overshoot. On the nominal schematic the counter walks down from 32 to 28, turns, walks up to 35 and freezes at 34, 1.39 mV from zero, although codes 31 and 32 trip at +0.17 and -0.17 mV (Section 5). The decision that follows a code step is moved in the walk's own direction, most at the MSB carry between codes 31 and 32, where all six bits change. A transient of the schematic with the code stepped from 32 to 31 at the start of a reset phase, run once from a deck that is not kept, showed the cause: the MSB bit driver of side A (0.42 / 1.0 um pfet) took about 16 ns to pull its 32 unit gates to 1.0 V, side B's took about 10 ns to pull its gates low through the trim inverter, and the shared node LOW rose to 0.21 V and settled with a time constant of about 5 ns, against a reset phase of 2 ns. With 2 um by 0.35 um bit drivers and a 4 um LOW holder the gates still took about 2 ns, and lvt drivers of that size leak far more than the 1 um drivers chosen against leakage at fs, 125 C (Section 1).
 
-The residual row is met with the overshoot, but it is not met by the margin that the trim's step would give. Sample 8 trips at +0.42 mV at code 31 and at -0.02 mV at code 32 by the offset bench's bisection, and its walk passes both and freezes at 29 (1.735 mV by bisection, 1.703 mV by the calibrate bench). Sample 4 freezes at 34 (1.342 against 1.328 mV) although codes 31 and 32 trip at +0.17 and -0.14 mV. Sample 6 freezes next to zero: codes 32 and 33 trip at +0.416 and -0.170 mV by bisection, and the bench prints 0.422 mV at code 32 and a residual of 0.172 mV at code 33. Samples 6 and 8 are tests on the schematic, sample 8 a listed miss. Over 300 samples the two worst residuals come from the same overshoot (Section 13.3). Trim drivers that settle within the reset phase, for example binary-weighted drivers of a low-leakage device, are left to a later sizing attempt.
+The residual row is met with the overshoot, but it is not met by the margin that the trim's step would give. Sample 8 trips at +0.42 mV at code 31 and at -0.02 mV at code 32 by the offset bench's bisection, and its walk passes both and freezes at 29 (1.735 mV by bisection, 1.703 mV by the calibrate bench). Sample 4 freezes at 34 (1.342 against 1.328 mV) although codes 31 and 32 trip at +0.17 and -0.14 mV. Sample 6 freezes next to zero: codes 32 and 33 trip at +0.416 and -0.170 mV by bisection, and the bench prints 0.422 mV at code 32 and a residual of 0.172 mV at code 33. Samples 6 and 8 are tests on the schematic, sample 8 a listed miss. Over 300 samples the two worst residuals come from the same overshoot (Section 13.3). The sizing's settling check (Section 20.5) measures the overshoot's cause on these sizes. On the settled core's minimum units, bit drivers and trim inverters at L 0.35 with a 4 um LOW holder settle within 0.05 mV, at 43 fJ a decision more at fs, 125 C, but no such attempt keeps the residual row met (Section 20.6).
 
 ### 13.3 Residual Offset over 300 Samples
 
@@ -520,3 +523,154 @@ The offset budget of the settled core, from the run of Section 19.1, is listed b
 | Latch pfet pair             | 0.215               | 3.95       |
 
 The preamplifier's discharge at 0.9 V, clock edge to the slower of DA and DB at half supply with 10 mV of input, is 1.804 and 0.679 ns at ss, -40 C and 2.231 and 0.728 ns at fs, -40 C at the window's ends of 0.6 and 0.7 V, against 10 ns.
+
+## 20. Release Paths on the Settled Core
+
+The release path's budget at the worst corner is 150 fJ less the settled core's figure there (the architecture, Section 5.2). This section records fourteen attempts of three release structures on the settled core, each a PMOS-type variable delay on the preamplifier clock driven by the 6-bit code, the core's own floor at the benches' common mode, and the settling of the trim after a code step. Every attempt was run whole by `python -m lustrum size --checks --attempt NAME --workers 2` (`--workers 3` for `base_trim` and `broad_trim`), two to five at a time on 8 cores, at the commits named below, and took 671 to 1466 s of wall time each, the later ones beside other runs. A point that made no decision is a miss in every table, never a point left out.
+
+### 20.1 Floor at the Benches' Common Mode
+
+Every bench runs its input at min(0.75 V, VDD - 0.1 V) (Section 1), while the settled core of Section 19 was sized at 0.65 V, where the trim's reach is small: in a screening run of the built path from a scratch script that is not kept, two 1 um precharge fingers a side reached 1.7 mV at ss, -40 C at 0.65 V. The attempts below therefore run at 0.75 V, and `bench_core`, the settled core at 0.75 V, is their floor (commit 4146459). It draws 101.8 fJ at tt, 27 C, 127.8 fJ at ff, 125 C and 134.4 fJ at fs, 125 C, its worst point, and decides in 1.250, 1.223 and 1.035 ns at ss and sf, -40 C and fs, 125 C. The release path's budget at the worst corner is therefore 150 - 134.4 = 15.6 fJ. Its untrimmed sigma over 30 seeds is 9.16 mV against 6.08 mV at 0.65 V (budget 9.71 mV), because the latch pfet pair's sensitivity rises from 0.215 to 0.464 mV per mV, so that its share grows from 3.95 to 8.53 mV.
+
+### 20.2 Attempts
+
+The three structures are these. In the built path (`release = "supply"`), each side inverter's pfet reaches the supply through its array, as in Section 1. In the gate-side path (`release = "gate"`), the side pfet's source is on the supply and the array lies between its drain and the precharge gate, so that no charge stored on the supply side of the array is dumped into the gate. In the timed tail (`tail_timing = 1`), the built path's preamplifier tail is driven from the inverted clock through a timing inverter, so that it turns on one inverter delay after the clock edge, nearer the earliest release. Each attempt is given below as its changes from the settled core. Every attempt has the settled core's devices unless named, a common mode of 0.75 V, side inverters of 0.42 / 1.0 um, array units of 0.42 by 0.35 um, a 0.42 um LOW holder and static drivers 1 um long.
+
+| Attempt           | Structure | Changes                                                                                                               | Commit  |
+|-------------------|-----------|-----------------------------------------------------------------------------------------------------------------------|---------|
+| `settled_release` | built     | precharge 2 x 2 um a side at L 0.35 on the release, base group 4                                                      | 65e41ac |
+| `wide_release`    | built     | as `settled_release`, precharge 3 fingers                                                                             | 65e41ac |
+| `flat_release`    | built     | as `wide_release`, base group 8                                                                                       | 65e41ac |
+| `fast_release`    | built     | as `settled_release`, tail 3.0 um, latch tail 2.4 um, reset devices 0.55 um, first buffer nfet 0.84 um                | 65e41ac |
+| `settled_trim`    | built     | as `wide_release`, bit drivers and trim inverters at L 0.35, LOW holder 4 um                                          | 7a8912e |
+| `middle_trim`     | built     | as `settled_trim`, precharge 2 x 2.5 um                                                                               | 65f22bf |
+| `base_trim`       | built     | as `settled_trim`, precharge 5 fingers, base group 12                                                                 | 57389f1 |
+| `broad_trim`      | built     | as `base_trim`, precharge fingers 2.2 um                                                                              | 57389f1 |
+| `gate_release`    | gate side | precharge 1 x 2 um, base group 8                                                                                      | 65e41ac |
+| `gate_small`      | gate side | as `gate_release`, precharge 1 um, side pfet 2 um                                                                     | 65e41ac |
+| `gate_flat`       | gate side | as `gate_release`, precharge 2 fingers, base group 16                                                                 | 65e41ac |
+| `timed_release`   | timed     | as `wide_release`, timing inverter 0.42 / 1.0 um                                                                      | 65e41ac |
+| `timed_fast`      | timed     | as `settled_release`, timing inverter 0.42 / 2.0 um                                                                   | 7a8912e |
+| `timed_late`      | timed     | as `timed_release`, timing inverter 0.42 / 0.42 um at L 0.5                                                           | 7a8912e |
+
+Their figures are listed below. Energy is the worst of codes 0, 31, 32 and 63 in fJ, delay the worst code and sign at 5 mV beyond the trip point in ns, reach the least over the 15 trim points in mV, usable reach and the largest needed step at tt, 27 C, the offset range 3.5 sigma plus the systematic offset, sigma over seeds 1 to 30 at tt, 27 C with the offset budget's root sum of squares, settling the worst trip-point error 2 ns after the MSB carry in mV (Section 20.5), area the estimate in um2, and leakage the static energy at fs, 125 C in fJ.
+
+| Attempt           | Energy tt 27 / ff 125 / fs 125 | Delay ss -40 / sf -40 / fs 125 | Least reach      | Usable reach | Offset range | Needed step | Sigma | Budget | Settling tt 27 / ss -40 | Area | Leakage |
+|-------------------|--------------------------------|--------------------------------|------------------|--------------|--------------|-------------|-------|--------|-------------------------|------|---------|
+| `settled_release` | 179.6 / 239.4 / 250.0          | 1.525 / 1.346 / 1.476          | 14.5 (fs, 125 C) | 12.3         | 36.2         | 3.76        | 10.33 | 10.60  | 6.49 / 5.51             | 1888 | 42.6    |
+| `wide_release`    | 211.5 / 283.0 / 291.3          | 1.618 / 1.420 / 1.659          | 22.4 (fs, 125 C) | 13.6         | 26.0         | 3.81        | 7.43  | 10.49  | 9.27 / 7.56             | 1898 | 51.6    |
+| `flat_release`    | 207.3 / 279.1 / 289.0          | 1.605 / 1.421 / 1.644          | 13.6 (fs, -40 C) | 14.0         | 36.7         | 2.39        | 10.50 | 10.49  | 7.32 / 5.96             | 1945 | 51.6    |
+| `fast_release`    | 198.7 / 265.3 / none           | 1.516 / 1.334 / none           | none             | 13.0         | 46.4         | 3.61        | 13.24 | 13.73  | 7.06 / 6.70             | 1922 | 43.9    |
+| `settled_trim`    | 211.7 / 312.2 / 334.4          | 1.617 / 1.421 / 1.660          | 22.7 (fs, 125 C) | 13.7         | 26.0         | 3.81        | 7.44  | 10.49  | 0.04 / 0.03             | 1744 | 76.7    |
+| `middle_trim`     | 195.4 / 289.7 / 313.1          | 1.569 / 1.382 / 1.563          | 18.7 (fs, 125 C) | 12.6         | 35.2         | 5.13        | 10.05 | 10.53  | 0.04 / 0.02             | 1739 | 71.3    |
+| `base_trim`       | 261.9 / 385.5 / none           | 1.771 / 1.572 / 1.996          | 14.8 (fs, -40 C) | 16.2         | 37.3         | 2.05        | 10.66 | 10.85  | 0.04 / 0.02             | 1860 | 94.3    |
+| `broad_trim`      | 275.1 / 403.4 / none           | 1.816 / 1.612 / 2.086          | 16.0 (fs, -40 C) | 16.2         | 37.8         | 2.25        | 10.79 | 11.09  | 0.03 / 0.02             | 1862 | 97.7    |
+| `gate_release`    | none / none / none             | 1.805 / 1.511 / 1.796          | none             | 6.7 / 2.1    | 27.0         | 4.20        | 7.71  | 9.83   | 9.67 / 3.23             | 1925 | 33.4    |
+| `gate_small`      | none / none / none             | 1.494 / 1.076 / 1.442          | none             | 8.3 / 1.1    | 22.7         | 2.05        | 6.47  | 7.84   | 2.03 / 1.68             | 1925 | 33.2    |
+| `gate_flat`       | none / none / none             | 2.024 / 1.768 / 2.371          | none             | 7.4 / 7.3    | 27.4         | 1.17        | 7.84  | 10.15  | 8.00 / 2.50             | 2031 | 42.7    |
+| `timed_release`   | 192.5 / 276.4 / 293.6          | 1.710 / 1.503 / 1.763          | 18.0 (ss, -40 C) | 12.3         | 26.6         | 4.79        | 7.61  | 10.08  | 8.16 / 4.78             | 1905 | 54.4    |
+| `timed_fast`      | 171.7 / 252.3 / 268.7          | 1.658 / 1.464 / 1.643          | 10.9 (ss, -40 C) | 10.2         | 30.8         | 3.86        | 8.79  | 10.58  | 6.15 / 0.06             | 1896 | 47.2    |
+| `timed_late`      | 190.2 / 261.0 / 279.9          | 2.040 / 1.823 / 1.872          | none             | 7.6          | 20.3         | 0.78        | 5.81  | 7.35   | 1.15 / 0.47             | 1907 | 51.9    |
+
+Where two usable reaches are given they are above and below zero. Every attempt misses the energy at all three points and the delay at ss, -40 C and fs, 125 C. `gate_small` is the only one to meet the delay at sf, -40 C. No attempt meets the offset range: the usable reach is 6.7 to 16.2 mV against an offset range of 20.3 to 46.4 mV.
+
+What each attempt changed and showed:
+
+- `settled_release` put the built path on the settled core with minimum array units and a base group of 4. It reaches 17.3 mV at ss, -40 C and 14.5 mV at fs, 125 C, 3.6 to 4.3 mV per um of precharge switch a side, for 116 fJ over the floor at fs, 125 C.
+- `wide_release` added a third 2 um finger: the least reach rose to 22.4 mV, and the energy by 41 fJ and the delay at fs, 125 C by 0.18 ns.
+- `flat_release` doubled the base group against the steps near codes 0 and 63. The largest needed step fell from 3.81 to 2.39 mV, but the least reach fell to 13.6 mV, and the usable reach rose only from 13.6 to 14.0 mV.
+- `fast_release` strengthened the tail and latch tail for delay. It took only 9 ps off at ss, -40 C, and at fs, 27 C and 125 C the trim bench and the delay and energy benches met steps that did not decide, so those points give no figure, and its sigma rose to 13.2 mV.
+- `settled_trim` gave `wide_release` trim drivers that settle within a reset phase (Section 20.5). The settling error fell from 9.27 to 0.04 mV, at a cost of 43 fJ at fs, 125 C: the group of bodies, bit drivers and LOW holder drew 44.1 fJ there against 1.2 fJ with 1 um drivers, of which the leakage deck gives 25.1 fJ; the rest was not traced.
+- `middle_trim` took the switches of `settled_trim` to 2 x 2.5 um, between the reach of `settled_release` and `wide_release`. It keeps 18.7 mV of least reach and decides within 1.569 ns at every delay point.
+- `base_trim` and `broad_trim` flattened the curve with a base group of 12 and won reach back with five precharge fingers of 2 and 2.2 um, for the residual row (Section 20.6). Their largest needed step fell to 2.05 and 2.25 mV and their usable reach rose to 16.2 mV, but their least reach is 14.8 and 16.0 mV at fs, -40 C, their decisions at fs, 125 C take 2.0 and 2.1 ns, and the energy bench's decisions there do not alternate.
+- `gate_release`, `gate_small` and `gate_flat` moved the array to the gate side. Their trim reads backwards across the MSB carry: at tt, 27 C code 31 trips at -2.12 mV and code 32 at +2.08 mV in `gate_release` (-1.10 and +0.95 mV in `gate_small`, -0.56 and +0.61 mV in `gate_flat`), so the trim bench prints no reach at any point, and at ff and fs, 125 C the whole curve of `gate_flat` reads backwards (code 0 at -30.4 mV). The energy bench's decisions do not alternate at the trip point that its own search finds, so it gives no energy either. The cause was not traced.
+- `timed_release` timed the tail of `wide_release`. The charge drawn at CLK fell from 10.6 to 3.9 fJ, but the timing inverter's own 14.5 fJ more in the release group and a later decision left the energy 2.3 fJ above `wide_release`, the reach at ss, -40 C fell from 28.3 to 18.0 mV, and the delay rose by 0.1 ns.
+- `timed_fast` timed the tail of `settled_release` with a stronger inverter. It drew 18.7 fJ more than `settled_release` at fs, 125 C and 24.9 fJ less than `timed_release`, and its least reach fell to 10.9 mV at ss, -40 C.
+- `timed_late` turned the tail on later still. At tt, 27 C its trim reads backwards (code 0 at -7.59 mV, code 63 at +7.60 mV), so that at 10 of the 15 points the trim bench prints no reach, as the study's weak early tail did.
+
+### 20.3 Energy by Supply Group at fs, 125 C
+
+The energy at fs, 125 C, code 63, by supply group, from the split variant in the runs above, is listed below in fJ beside the floor. "Other" is the rest of VDD: bodies, bit drivers and the LOW holder. The gate-side attempts give no figure (Section 20.2), and neither do `base_trim` and `broad_trim`, whose decisions at fs, 125 C take about 2 ns, so that the energy bench's do not alternate at any of the four codes.
+
+| Attempt           | Precharge | Release | Latch tail | Buffers | Clock inverter | CLK  | Other | Total |
+|-------------------|-----------|---------|------------|---------|----------------|------|-------|-------|
+| `bench_core`      | 42.9      | 0.0     | 34.0       | 33.7    | 8.8            | 15.0 | 0.0   | 134.4 |
+| `settled_release` | 88.9      | 42.1    | 54.8       | 33.2    | 19.3           | 10.6 | 1.1   | 250.0 |
+| `wide_release`    | 104.4     | 56.3    | 66.6       | 33.2    | 19.2           | 10.6 | 1.2   | 291.3 |
+| `flat_release`    | 103.1     | 56.3    | 65.6       | 33.2    | 19.2           | 10.6 | 1.1   | 289.0 |
+| `fast_release`    | 101.7     | 42.5    | 57.3       | 34.3    | 22.1           | 14.1 | 1.2   | 273.2 |
+| `settled_trim`    | 104.4     | 56.3    | 66.6       | 33.2    | 19.2           | 10.6 | 44.1  | 334.4 |
+| `middle_trim`     | 96.4      | 49.2    | 60.5       | 33.2    | 19.3           | 10.6 | 44.1  | 313.1 |
+| `base_trim`       | none      | none    | none       | none    | none           | none | none  | none  |
+| `broad_trim`      | none      | none    | none       | none    | none           | none | none  | none  |
+| `timed_release`   | 92.4      | 70.8    | 68.1       | 33.2    | 24.2           | 3.9  | 1.1   | 293.6 |
+| `timed_fast`      | 84.0      | 62.5    | 56.5       | 33.2    | 27.6           | 3.9  | 1.2   | 268.7 |
+| `timed_late`      | 77.4      | 66.4    | 75.0       | 33.2    | 23.0           | 3.9  | 1.1   | 279.9 |
+
+Over the floor, the built path's cost is spread over four groups: the precharge group (46 to 62 fJ more, the recharge of DA and DB and the current through the held switches), the release group (42 to 56 fJ, the precharge gates and side inverters), the latch tail (21 to 33 fJ more, current through the reset devices until DA and DB fall, which the release delays) and the clock inverter (10.4 fJ more, the side inverters' inputs), while the charge at CLK falls by 4.4 fJ, because the precharge gates leave it. `fast_release`'s code 63 decides at fs, 125 C, and its energy check has no value there because code 31 did not decide.
+
+### 20.4 Ranking
+
+The structures are ranked below by the least worst-corner energy (fs, 125 C) among their attempts. A ranking among the attempts that meet the offset and reach checks would be empty, because no attempt meets the offset range, so the table ranks by the attempts that meet the least reach of 18 mV and names the checks each misses.
+
+| Rank | Structure | Attempt meeting the least reach, least energy | Energy at fs, 125 C | Delay, worst | Checks missed                                                   |
+|------|-----------|-----------------------------------------------|---------------------|--------------|-----------------------------------------------------------------|
+| 1    | built     | `wide_release`                                | 291.3 fJ            | 1.659 ns     | offset range, needed step, settling, energy, delay              |
+| 2    | timed     | none (`timed_release` reaches 17.996 mV)      | 293.6 fJ            | 1.763 ns     | least reach, offset range, needed step, settling, energy, delay |
+| 3    | gate side | none, no reach at any point                   | none                | 2.371 ns     | every trim check, energy, delay                                 |
+
+Among the built path's attempts that also settle within the reset phase, `middle_trim` (313.1 fJ, 1.569 ns) and `settled_trim` (334.4 fJ, 1.660 ns) meet the least reach. Section 20.6 gives the rows of the specification on their schematics.
+
+### 20.5 Settling after a Code Step
+
+The sizing check of the trim's settling (`lustrum/comparator/decks/settling.sp`) runs the comparator at 250 MHz with the code stepped at the start of a reset phase, between codes 31 and 32 in both directions, where all six bits change. It finds by bisection, over 13 halvings of a 40 mV window (to 0.005 mV), the trip point of the decision whose evaluate phase begins 2 ns after the step, and the same decision's trip point with the final code held from the start. The check is the worst difference over both steps, at tt, 27 C and ss, -40 C, against 0.1 mV. The deck's tests run it on a behavioural comparator whose trip point follows the code through an RC of 1 ns, read 2.05 ns into its settling: the hand errors are +1.0 x e^(-2.05) = +0.129 mV from 31 to 32 with 1 mV of step above the carry and -0.5 x e^(-2.05) = -0.064 mV from 32 to 31 with 0.5 mV below it, and the deck must print them within 5 %, a comparator without memory must print no error, and one stuck at a code must print no figure.
+
+On `flat_trim`, the chosen sizes of Sections 1 to 18, the errors are +0.918 mV (31 to 32) and -3.551 mV (32 to 31) at tt, 27 C, so the check is unmet there, and the walk's overshoot of Section 13.2 is its failing case. With minimum array units and 1 um drivers the errors grow to 2.7 to 9.7 mV (Section 20.2), because each unit moves the trip point further. Screening runs of the deck on `wide_release` from a scratch script that is not kept gave, at tt, 27 C, -9.27 mV with 1 um bit drivers, -2.96 mV with 0.5 um, -1.05 mV with 0.35 um, -0.205 mV with 0.35 um and a 2 um LOW holder, -0.151 mV with a 4 um holder, and -0.073 mV with the trim inverters of side B at 0.35 um as well. `settled_trim` and `middle_trim` take the last of these with the 4 um holder and meet the check at both points.
+
+| Attempt        | tt 27, 31 to 32 | tt 27, 32 to 31 | ss -40, 31 to 32 | ss -40, 32 to 31 |
+|----------------|-----------------|-----------------|------------------|------------------|
+| `wide_release` | +4.234          | -9.265          | +1.729           | -7.556           |
+| `settled_trim` | +0.039          | -0.044          | +0.024           | -0.029           |
+| `middle_trim`  | +0.039          | -0.044          | +0.020           | -0.024           |
+
+### 20.6 Rows of the Specification on the Attempts' Schematics
+
+The sizing's checks are the schematic's share of each row. To see which attempt could replace `flat_trim`, the rows were run on attempts' schematics in clones of the project whose chosen attempt was set to the attempt, by a scratch script that is not kept: `signoff run signoff/comparator.toml -j 4` for `middle_trim` (clone of commit 4146459, 648 s), `signoff sim signoff/comparator.toml calibrate lowvdd trim delay energy kickback -j 2` for `wide_release` (commit 7a8912e), and `signoff sim signoff/comparator.toml calibrate trim energy delay -j 2` (calibrate and trim only for the first four) for seven size sets screened for the residual row (commit 4146459). Their figures are listed below beside `flat_trim`'s from Sections 13 to 16; "no value" counts the points whose run made no decision within the evaluate phase.
+
+| Size set                                      | Residual (max 2 mV)        | Trim range (min 15 mV) | Delay (max 1.6 ns)             | Energy (max 200 fJ)                |
+|-----------------------------------------------|----------------------------|------------------------|--------------------------------|------------------------------------|
+| `flat_trim` (chosen)                          | 1.703 (sample 8)           | 19.8 (fs, -40 C)       | 2.12, 9 of 15 over             | 478 at ff, 125 C, 2 no value       |
+| `wide_release`                                | 2.258 (sample 27)          | 22.4 (fs, 125 C)       | 1.849 (ss, 125 C), 4 over      | 291.3 at fs, 125 C, 10 over        |
+| `middle_trim`                                 | 4.695 (sample 22)          | 18.7 (fs, 125 C)       | 1.765 (ss, 125 C), 2 over      | 313.1 at fs, 125 C, 7 over         |
+| `settled_trim`, base 8, 4 fingers             | 10.039 (sample 36)         | 18.4 (fs, 125 C)       | not run                        | not run                            |
+| `middle_trim`, base 8, 3 fingers, latch pfet 1.26 um | 4.227 (sample 36)   | no value at tt, 125 C  | not run                        | not run                            |
+| `base_trim`                                   | 0.922 (sample 15)          | 14.8 (fs, -40 C)       | not run                        | not run                            |
+| `settled_trim`, base 8, latch pfet 1.26 um, side pfet 2 um | 6.148 (sample 1) | 12.3 (fs, -40 C)   | not run                        | not run                            |
+| `broad_trim`                                  | 1.734 (sample 30)          | 16.0 (fs, -40 C)       | 2.171 (ss, 125 C), 11 over     | 403.4 at ff, 125 C, 3 no value     |
+| `settled_trim`, base 12, 6 fingers            | 2.352 (sample 4)           | 16.9 (fs, 125 C)       | 2.245 (ss, 125 C), 11 over     | 3 no value                         |
+| `settled_trim`, base 10, 5 fingers            | 4.742 (sample 4)           | 17.9 (fs, 125 C)       | 2.110 (ss, 125 C), 8 over      | 386.7 at ff, 125 C, 2 no value     |
+
+On the settled core at 0.75 V the untrimmed sigma over the residual row's 40 samples is 7.8 to 12.4 mV, against 6.23 mV for `flat_trim`, so the row's worst samples lie 22 to 28 mV from zero (sample 22 of `middle_trim` at -27.46 mV froze at code 0, where the step is 5.1 mV). The residual row then needs steps of at most about 2 mV out to that offset, which takes a base group of 12 and ten or more um of precharge switch a side, and those sizes are as slow and as costly as `flat_trim`: `broad_trim` meets the residual and trim rows but passes 1.6 ns at 11 of 15 points and makes no decision within the evaluate phase at 3. `middle_trim` had the best delay and energy of the runs that meet the trim range, and it misses the residual row, which `flat_trim` meets.
+
+### 20.7 Chosen Sizes
+
+`flat_trim` stays the comparator's schematic. The best structure is the built path, which `flat_trim` already is. `wide_release` and `middle_trim`, the least energy among the attempts that meet the least reach, miss the residual row, which `flat_trim` meets and which signoff would fail once missed again. `broad_trim` keeps the residual and trim rows and settles within the reset phase, and it draws less where it decides (275.1 against 346.6 fJ at tt, 27 C and 403.4 against 478.0 fJ at ff, 125 C) in an estimate of 1862 against 3733 um2, but it is slower than 1.6 ns at 11 of the 15 points against 9, makes no decision within the evaluate phase at 3 points of the energy row against 2, and was not run at 0.9 V, so it does not replace `flat_trim` either. The architecture does not change, so no fresh review was asked for. The energy, delay and offset range therefore stay open at `flat_trim`'s figures, and the attempts' best figures stand beside them in `signoff/pending`. The way on is the core's own sigma at the benches' common mode, whose latch pfet share is 8.5 mV (Section 20.1), before the release path: at a sigma near 6 mV the worst of the residual row's 40 samples would lie within about 15 mV of zero, where `middle_trim`'s steps are at most 2 mV (from code 5, at 15.6 mV).
+
+### 20.8 Why the Energy Row is out of Reach
+
+The floor is 134.4 fJ at fs, 125 C, which leaves 15.6 fJ for the release path. For each structure, a lower bound on what its path adds there follows from charge that no size removes.
+
+- Built path and timed tail. The array's channels and its supply-side terminals stay at VDD in both phases, so the array adds almost nothing, and the path's charge is that of the precharge gates it must swing. Its reach is bought with switch width: 3.6 to 3.7 mV per um of switch a side at fs, 125 C and 4.3 to 4.7 mV per um at ss, -40 C in `settled_release`, `wide_release` and `middle_trim`, at delays that already pass 1.5 ns. 18 mV at every point needs at least 4.8 um a side, and the specification's 15 mV at least 4.0 um. By hand, with the kit's oxide of 4.23 nm (8.16 fF/um2) and overlaps of 0.02 fF/um, a switch gate at L 0.35 holds 2.90 fF per um, and both sides draw 2 x 2.90 x 1.2^2 = 8.35 fJ per um of width a cycle. Measured, the release group grew by 14.2 fJ from 4 to 6 um a side (`settled_release` to `wide_release`), 7.1 fJ per um, 0.85 of the hand figure, because the gate is not inverted over its whole swing. At the measured rate 4.8 um a side costs 34 fJ and 4.0 um 28 fJ, less the core's own 0.42 by 0.5 um switches on CLK (5.0 fJ by hand), so the bound is 23 to 29 fJ, before the held-switch current, the later latch and the side inverters, which the attempts add on top (Section 20.3). The timed tail keeps the same switches and adds its timing inverter, 14.5 fJ in `timed_release`.
+- Gate-side path. The array lies on the node that swings, so the channel of every on unit is charged each cycle: at least 63 + 2 units over both sides with a base group of one, each of at least 0.42 by 0.35 um, 1.20 fF of gate over its channel, charged by VDD - |Vt|. Taking |Vt| as high as 0.6 V, that is at least 65 x 1.20 x 0.6 = 47 fC a cycle from the supply, 56 fJ, before the junctions of both array terminals, which swing too. The architecture's figure for an array used as a switched load, about 1.3 fJ per minimum unit, gives 85 fJ for 65 units.
+
+Each bound lies above the 15.6 fJ budget. The best figure reached at fs, 125 C is 291.3 fJ among the attempts that meet the least reach (`wide_release`) and 250.0 fJ among all (`settled_release`, whose least reach is 14.5 mV), against `flat_trim`, which makes no decision within the evaluate phase there. The outcome that the architecture names for an out-of-reach row also needs three new attempts each meeting the reach, usable reach, delay and 0.9 V rows. No attempt meets the usable reach against the offset range, because at the benches' common mode the core's own sigma is 9.2 mV and the steps next to codes 0 and 63 reach 6.6 mV (`wide_release`), and none meets the schematic's 1.3 ns. Three attempts meet the least reach (`wide_release`, `settled_trim` and `middle_trim`), and `broad_trim` the specification's 15 mV, and none meets the specification's 1.6 ns at every point where it was run on the schematic (Section 20.6) or at the sizing's three delay points. The 0.9 V row was run only on `wide_release` and `middle_trim`, and both meet it with no wrong decision. That part of the outcome is therefore not shown, and the energy, offset range, needed step and delay stay open in `signoff/pending` and in this report.
+
+### 20.9 Kickback
+
+The kickback of the attempts with the built path on the settled core, from the runs of Section 20.6, is listed below in mV into 1 kOhm at 27 C, beside `flat_trim`'s of Section 14. The smaller switches and input pair kick less, but every figure is still six or more times the stretch row's 5 mV.
+
+| Size set       | tt   | ss   | ff   | sf   | fs   |
+|----------------|------|------|------|------|------|
+| `flat_trim`    | 55.0 | 43.1 | 67.2 | 67.1 | 40.1 |
+| `wide_release` | 40.3 | 32.6 | 46.1 | 48.0 | 30.6 |
+| `middle_trim`  | 41.5 | 33.3 | 47.9 | 48.3 | 30.6 |
