@@ -112,16 +112,6 @@ def inverter(name, n_w, p_w, l, fingers=1):
     return cell
 
 
-def gate_side_inverter(name, n_w, p_w, l):
-    """Inverter whose pfet drain MID is brought out, for a trim array between it and Y."""
-    cell = h.Module(name=name)
-    for port in ("A", "Y", "MID", "TOP", "VSS", "VDD"):
-        setattr(cell, port, h.Inout())
-    cell.mn = unit("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
-    cell.mp = unit("pfet", p_w, l)(d=cell.MID, g=cell.A, s=cell.TOP, b=cell.VDD)
-    return cell
-
-
 def bit_driver(name, n_w, p_w, l):
     """Inverter whose low side is the shared node LOW, not ground."""
     cell = h.Module(name=name)
@@ -132,13 +122,18 @@ def bit_driver(name, n_w, p_w, l):
     return cell
 
 
-def side_inverter(name, n_w, p_w, l):
-    """Inverter whose pull-up source TOP is brought out, for the trim array."""
+def side_inverter(name, n_w, p_w, l, mid=False):
+    """Inverter whose pull-up source TOP is brought out, for the trim array.
+
+    With mid, the pfet's drain is brought out as MID as well, for a trim array
+    between it and Y.
+    """
     cell = h.Module(name=name)
-    for port in ("A", "Y", "TOP", "VSS", "VDD"):
+    for port in ("A", "Y", "MID", "TOP", "VSS", "VDD") if mid else ("A", "Y", "TOP", "VSS", "VDD"):
         setattr(cell, port, h.Inout())
     cell.mn = unit("nfet", n_w, l)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
-    cell.mp = unit("pfet", p_w, l)(d=cell.Y, g=cell.A, s=cell.TOP, b=cell.VDD)
+    cell.mp = unit("pfet", p_w, l)(d=cell.MID if mid else cell.Y, g=cell.A, s=cell.TOP,
+                                   b=cell.VDD)
     return cell
 
 
@@ -212,20 +207,19 @@ def trimmed_release(top, sizes, name, vrel):
     array = switcharray.module(switcharray.Params("pfet", w=sizes["array_w"], l=sizes["array_l"],
                                                   bits=TRIM_BITS, base_units=sizes["array_base"]),
                                name=f"{name}_trim_array")
-    if release(sizes) == "supply":
-        side = side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"],
-                             sizes.get("side_l", l))
-        top.sidea = side(A=top.clkb, Y=top.pa, TOP=top.ta, VSS=vss, VDD=vdd)
-        top.sideb = side(A=top.clkb, Y=top.pb, TOP=top.tb, VSS=vss, VDD=vdd)
-        top.arraya = array(COM=top.ta, TOP=vrel, BIT=top.bita, ON=top.low, B=vdd)
-        top.arrayb = array(COM=top.tb, TOP=vrel, BIT=top.bitb, ON=top.low, B=vdd)
-    else:
-        side = gate_side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"],
-                                  sizes.get("side_l", l))
+    gate = release(sizes) == "gate"
+    side = side_inverter(f"{name}_side_inverter", sizes["side_n_w"], sizes["side_p_w"],
+                         sizes.get("side_l", l), mid=gate)
+    if gate:
         top.sidea = side(A=top.clkb, Y=top.pa, MID=top.ta, TOP=vrel, VSS=vss, VDD=vdd)
         top.sideb = side(A=top.clkb, Y=top.pb, MID=top.tb, TOP=vrel, VSS=vss, VDD=vdd)
         top.arraya = array(COM=top.pa, TOP=top.ta, BIT=top.bita, ON=top.low, B=vdd)
         top.arrayb = array(COM=top.pb, TOP=top.tb, BIT=top.bitb, ON=top.low, B=vdd)
+    else:
+        top.sidea = side(A=top.clkb, Y=top.pa, TOP=top.ta, VSS=vss, VDD=vdd)
+        top.sideb = side(A=top.clkb, Y=top.pb, TOP=top.tb, VSS=vss, VDD=vdd)
+        top.arraya = array(COM=top.ta, TOP=vrel, BIT=top.bita, ON=top.low, B=vdd)
+        top.arrayb = array(COM=top.tb, TOP=vrel, BIT=top.bitb, ON=top.low, B=vdd)
 
     # Side A's array takes the inverted TRIM bits and side B's the bits
     # themselves, through one more inverter of the same size, so code c turns
