@@ -27,8 +27,6 @@ comparator in-situ calibration by the 6-bit up/down counter
 * that has not frozen after 97 decisions, one more than the longest walk (32
 * down, 63 up and the freeze), prints no figure.
 
-.param vcm = {min(0.75, vdd - 0.1)}
-
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -28,7 +28,6 @@ comparator calibration, then trip points across the common-mode window
 * that has not frozen after 97 decisions, one more than the longest walk (32
 * down, 63 up and the freeze), prints no figure.
 
-.param vcm = {min(0.75, vdd - 0.1)}
 .param window = 0.05
 
 * supplies, the clock driver on its own

@@ -22,8 +22,6 @@ comparator clock-to-output delay 5 mV beyond the trip point at codes 0, 32 and 6
 * time, or when the rising output crosses half the supply more than once.
 * Sources are changed with alter, which keeps the sample's mismatch.
 
-.param vcm = {min(0.75, vdd - 0.1)}
-
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -15,8 +15,6 @@ comparator clock-to-output delay at 1, 10 and 50 mV beyond the trip point
 * within 6 ns, when OUTN reaches half the supply at any time, or when OUTP
 * crosses half the supply more than once.
 
-.param vcm = {min(0.75, vdd - 0.1)}
-
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0

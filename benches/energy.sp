@@ -23,8 +23,6 @@ comparator energy per decision at codes 0, 31, 32 and 63
 * not decide the way its input lies. Sources are changed with alter, which
 * keeps the sample's mismatch.
 
-.param vcm = {min(0.75, vdd - 0.1)}
-
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0

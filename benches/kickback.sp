@@ -10,8 +10,6 @@ comparator kickback into 1 kOhm sources
 * in two transients. Code 32. No figure is printed when neither output decides
 * in the read cycle.
 
-.param vcm = {min(0.75, vdd - 0.1)}
-
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -10,9 +10,10 @@ comparator decisions at low supply after calibration at 50 MHz
 * when neither is (it has not resolved by the end of its 10 ns evaluate
 * phase) or when both are. No figure is printed when the counter has not
 * frozen after 97 decisions, when both outputs are high during the walk, or
-* when no decision of the walk resolves.
+* when no decision of the walk resolves. The common mode vcm is the built
+* design's, and cm_shift moves it to an end of its window.
 
-.param vcm = {min(0.75, vdd - 0.1)}
+.param cm_shift = 0
 
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
@@ -23,7 +24,7 @@ XCN clk clkin 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 XCP clk clkin vddclk vddclk sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 
 * differential input level about the common mode
-VCM cm 0 {vcm}
+VCM cm 0 {vcm + cm_shift}
 VLEVEL level 0 0
 BIDP inp cm V = 0.5 * v(level)
 BIDN cm inn V = 0.5 * v(level)

@@ -36,8 +36,6 @@ comparator input-referred noise from noisy decisions
 * bisection's window does not decide its own way, or when more than 8 of the
 * 160 decisions are undecided.
 
-.param vcm = {min(0.75, vdd - 0.1)}
-
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -28,8 +28,6 @@ comparator offset by bisection at code 32, with a ramp cross-check
 * do not read as above. Sources are changed with alter, which keeps the
 * sample's mismatch.
 
-.param vcm = {min(0.75, vdd - 0.1)}
-
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -24,8 +24,6 @@ comparator trip point at the trim codes 0, 31, 32 and 63
 * end of the window does not decide its own way, or when any step is still
 * undecided at the read.
 
-.param vcm = {min(0.75, vdd - 0.1)}
-
 * supplies, the clock driver on its own
 VDD vdd 0 {vdd}
 VSS vss 0 0

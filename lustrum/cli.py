@@ -10,6 +10,8 @@ import hdl21 as h
 
 from lustrum import catalog, draw
 
+DESIGN_PARAMETERS = "comparator_design.spice"
+
 
 def build(args):
     gds_dir = Path(args.out) / "gds"
@@ -96,13 +98,16 @@ def offset_bench(sizes, report, folder, workers):
 def write_comparator(spice_dir):
     import json
 
-    from lustrum.comparator import schematic, sizing
+    from lustrum.comparator import runs, schematic, sizing
     if not sizing.REPORT.is_file():
         sizing.write_sizes()
     sizes = json.loads(sizing.REPORT.read_text())["sizes"]
     with open(spice_dir / "comparator.spice", "w") as handle:
         h.netlist(schematic.module(sizes), handle, fmt="spice")
-    print("built comparator (schematic)")
+
+    # the common mode that every bench takes, from the same sizes
+    (spice_dir / DESIGN_PARAMETERS).write_text(runs.design_parameters(sizes))
+    print("built comparator (schematic and design parameters)")
 
 
 def check(args):

@@ -9,11 +9,15 @@ from pathlib import Path
 import hdl21 as h
 
 from lustrum import catalog
-from lustrum.comparator import spice
+from lustrum.comparator import runs, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 FAKE = ROOT / "tests" / "cases" / "fake_comparator.spice"
 STAND_IN = ROOT / "tests" / "cases" / "kit_stand_in.spice"
+
+# the built design's parameters that every deck takes with the comparator
+COMMON_MODE_V = 0.75
+DESIGN = runs.design_parameters({"common_mode_v": COMMON_MODE_V})
 
 
 def schematic(name):
@@ -34,10 +38,13 @@ def run_deck(deck, cells, folder, **options):
 
 
 def fake(path=FAKE, **values):
-    """A behavioural comparator (by default FAKE) with some of its parameters set."""
+    """A behavioural comparator (by default FAKE) with some of its parameters set.
+
+    The design's parameters come after it, as they do in a built design.
+    """
     text = Path(path).read_text()
     for name, value in values.items():
         text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
                               flags=re.M)
         assert count == 1, f"the fake comparator has no parameter {name}"
-    return text
+    return text + DESIGN

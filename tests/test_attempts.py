@@ -4,6 +4,7 @@
 
 import pytest
 
+from lustrum import cli
 from lustrum.comparator import attempts, runs, sizing
 
 
@@ -24,9 +25,16 @@ def test_every_attempt_builds_and_the_chosen_sizes_are_an_attempt():
     assert attempts.ATTEMPTS[attempts.CHOSEN] == sizing.SIZES
 
 
-def test_the_chosen_common_mode_is_the_decks_rule():
-    # every deck carries COMMON_MODE_V in its vcm line (test_sizing ties them)
-    assert sizing.SIZES["common_mode_v"] == runs.COMMON_MODE_V
+def test_the_build_writes_the_chosen_common_mode_beside_the_netlist(tmp_path, monkeypatch):
+    report = tmp_path / "sizing.json"
+    sizes = dict(sizing.SIZES, common_mode_v=0.7)
+    sizing.write_sizes(report, sizes)
+    monkeypatch.setattr(sizing, "REPORT", report)
+    cli.write_comparator(tmp_path)
+    written = (tmp_path / cli.DESIGN_PARAMETERS).read_text()
+    assert written == runs.design_parameters(sizes)
+    assert ".param vcm = {min(0.7, vdd - 0.1)}" in written.splitlines()
+    assert (tmp_path / "comparator.spice").read_text() == runs.netlist(sizes)
 
 
 def test_a_misspelled_size_does_not_build():

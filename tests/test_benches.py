@@ -13,7 +13,7 @@ import re
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT, STAND_IN, fake
+from spice import DESIGN, ROOT, STAND_IN, fake
 
 BENCHES = ROOT / "benches"
 VDD = 1.2
@@ -337,7 +337,7 @@ def scripted(decisions):
 
 
 def play(folder, decisions, kit=False):
-    return spice.run(BENCHES / "lowvdd.sp", folder, cells=[scripted(decisions)], vdd=VDD,
+    return spice.run(BENCHES / "lowvdd.sp", folder, cells=[scripted(decisions), DESIGN], vdd=VDD,
                      library=None if kit else STAND_IN)
 
 

@@ -12,7 +12,7 @@ import pytest
 from lustrum.comparator import budget, pelgrom, schematic, spice
 from lustrum.comparator.attempts import FIRST_SIZING
 from lustrum.comparator.sizing import SIZES
-from spice import ROOT
+from spice import DESIGN, ROOT
 
 SWEEP = ROOT / "lustrum" / "comparator" / "decks" / "sweep.sp"
 CASE = ROOT / "tests" / "cases" / "budget_more_fingers.toml"
@@ -262,7 +262,7 @@ def test_pair_moves_the_trip_point_by_its_shift(tmp_path):
     cells = {"none": plain_text(SIZES), "pair": budget.shifted_netlist(SIZES, "pair")}
 
     def run(name):
-        spice.run(SWEEP, tmp_path / name, cells=[cells[name]], corner="tt", temp=27, vdd=1.2,
+        spice.run(SWEEP, tmp_path / name, cells=[cells[name], DESIGN], corner="tt", temp=27, vdd=1.2,
                   params={"code_first": schematic.MID_CODE, "code_last": schematic.MID_CODE})
         return trip_mv(tmp_path / name)
 

@@ -14,7 +14,7 @@ import tomllib
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT, STAND_IN, fake
+from spice import DESIGN, ROOT, STAND_IN, fake
 
 BENCH = ROOT / "benches" / "calibrate.sp"
 WINDOW = ROOT / "benches" / "calibrate_window.sp"
@@ -143,7 +143,7 @@ def test_window_bench_of_a_stuck_comparator_prints_nothing(tmp_path):
 
 def test_window_bench_without_a_comparator_fails_the_run(tmp_path):
     with pytest.raises(spice.SimulationError):
-        spice.run(WINDOW, tmp_path, cells=["* no comparator"], library=STAND_IN)
+        spice.run(WINDOW, tmp_path, cells=["* no comparator", DESIGN], library=STAND_IN)
 
 
 @pytest.mark.parametrize("offset", [-2.7, 2.9])
@@ -218,7 +218,7 @@ def test_both_outputs_high_prints_nothing(tmp_path):
 
 def test_a_missing_comparator_fails_the_run(tmp_path):
     with pytest.raises(spice.SimulationError):
-        spice.run(BENCH, tmp_path, cells=["* no comparator"], library=STAND_IN)
+        spice.run(BENCH, tmp_path, cells=["* no comparator", DESIGN], library=STAND_IN)
 
 
 # ==============================================================================
@@ -232,6 +232,11 @@ def test_a_missing_comparator_fails_the_run(tmp_path):
 # so the decisions that follow a code step move in the walk's own direction.
 
 SCHEMATIC = ROOT / "build" / "spice" / "comparator.spice"
+DESIGN_PARAMETERS = ROOT / "build" / "spice" / "comparator_design.spice"
+
+
+def built():
+    return [SCHEMATIC.read_text(), DESIGN_PARAMETERS.read_text()]
 
 
 def bisection(folder, seed, codes):
@@ -239,7 +244,7 @@ def bisection(folder, seed, codes):
     assert deck.count("foreach code 32\n") == 1
     deck = deck.replace("foreach code 32\n", "foreach code {} {}\n".format(*codes))
     deck = deck[:deck.index("* ramp at code 32")] + ".endc\n.end\n"
-    spice.run(deck, folder, cells=[SCHEMATIC.read_text()], seed=seed)
+    spice.run(deck, folder, cells=built(), seed=seed)
     trips = re.findall(r"^offset: code (\d+) trip (\S+) mV$", (folder / "run.out").read_text(),
                        flags=re.M)
     return {int(code): float(trip) for code, trip in trips}
@@ -250,7 +255,7 @@ def sample(folder, seed, codes):
 
     with ThreadPoolExecutor(2) as pool:
         calibrated = pool.submit(spice.run, BENCH, folder / "calibrate",
-                                 cells=[SCHEMATIC.read_text()], seed=seed)
+                                 cells=built(), seed=seed)
         trips = pool.submit(bisection, folder / "offset", seed, codes)
         return dict(calibrated.result()), trips.result()
 

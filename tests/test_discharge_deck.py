@@ -7,7 +7,7 @@ import math
 import pytest
 
 from lustrum.comparator import runs, spice
-from spice import ROOT, STAND_IN, fake
+from spice import DESIGN, ROOT, STAND_IN, fake
 
 DECKS = ROOT / "lustrum" / "comparator" / "decks"
 CASES = ROOT / "tests" / "cases"
@@ -70,5 +70,5 @@ def test_discharge_past_the_phase_fails_the_run(tmp_path):
 
 def test_missing_comparator_fails_the_discharge_run(tmp_path):
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        spice.run(DECKS / "discharge.sp", tmp_path, cells=["* no comparator"],
+        spice.run(DECKS / "discharge.sp", tmp_path, cells=["* no comparator", DESIGN],
                   library=STAND_IN)

@@ -14,14 +14,9 @@ import lustrum.comparator
 import sizing_runs
 from lustrum.comparator import runs, sizing, spice
 from lustrum.comparator.runs import Job, Outcome
-from spice import ROOT, STAND_IN
+from spice import DESIGN, ROOT, STAND_IN
 
 CASES = ROOT / "tests" / "cases"
-
-# The chosen sizes carry a common mode, which every job would be given. The
-# job table is checked on sizes without one, so the decks' own rule holds.
-DECK_RULE_SIZES = {key: value for key, value in sizing.SIZES.items() if key != "common_mode_v"}
-
 
 @pytest.fixture
 def quick(monkeypatch):
@@ -196,7 +191,8 @@ def test_a_garbled_or_repeated_delay_line_fails_its_code(line, reason, replaced)
 # ==============================================================================
 
 def test_stage_one_holds_every_run(quick, tmp_path):
-    jobs = runs.stage_one(DECK_RULE_SIZES, tmp_path)
+    jobs = runs.stage_one(sizing.SIZES, tmp_path)
+    design = runs.design_parameters(sizing.SIZES)
     kinds = [key[0] for key in jobs]
     assert {kind: kinds.count(kind) for kind in set(kinds)} == {
         "sweep": 8, "trim": 15, "budget": 3, "offset": 30, "discharge": 8, "energy bench": 3,
@@ -206,9 +202,9 @@ def test_stage_one_holds_every_run(quick, tmp_path):
         {("energy bench", "energy.sp") + point for point in runs.ENERGY_POINTS}
         | {("delay bench", "delay.sp") + point for point in runs.DELAY_POINTS}
         | {("overdrive bench", "delay_overdrive.sp") + point for point in runs.DELAY_POINTS})
-    assert all(job.deck.parent == runs.BENCHES and job.cells == ("* plain\n",)
+    assert all(job.deck.parent == runs.BENCHES and job.cells == ("* plain\n", design)
                for job in benches.values())
-    assert jobs[("leakage", "fs", 125)].cells == ("* split\n",)
+    assert jobs[("leakage", "fs", 125)].cells == ("* split\n", design)
     assert all(isinstance(job, Job) for job in jobs.values())
     settling = {key[1:]: dict(jobs[key].params) for key in jobs if key[0] == "settling"}
     assert set(settling) == {point + step for point in runs.SETTLING_POINTS
@@ -226,28 +222,40 @@ def test_stage_one_holds_every_run(quick, tmp_path):
     seeds = [jobs[key] for key in jobs if key[0] == "offset"]
     assert [job.seed for job in seeds] == list(range(1, 31))
     assert all(dict(job.params) == {"code_first": 32, "code_last": 32} for job in seeds)
-    assert jobs[("budget", "pair")].cells == ("* pair shifted\n",)
-    assert jobs[("budget", "none")].cells == ("* plain\n",)
+    assert jobs[("budget", "pair")].cells == ("* pair shifted\n", design)
+    assert jobs[("budget", "none")].cells == ("* plain\n", design)
     assert jobs[("budget", "none")].seed is None
 
     # 50 mV either side of the common mode, which is capped at 0.8 V at 0.9 V
-    centre = min(runs.COMMON_MODE_V, 0.8)
+    centre = min(sizing.SIZES["common_mode_v"], 0.8)
     low, high = round(centre - 0.05, 6), round(centre + 0.05, 6)
     discharge = {key: job for key, job in jobs.items() if key[0] == "discharge"}
-    assert {(key[3], dict(job.params)["vcm"], dict(job.params)["code"], job.vdd)
+    assert {(key[3], dict(job.params)["cm_shift"], dict(job.params)["code"], job.vdd)
             for key, job in discharge.items()} == {
-        (low, low, 0, 0.9), (low, low, 63, 0.9), (high, high, 0, 0.9), (high, high, 63, 0.9)}
-    assert all("vcm" not in dict(job.params) for key, job in jobs.items() if key[0] != "discharge")
+        (low, -0.05, 0, 0.9), (low, -0.05, 63, 0.9), (high, 0.05, 0, 0.9), (high, 0.05, 63, 0.9)}
+    assert all(job.cells[-1] == design for job in jobs.values())
+    assert all("vcm" not in dict(job.params) for job in jobs.values())
     assert len({job.folder for job in jobs.values()}) == len(jobs)
 
 
 def test_a_carried_common_mode_goes_to_every_run(quick, tmp_path):
     sizes = dict(sizing.SIZES, common_mode_v=0.7)
     jobs = runs.stage_one(sizes, tmp_path)
-    assert all(dict(job.params)["vcm"] == 0.7 for key, job in jobs.items() if key[0] != "discharge")
+    assert all(job.cells[-1] == runs.design_parameters(sizes) for job in jobs.values())
+    assert "{min(0.7, vdd - 0.1)}" in runs.design_parameters(sizes)
     assert runs.window(sizes) == (0.65, 0.75)
     # at 0.9 V the rule caps it at 0.8 V
     assert runs.window(dict(sizing.SIZES, common_mode_v=0.85)) == (0.75, 0.85)
+
+
+@pytest.mark.parametrize("level, error", [(None, KeyError), ("0.7", ValueError), (True, ValueError),
+                                          (0.0, ValueError), (1.8, ValueError)])
+def test_sizes_without_a_usable_common_mode_start_no_run(quick, tmp_path, level, error):
+    sizes = dict(sizing.SIZES, common_mode_v=level)
+    if level is None:
+        del sizes["common_mode_v"]
+    with pytest.raises(error, match="common_mode_v"):
+        runs.stage_one(sizes, tmp_path)
 
 
 def test_a_budget_netlist_that_raises_is_a_failed_run(quick, tmp_path):
@@ -262,10 +270,11 @@ def test_a_budget_netlist_that_raises_is_a_failed_run(quick, tmp_path):
 def test_stage_two_splits_the_energy_about_the_benchs_trip_points(quick, tmp_path):
     found = sizing_runs.results()
     found[("energy", "fs", 125, 63)] = sizing_runs.energy(trip=-50.5)
-    jobs = runs.stage_two(DECK_RULE_SIZES, tmp_path, found)
+    jobs = runs.stage_two(sizing.SIZES, tmp_path, found)
     assert len(jobs) == 12 and {key[0] for key in jobs} == {"energy split"}
     split = jobs[("energy split", "fs", 125, 63)]
-    assert split.deck.name == "energy_split.sp" and split.cells == ("* split\n",)
+    assert split.deck.name == "energy_split.sp"
+    assert split.cells == ("* split\n", runs.design_parameters(sizing.SIZES))
     assert dict(split.params) == {"code": 63, "vtrip": pytest.approx(-0.0505)}
     assert dict(jobs[("energy split", "tt", 27, 0)].params)["vtrip"] == pytest.approx(0.00025)
 
@@ -295,8 +304,9 @@ def test_the_untrimmed_core_runs_energy_and_delay_everywhere_and_no_trim(tmp_pat
     assert sorted(key[1] for key in jobs if key[0] == "budget") == sorted(
         ["none", "pair", "reset", "precharge", "latch_n", "latch_p"])
     assert budget.groups(core) == ["pair", "reset", "precharge", "latch_n", "latch_p"]
-    assert all(dict(job.params)["vcm"] == 0.6 for key, job in jobs.items()
-               if isinstance(job, Job) and key[0] != "discharge")
+    assert all(job.cells[-1] == runs.design_parameters(core) for job in jobs.values()
+               if isinstance(job, Job))
+    assert core["common_mode_v"] == 0.6
 
 
 def test_execute_keeps_outcomes_that_are_already_made(monkeypatch, tmp_path):
@@ -326,8 +336,9 @@ def test_split_netlist_brings_out_the_supply_groups():
 def test_sweep_deck_lines_on_the_fake_comparator(tmp_path):
     # early = 0.5 mV and late = 0.2 mV a code: codes 30 to 33 trip at 1.0,
     # 0.5, 0 and -0.2 mV, each within one bisection step of 0.05 mV
-    job = Job(runs.DECKS / "sweep.sp", tmp_path, ((CASES / "fake_comparator.spice").read_text(),),
-              "tt", 27, params=(("code_first", 30), ("code_last", 33)))
+    job = Job(runs.DECKS / "sweep.sp", tmp_path,
+              ((CASES / "fake_comparator.spice").read_text(), DESIGN), "tt", 27,
+              params=(("code_first", 30), ("code_last", 33)))
     outcome = runs.simulate(job)
     trips, failed = runs.read_trips(outcome.lines, "sweep")
     assert failed == {} and sorted(trips) == [30, 31, 32, 33]
@@ -341,7 +352,7 @@ def test_sweep_deck_names_a_stuck_comparator(tmp_path, monkeypatch):
     cells = re.sub(r"^\.param stuck\s*=", ".param stuck = 1 $ was ",
                    (CASES / "fake_comparator.spice").read_text(), flags=re.M)
     assert "stuck = 1" in cells
-    job = Job(runs.DECKS / "sweep.sp", tmp_path, (cells,), "tt", 27,
+    job = Job(runs.DECKS / "sweep.sp", tmp_path, (cells, DESIGN), "tt", 27,
               params=(("code_first", 32), ("code_last", 32)))
     trip, why = runs.only_trip(runs.simulate(job), 32)
     assert math.isnan(trip) and "does not decide" in why
@@ -350,7 +361,7 @@ def test_sweep_deck_names_a_stuck_comparator(tmp_path, monkeypatch):
 def test_energy_by_group_of_a_known_load(tmp_path):
     # the 1 Mohm on VPRE takes 1.2^2 / 1e6 x 4 ns = 5.76 fJ per decision
     cells = (CASES / "energy_capacitor_split.spice").read_text()
-    found = spice.run(runs.DECKS / "energy_split.sp", tmp_path, cells=[cells])
+    found = spice.run(runs.DECKS / "energy_split.sp", tmp_path, cells=[cells, DESIGN])
     assert spice.figure(found, "clock_fj") == pytest.approx(144.0, rel=0.03)
     assert spice.figure(found, "precharge_fj") == pytest.approx(5.76, rel=0.01)
     for group in ("release_fj", "latch_fj", "buffer_fj", "clock_inverter_fj", "other_fj"):
@@ -362,7 +373,7 @@ def test_energy_by_group_of_a_known_load(tmp_path):
 def test_leakage_by_group_of_a_known_load(tmp_path):
     # the 1 Mohm on VPRE draws 1.2 uA in both phases, so 1.2 V x 1.2 uA x 4 ns
     cells = (CASES / "energy_capacitor_split.spice").read_text()
-    found = spice.run(runs.DECKS / "leakage.sp", tmp_path, cells=[cells])
+    found = spice.run(runs.DECKS / "leakage.sp", tmp_path, cells=[cells, DESIGN])
     assert spice.figure(found, "precharge_reset_na") == pytest.approx(1200.0, rel=0.001)
     assert spice.figure(found, "precharge_decided_na") == pytest.approx(1200.0, rel=0.001)
     assert spice.figure(found, "precharge_fj") == pytest.approx(5.76, rel=0.001)

@@ -12,9 +12,10 @@ import pytest
 import lustrum.comparator
 import sizing_runs
 from lustrum import cli
-from lustrum.comparator import runs, sizing
+from lustrum.comparator import runs, sizing, spice
 from lustrum.comparator.attempts import FIRST_SIZING
 from lustrum.comparator.runs import Outcome
+from spice import STAND_IN
 
 
 @pytest.fixture(autouse=True)
@@ -56,24 +57,46 @@ def attempts(monkeypatch):
 # ==============================================================================
 
 def test_common_mode_rule():
-    level, headroom = sizing.COMMON_MODE_V, sizing.COMMON_MODE_HEADROOM_V
-    assert level < 1.2 - headroom
-    assert sizing.common_mode(1.2) == level
-    assert sizing.common_mode(level) == pytest.approx(level - headroom)
-    assert sizing.common_mode(1.2, 0.7) == 0.7
+    level, headroom = 0.75, sizing.COMMON_MODE_HEADROOM_V
+    assert sizing.common_mode(1.2, level) == level
+    assert sizing.common_mode(level, level) == pytest.approx(level - headroom)
 
     # either side of the supply where the headroom starts to cap the level
-    assert sizing.common_mode(level + headroom + 0.01) == level
-    assert sizing.common_mode(level + headroom - 0.01) == pytest.approx(level - 0.01)
+    assert sizing.common_mode(level + headroom + 0.01, level) == level
+    assert sizing.common_mode(level + headroom - 0.01, level) == pytest.approx(level - 0.01)
 
 
-def test_every_deck_uses_the_common_mode_rule():
-    rule = (f".param vcm = {{min({sizing.COMMON_MODE_V}, "
-            f"vdd - {sizing.COMMON_MODE_HEADROOM_V})}}")
-    decks = [sizing.TRIM_DECK] + sorted(sizing.DECKS.glob("*.sp"))
+def test_no_deck_keeps_a_common_mode_of_its_own():
+    decks = sorted(sizing.runs.BENCHES.glob("*.sp")) + sorted(sizing.DECKS.glob("*.sp"))
+    sources = 0
     for deck in decks:
-        lines = [line for line in deck.read_text().splitlines() if line.startswith(".param vcm")]
-        assert lines == [rule], deck
+        lines = deck.read_text().splitlines()
+        assert not [line for line in lines if line.lower().startswith(".param vcm")], deck
+        for line in lines:
+            if line.startswith("VCM "):
+                sources += 1
+                assert line in ("VCM cm 0 {vcm}", "VCM cm 0 {vcm + cm_shift}"), deck
+    assert sources == 15
+
+
+@pytest.mark.parametrize("vdd, expected", [(1.2, 0.7), (0.81, 0.7), (0.79, 0.69), (0.75, 0.65)])
+def test_the_design_parameters_give_the_rule_in_ngspice(tmp_path, vdd, expected):
+    # either side of the supply where the 0.1 V headroom starts to cap 0.7 V
+    deck = ("design parameters\nVA level 0 {vcm}\nR level 0 1k\n"
+            ".control\nop\nlet level_v = v(level)\nprint level_v\n.endc\n.end\n")
+    found = spice.run(deck, tmp_path, cells=[runs.design_parameters({"common_mode_v": 0.7})],
+                      vdd=vdd, library=STAND_IN)
+    assert spice.figure(found, "level_v") == pytest.approx(expected, abs=1e-9)
+
+
+def test_sizes_without_a_common_mode_are_refused(tmp_path):
+    sizes = {key: value for key, value in sizing.SIZES.items() if key != "common_mode_v"}
+    with pytest.raises(KeyError, match="common_mode_v"):
+        sizing.write_sizes(tmp_path / "sizing.json", sizes)
+    with pytest.raises(KeyError, match="common_mode_v"):
+        runs.netlist(sizes)
+    with pytest.raises(ValueError, match="common_mode_v"):
+        runs.design_parameters(dict(sizing.SIZES, common_mode_v="0.75 V"))
 
 
 def test_every_deck_runs_on_one_thread():
@@ -100,8 +123,7 @@ def test_names_stay_importable_from_sizing():
 
 def test_plain_sizing_keeps_the_checks_of_the_same_sizes(tmp_path):
     path = tmp_path / "sizing.json"
-    # a common mode carried by the sizes wins over the default
-    same = dict({"common_mode_v": sizing.COMMON_MODE_V}, **sizing.SIZES)
+    same = dict(sizing.SIZES)
     sizing.write_report(path, same, [sizing.Check("least reach", 8.7, 18.0, "min", "mV")], {})
     sizing.write_sizes(path)
     assert '"least reach"' in path.read_text()

@@ -5,7 +5,7 @@
 import pytest
 
 from lustrum.comparator import spice
-from spice import ROOT, STAND_IN, fake
+from spice import DESIGN, ROOT, STAND_IN, fake
 
 DECK = ROOT / "benches" / "trim.sp"
 FIGURES = ("reach_mv", "reach_high_mv", "reach_low_mv", "msb_step_mv", "trip_31_mv", "trip_32_mv")
@@ -143,4 +143,4 @@ def test_flat_upper_half_prints_no_figure(tmp_path):
 
 def test_missing_comparator_fails_the_run(tmp_path):
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        spice.run(DECK, tmp_path, cells=["* no comparator"], library=STAND_IN)
+        spice.run(DECK, tmp_path, cells=["* no comparator", DESIGN], library=STAND_IN)

@@ -143,6 +143,29 @@ LEAN_BUFFER = dict(SETTLED_CORE, pair_w=1.3, buffer_p_w=0.63)
 BENCH_CORE = dict(SETTLED_CORE, common_mode_v=0.75)
 
 # ------------------------------------------------------------------------------
+# The core re-settled for sigma at the release path's common mode
+# ------------------------------------------------------------------------------
+# The release path needs a common mode near 0.75 V for its reach at ss,
+# -40 C, where the settled core's latch pfet pair's share of the offset is
+# 8.53 mV against 3.95 mV at 0.65 V (Comparator Sizing report, Section 20.1).
+
+# the settled core at 0.70 V, between its own level and the release path's
+LEVEL_CORE = dict(SETTLED_CORE, common_mode_v=0.70)
+
+# the core at 0.70 V with two reset fingers a side, so that the latch nodes
+# start lower against the latch pfets' share
+RESET_CORE = dict(LEVEL_CORE, reset_fingers=2)
+
+# the two reset fingers with a 2 um latch tail, for the delay
+RESET_TAIL_CORE = dict(RESET_CORE, latch_tail_w=2.0)
+
+# the two reset fingers at 0.72 V, nearer the release path's reach
+RESET_LEVEL_CORE = dict(RESET_CORE, common_mode_v=0.72)
+
+# one reset finger of 1 um at 0.70 V, between one and two fingers of 0.7 um
+RESET_WIDE_CORE = dict(LEVEL_CORE, reset_w=1.0)
+
+# ------------------------------------------------------------------------------
 # Release paths on the settled core
 # ------------------------------------------------------------------------------
 # Each adds a trimmed release path to the settled core, at a common mode of
@@ -244,6 +267,11 @@ ATTEMPTS = {
     "settled_core":   SETTLED_CORE,
     "lean_buffer":    LEAN_BUFFER,
     "bench_core":     BENCH_CORE,
+    "level_core":       LEVEL_CORE,
+    "reset_core":       RESET_CORE,
+    "reset_tail_core":  RESET_TAIL_CORE,
+    "reset_level_core": RESET_LEVEL_CORE,
+    "reset_wide_core":  RESET_WIDE_CORE,
     "settled_release": SETTLED_RELEASE,
     "wide_release":    WIDE_RELEASE,
     "flat_release":    FLAT_RELEASE,

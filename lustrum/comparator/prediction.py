@@ -27,11 +27,10 @@ PREDICTED = "offset seed {} trip mV"
 
 def jobs(sizes, folder):
     """One run of the offset bench for each of the sizing's seeds."""
-    cells = (runs.netlist(sizes),)
+    cells = (runs.netlist(sizes), runs.design_parameters(sizes))
     corner, temp = runs.SWEEP_POINT
-    params = runs.parameters(sizes, runs.SUPPLY_V)
     return {("offset bench", seed): runs.Job(BENCH, Path(folder) / f"offset_bench_{seed}", cells,
-                                             corner, temp, seed=seed, params=params)
+                                             corner, temp, seed=seed)
             for seed in runs.SEEDS}
 
 

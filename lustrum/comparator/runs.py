@@ -28,7 +28,6 @@ SETTLING_DECK = DECKS / "settling.sp"
 SUPPLY_V = 1.2
 LOW_SUPPLY_V = 0.9
 
-COMMON_MODE_V = 0.75
 COMMON_MODE_HEADROOM_V = 0.1
 WINDOW_V = 0.05
 
@@ -57,13 +56,34 @@ SETTLING_POINTS = (("tt", 27), ("ss", -40))
 SETTLING_STEPS = ((31, 32), (32, 31))
 
 
-def common_mode(vdd, level=COMMON_MODE_V):
+def common_mode(vdd, level):
     return min(level, vdd - COMMON_MODE_HEADROOM_V)
+
+
+def design_level(sizes):
+    """The sizes' input common mode in V; a missing or unusable one raises."""
+    if "common_mode_v" not in sizes:
+        raise KeyError("sizes: missing common_mode_v")
+    level = sizes["common_mode_v"]
+    if isinstance(level, bool) or not isinstance(level, (int, float)) or not 0 < level < 1.8:
+        raise ValueError(f"sizes: common_mode_v is {level!r}, not a level between 0 and 1.8 V")
+    return float(level)
+
+
+def design_parameters(sizes):
+    """The built design's parameters that every deck takes, as SPICE lines.
+
+    The common mode is the sizes' level, held below the supply by the
+    headroom, so that it follows vdd as min(level, vdd - headroom).
+    """
+    level = design_level(sizes)
+    return (f"* design parameters of the comparator, written with its netlist\n"
+            f".param vcm = {{min({level:g}, vdd - {COMMON_MODE_HEADROOM_V:g})}}\n")
 
 
 def window(sizes):
     """Both ends of the common-mode window at the low supply, in V."""
-    centre = common_mode(LOW_SUPPLY_V, sizes.get("common_mode_v", COMMON_MODE_V))
+    centre = common_mode(LOW_SUPPLY_V, design_level(sizes))
     return (round(centre - WINDOW_V, 6), round(centre + WINDOW_V, 6))
 
 
@@ -336,13 +356,6 @@ def delay_codes(outcome, codes=DELAY_CODES, drive=5):
 # Job table
 # ==============================================================================
 
-def parameters(sizes, vdd, **params):
-    # The decks' own rule gives the common mode unless the sizes carry one.
-    if "common_mode_v" in sizes and "vcm" not in params:
-        params["vcm"] = common_mode(vdd, sizes["common_mode_v"])
-    return tuple(params.items())
-
-
 def untrimmed(sizes):
     from lustrum.comparator import schematic
     return schematic.untrimmed(sizes)
@@ -366,7 +379,8 @@ def stage_one(sizes, folder):
     short runs.
     """
     folder = Path(folder)
-    plain = (netlist(sizes),)
+    design = design_parameters(sizes)
+    plain = (netlist(sizes), design)
     sweep = DECKS / "sweep.sp"
     corner, temp = SWEEP_POINT
     core = untrimmed(sizes)
@@ -375,16 +389,13 @@ def stage_one(sizes, folder):
     # energy and delay benches
     for point in energy_points(sizes):
         key = ("energy bench",) + point
-        jobs[key] = Job(ENERGY_DECK, folder / folder_name(key), plain, *point,
-                        params=parameters(sizes, SUPPLY_V))
+        jobs[key] = Job(ENERGY_DECK, folder / folder_name(key), plain, *point)
     for point in delay_points(sizes):
         key = ("delay bench",) + point
-        jobs[key] = Job(DELAY_DECK, folder / folder_name(key), plain, *point,
-                        params=parameters(sizes, SUPPLY_V))
+        jobs[key] = Job(DELAY_DECK, folder / folder_name(key), plain, *point)
     for point in DELAY_POINTS:
         key = ("overdrive bench",) + point
-        jobs[key] = Job(OVERDRIVE_DECK, folder / folder_name(key), plain, *point,
-                        params=parameters(sizes, SUPPLY_V))
+        jobs[key] = Job(OVERDRIVE_DECK, folder / folder_name(key), plain, *point)
 
     # sweep chunks, trim points and the settling after a code step
     if not core:
@@ -392,19 +403,17 @@ def stage_one(sizes, folder):
             for first, final in SETTLING_STEPS:
                 key = ("settling",) + point + (first, final)
                 jobs[key] = Job(SETTLING_DECK, folder / folder_name(key), plain, *point,
-                                params=parameters(sizes, SUPPLY_V, code_from=first,
-                                                  code_to=final))
+                                params=(("code_from", first), ("code_to", final)))
         for first, last in chunks():
             key = ("sweep", first, last)
             jobs[key] = Job(sweep, folder / folder_name(key), plain, corner, temp,
-                            params=parameters(sizes, SUPPLY_V, code_first=first, code_last=last))
+                            params=(("code_first", first), ("code_last", last)))
         for point in TRIM_POINTS:
             key = ("trim",) + point
-            jobs[key] = Job(TRIM_DECK, folder / folder_name(key), plain, *point,
-                            params=parameters(sizes, SUPPLY_V))
+            jobs[key] = Job(TRIM_DECK, folder / folder_name(key), plain, *point)
 
     # offset budget, the unshifted run first
-    mid = parameters(sizes, SUPPLY_V, code_first=MID_CODE, code_last=MID_CODE)
+    mid = (("code_first", MID_CODE), ("code_last", MID_CODE))
     jobs[("budget", "none")] = Job(sweep, folder / "budget_none", plain, corner, temp, params=mid)
     try:
         from lustrum.comparator import budget
@@ -415,7 +424,7 @@ def stage_one(sizes, folder):
     for group in groups:
         key = ("budget", group)
         try:
-            shifted = (budget.shifted_netlist(sizes, group, budget.SHIFT_V),)
+            shifted = (budget.shifted_netlist(sizes, group, budget.SHIFT_V), design)
         except Exception as error:
             jobs[key] = Outcome(error=f"no shifted netlist: {error}", raised=True)
             continue
@@ -429,17 +438,17 @@ def stage_one(sizes, folder):
 
     # static current by group
     key = ("leakage",) + LEAKAGE_POINT
-    jobs[key] = Job(DECKS / "leakage.sp", folder / folder_name(key), (netlist(sizes, split=True),),
-                    *LEAKAGE_POINT, params=parameters(sizes, SUPPLY_V))
+    jobs[key] = Job(DECKS / "leakage.sp", folder / folder_name(key),
+                    (netlist(sizes, split=True), design), *LEAKAGE_POINT)
 
-    # discharge at the low supply
+    # discharge at the low supply, at both ends of the common-mode window
     for point in DISCHARGE_POINTS:
-        for level in window(sizes):
+        for level, shift in zip(window(sizes), (-WINDOW_V, WINDOW_V)):
             for code in DISCHARGE_CODES:
                 key = ("discharge",) + point + (level, code)
                 jobs[key] = Job(DECKS / "discharge.sp", folder / folder_name(key), plain, *point,
                                 vdd=LOW_SUPPLY_V,
-                                params=parameters(sizes, LOW_SUPPLY_V, vcm=level, code=code))
+                                params=(("cm_shift", shift), ("code", code)))
     return jobs
 
 
@@ -463,7 +472,7 @@ def stage_two(sizes, folder, results):
     The results must hold the energy bench's runs read out by code (by_code).
     """
     folder = Path(folder)
-    split = (netlist(sizes, split=True),)
+    split = (netlist(sizes, split=True), design_parameters(sizes))
     jobs = {}
     for point in ENERGY_POINTS:
         for code in ENERGY_CODES:
@@ -475,7 +484,7 @@ def stage_two(sizes, folder, results):
                                     f"{name(point)}")
                 continue
             jobs[key] = Job(DECKS / "energy_split.sp", folder / folder_name(key), split, *point,
-                            params=parameters(sizes, SUPPLY_V, code=code, vtrip=trip * 1e-3))
+                            params=(("code", code), ("vtrip", trip * 1e-3)))
     return jobs
 
 

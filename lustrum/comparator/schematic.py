@@ -26,10 +26,10 @@ REQUIRED_SIZES = {
     "precharge_fingers", "clock_n_w", "clock_p_w", "clock_fingers", "side_n_w", "side_p_w",
     "array_w", "array_l", "array_base", "low_w", "latch_n_w", "latch_p_w", "latch_units",
     "latch_tail_w", "latch_tail_fingers", "reset_w", "reset_fingers", "buffer_n_w", "buffer_p_w",
-    "buffer_fingers",
+    "buffer_fingers", "common_mode_v",
 }
 OPTIONAL_SIZES = {"tail_l", "side_l", "static_l", "latch_p_l", "latch_tail_l", "first_n_w",
-                  "first_p_w", "common_mode_v", "reset_l", "precharge_l", "buffer_l", "clock_l",
+                  "first_p_w", "reset_l", "precharge_l", "buffer_l", "clock_l",
                   "release", "tail_timing", "timing_n_w", "timing_p_w", "timing_l", "low_l",
                   "bit_l"}
 

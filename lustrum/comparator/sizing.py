@@ -11,9 +11,8 @@ from lustrum.comparator import attempts, pelgrom, runs
 from lustrum.comparator.equations import (denob, energy_fj, fom_fj, lsb_mv, number,  # noqa: F401
                                           offset_sigma_mv)
 from lustrum.comparator.report import Check, finite, plain, write_report
-from lustrum.comparator.runs import (COMMON_MODE_HEADROOM_V, COMMON_MODE_V, DECKS,  # noqa: F401
-                                     LOW_SUPPLY_V, TRIM_DECK, common_mode, failed_runs,
-                                     netlist)
+from lustrum.comparator.runs import (COMMON_MODE_HEADROOM_V, DECKS, LOW_SUPPLY_V,  # noqa: F401
+                                     TRIM_DECK, common_mode, failed_runs, netlist)
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build" / "sizing.json"
@@ -57,10 +56,6 @@ ENERGY_GROUPS = ("precharge_fj", "release_fj", "latch_fj", "buffer_fj", "clock_i
                  "other_fj", "clock_fj")
 LEAKAGE_GROUPS = ("precharge", "release", "latch", "buffer", "clock_inverter", "other")
 OVERDRIVE_FIGURES = tuple(f"delay_{drive}mv_ns" for drive in runs.OVERDRIVES_MV)
-
-
-def with_common_mode(sizes):
-    return dict(sizes, common_mode_v=sizes.get("common_mode_v", COMMON_MODE_V))
 
 
 def where(point):
@@ -491,7 +486,7 @@ def write_sizes(path=REPORT, sizes=SIZES):
     A report of the same sizes is left as it is, so that the checks of an
     earlier run with --checks survive the next build.
     """
-    sizes = with_common_mode(sizes)
+    runs.design_level(sizes)
     path = Path(path)
     if path.is_file():
         try:
@@ -541,5 +536,5 @@ def size_and_check(sizes=SIZES, path=REPORT, folder=RUNS, workers=None):
     results[("budget shares",)] = budget_outcome(results, sizes)
     checks, figures, skipped = checks_from(results, sizes)
     problems = {runs.name(key): outcome.error for key, outcome in results.items() if outcome.failed}
-    unmet = write_report(path, with_common_mode(sizes), checks, figures, problems, skipped)
+    unmet = write_report(path, sizes, checks, figures, problems, skipped)
     return unmet, checks, figures, results, skipped

@@ -4,9 +4,9 @@ comparator preamplifier discharge time for sizing
 * ==============================================================================
 * One evaluate phase at 50 MHz (10 ns) with +10 mV of input at the given
 * code. A node that does not cross half the supply fails the measure and the
-* run.
+* run. cm_shift moves the built design's common mode to an end of its window.
 
-.param vcm = {min(0.75, vdd - 0.1)}
+.param cm_shift = 0
 .param code = 32
 
 * supplies, the clock driver on its own
@@ -18,7 +18,7 @@ XCN clk clkin 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 XCP clk clkin vddclk vddclk sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 
 * inputs about the common mode, and the trim code
-VCM cm 0 {vcm}
+VCM cm 0 {vcm + cm_shift}
 VIDP inp cm 0.005
 VIDN cm inn 0.005
 VT0 trim0 0 {vdd * (code - 2 * floor(code / 2))}

@@ -11,7 +11,6 @@ comparator energy per decision by supply group
 * supply groups have pins of their own. VDD keeps the bodies, the bit drivers
 * and the LOW holder.
 
-.param vcm = {min(0.75, vdd - 0.1)}
 .param code = 32
 .param vtrip = 0
 .param overdrive = 0.01

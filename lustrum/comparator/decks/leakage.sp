@@ -10,7 +10,6 @@ comparator static current by supply group in reset and after a decision
 * the 4 ns period in each phase. VDD keeps the bodies, the bit drivers and
 * the LOW holder.
 
-.param vcm = {min(0.75, vdd - 0.1)}
 .param code = 32
 .param drive = 0.05
 

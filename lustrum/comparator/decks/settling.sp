@@ -20,7 +20,6 @@ comparator trip point in the first decision after a code step
 * alter, and every tran opens a new plot, so the values that the loops
 * carry are kept in shell variables.
 
-.param vcm = {min(0.75, vdd - 0.1)}
 .param code_from = 31
 .param code_to = 32
 

@@ -9,7 +9,6 @@ comparator trip point at every code of a range
 * whose window ends do not decide each its own way, or with a step still
 * undecided, is named on a line of its own and prints no trip point.
 
-.param vcm = {min(0.75, vdd - 0.1)}
 .param code_first = 0
 .param code_last = 63
 

@@ -92,7 +92,7 @@ The ports are listed below.
 |---|---|---|
 | VDD, VSS | supply | Supply and the one ground |
 | CLK | input | Evaluate while high, reset while low |
-| INP, INN | input | Differential input about the common mode min(0.75 V, VDD - 0.1 V) |
+| INP, INN | input | Differential input about the design's common mode (a size, written by `make build` to `build/spice/comparator_design.spice`) |
 | OUTP, OUTN | output | OUTP high when INP - INN is above the trip point, both low during reset |
 | TRIM_5 .. TRIM_0 | input | Static trim code, zero skew between codes 31 and 32 |
 
@@ -102,7 +102,7 @@ The delay bench (`benches/delay.sp`) finds the trip point at codes 0, 32 and 63 
 
 The calibrate bench (`benches/calibrate.sp`) calibrates one mismatch sample in one transient with the paper's 6-bit up/down counter, an XSPICE gate-level model that lives in the bench only and drives TRIM through bridges. The counter starts at code 32, counts down when OUTP is high at the falling clock edge and up otherwise, saturates at 0 and 63, and freezes after its second reversal or at a rail. The bench finds the trip point at code 32 first, runs the counter at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode, in the same transient with `stop`, `alter` and `resume`. It prints `residual_mv`, `code`, `untrimmed_mv`, `decisions`, `undecided` and `transient_ns`. The residual offset row runs it over 40 mismatch samples at tt, and a stretch row prints the sigma of `untrimmed_mv` over the same samples. The Comparator Sizing report, Section 13, gives the figures.
 
-The rows use these short benches. Two long benches give the datasheet's other figures, and no binding row uses them. `benches/delay_overdrive.sp` measures the delay at 1, 10 and 50 mV above the trip point at codes 0, 32 and 63 and prints the worst code's figure at each (`delay_1mv_ns`, `delay_10mv_ns`, `delay_50mv_ns`). Stretch rows print the 1 and 50 mV figures at tt, 27 C, ss, -40 C and fs, 125 C in every sign-off run. `benches/calibrate_window.sp` calibrates as the calibrate bench does and then also finds the trip point at the frozen code at both ends of the common-mode window, 50 mV below and above the common mode (`trip_cm_low_mv`, `trip_cm_high_mv`). Outside CI, `make characterise` runs both long benches and the offset bench through `signoff sim` at every corner and at -40, 27 and 125 C into `build/characterise/`. It keeps the printed figures of each bench and a CSV of them written by `python -m lustrum.characterise`, in which a point that printed no figure is a row of its own with signoff's reason. `make montecarlo` runs the offset and window benches over 300 samples at tt into `build/montecarlo/`, where signoff's printed range and sigma of each figure stand beside each sample's run folder. A binding row of the project's own, `low_supply_window`, runs the low-supply bench at 0.9 V, ss and fs, -40 C, with the common mode at both ends of its window (0.70 and 0.80 V).
+The rows use these short benches. Two long benches give the datasheet's other figures, and no binding row uses them. `benches/delay_overdrive.sp` measures the delay at 1, 10 and 50 mV above the trip point at codes 0, 32 and 63 and prints the worst code's figure at each (`delay_1mv_ns`, `delay_10mv_ns`, `delay_50mv_ns`). Stretch rows print the 1 and 50 mV figures at tt, 27 C, ss, -40 C and fs, 125 C in every sign-off run. `benches/calibrate_window.sp` calibrates as the calibrate bench does and then also finds the trip point at the frozen code at both ends of the common-mode window, 50 mV below and above the common mode (`trip_cm_low_mv`, `trip_cm_high_mv`). Outside CI, `make characterise` runs both long benches and the offset bench through `signoff sim` at every corner and at -40, 27 and 125 C into `build/characterise/`. It keeps the printed figures of each bench and a CSV of them written by `python -m lustrum.characterise`, in which a point that printed no figure is a row of its own with signoff's reason. `make montecarlo` runs the offset and window benches over 300 samples at tt into `build/montecarlo/`, where signoff's printed range and sigma of each figure stand beside each sample's run folder. A binding row of the project's own, `low_supply_window`, runs the low-supply bench at 0.9 V, ss and fs, -40 C, with the common mode at both ends of its window, 50 mV below and above the design's level.
 
 The kickback bench (`benches/kickback.sp`) drives each input pin from an ideal source at the common mode through 1 kOhm, with the sources 10 mV apart either way in two transients, and prints `kickback_mv`, the greatest excursion of either pin from its source over the third cycle at 250 MHz. The low-supply bench (`benches/lowvdd.sp`) calibrates with the same counter at 50 MHz at the run's supply, then prints `wrong_decisions` over 16 decisions at +10 and -10 mV, a late decision counting as wrong.
 

@@ -25,7 +25,7 @@ The chosen sizes are listed below. They are the attempt `flat_trim` of Section 9
 | Latch            | reset nfet, each side                        | 1.0         | 0.35   | 2                        |
 | Buffer           | first and second inverter nfet / pfet        | 0.42 / 0.84 | 0.35   | 1                        |
 
-The input common mode is min(0.75 V, VDD - 0.1 V), and every bench and sizing deck uses the same rule. It is 0.75 V at both 1.2 V and 0.9 V. The common-mode window of the discharge check is 50 mV either side of this level.
+The input common mode is a size of the design (`common_mode_v`). `make build` writes it with the netlist as the parameter `vcm` in `build/spice/comparator_design.spice`, at the sized level or 0.1 V below the supply where that is lower, and every bench and sizing deck reads it from there; no deck keeps a level of its own. The common-mode window of the discharge check and of the low-supply window row is 50 mV either side of this level.
 
 ## 2. Paper Equations
 
