@@ -254,7 +254,7 @@ def test_ramp_and_bisection_agree_and_follow_a_planted_offset(tmp_path):
     import concurrent.futures
 
     from lustrum.comparator import runs, sizing
-    cells = [runs.netlist(sizing.SIZES)]
+    cells = [runs.netlist(sizing.SIZES), runs.design_parameters(sizing.SIZES)]
     decks = {"nominal": BENCHES / "offset.sp", "planted": planted("offset", 2)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(spice.run, deck, tmp_path / name, cells=cells)

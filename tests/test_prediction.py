@@ -136,7 +136,7 @@ def test_exactly_the_failed_seed_is_reported(bad_seed, tmp_path, monkeypatch):
 
     monkeypatch.setattr(runs, "netlist", lambda sizes, split=False: "* stand-in netlist\n")
     monkeypatch.setattr(runs, "execute", execute)
-    checks, figures, failed = prediction.run(report, {}, tmp_path, workers=1)
+    checks, figures, failed = prediction.run(report, {"common_mode_v": 0.7}, tmp_path, workers=1)
 
     assert failed == {bad_seed: f"ngspice failed at seed {bad_seed}"}
     assert not any(check.met for check in checks)

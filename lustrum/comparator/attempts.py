@@ -166,6 +166,38 @@ RESET_LEVEL_CORE = dict(RESET_CORE, common_mode_v=0.72)
 RESET_WIDE_CORE = dict(LEVEL_CORE, reset_w=1.0)
 
 # ------------------------------------------------------------------------------
+# Release paths on the re-settled core
+# ------------------------------------------------------------------------------
+# middle_trim's built path and trim drivers that settle within a reset phase,
+# with wider precharge switches against the lower reach at 0.70 V
+RESET_RELEASE = {
+    "untrimmed":          0,
+    "precharge_w":        2.5,
+    "precharge_l":        0.35,
+    "precharge_fingers":  3,
+    "side_n_w":           0.42,
+    "side_p_w":           1.0,
+    "array_w":            0.42,
+    "array_l":            0.35,
+    "array_base":         4,
+    "low_w":              4.0,
+    "static_l":           0.35,
+}
+
+# the path on the core with two reset fingers and a 2 um latch tail
+TAIL_TRIM = dict(RESET_TAIL_CORE, **RESET_RELEASE)
+
+# as tail_trim with 2.2 um switches, for energy and delay
+NARROW_TAIL_TRIM = dict(TAIL_TRIM, precharge_w=2.2)
+
+# the path on the core with one 1 um reset finger, the least energy of the
+# re-settled cores
+RESET_TRIM = dict(RESET_WIDE_CORE, **RESET_RELEASE)
+
+# as narrow_tail_trim at 0.72 V, for reach
+LEVEL_TAIL_TRIM = dict(NARROW_TAIL_TRIM, common_mode_v=0.72)
+
+# ------------------------------------------------------------------------------
 # Release paths on the settled core
 # ------------------------------------------------------------------------------
 # Each adds a trimmed release path to the settled core, at a common mode of
@@ -272,6 +304,10 @@ ATTEMPTS = {
     "reset_tail_core":  RESET_TAIL_CORE,
     "reset_level_core": RESET_LEVEL_CORE,
     "reset_wide_core":  RESET_WIDE_CORE,
+    "tail_trim":        TAIL_TRIM,
+    "narrow_tail_trim": NARROW_TAIL_TRIM,
+    "reset_trim":       RESET_TRIM,
+    "level_tail_trim":  LEVEL_TAIL_TRIM,
     "settled_release": SETTLED_RELEASE,
     "wide_release":    WIDE_RELEASE,
     "flat_release":    FLAT_RELEASE,
