@@ -797,3 +797,98 @@ Architecture, Section 6). Its findings are listed below with their cover.
        ``signoff/comparator.toml`` (common mode 0.70 and 0.80 V), judged
        on the schematic in every run. Not built yet: the datasheet and its
        staleness test (Comparator 10).
+
+10. Review of the Energy Accounting and the Choice of the Design
+================================================================
+
+The plan's account of where the trimmed comparator's energy goes, the rule
+by which the layout's sizes are chosen (architecture, Sections 5.2 and 5.5)
+and the CI budget before the layout (Section 8.4) were given to one further
+review that saw only the specification, the plan, the Comparator Sizing
+report's Sections 19 and 20 and the open-items list, and worked by reading
+(Design Review of the Architecture, Section 7). Its findings are listed
+below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+   * - D1
+     - The core was settled at a common mode that the trim cannot use.
+     - At 0.65 V two 1 um switches a side reached 1.7 mV at ss, -40 C. At
+       the benches' 0.75 V the same core has 9.16 mV of sigma (latch pfet
+       pair 8.53 mV), an offset range near 33 mV, against at most 16.2 mV
+       of usable reach over fourteen attempts, and the residual row's worst
+       samples lay 22 to 28 mV out.
+     - high
+     - The common mode is a size of the design, which ``make build`` writes
+       with the netlist and every bench and sizing deck reads, and the core
+       is re-settled for sigma at levels between 0.65 and 0.75 V, with its
+       figures stated at its own level.
+     - The core attempts ``level_core``, ``reset_core``,
+       ``reset_tail_core``, ``reset_level_core`` and ``reset_wide_core``
+       at 0.70 and 0.72 V, run whole by ``python -m lustrum size --checks
+       --attempt NAME`` (Comparator Sizing report, Section 21.1), and the
+       tests that the build writes the chosen common mode beside the
+       netlist and that every run takes it (``tests/test_attempts.py``,
+       ``tests/test_runs.py``).
+   * - D2
+     - The choice rule left energy and delay ungated and rewarded points
+       with no decision.
+     - ``broad_trim`` passes residual (1.734 mV), trim (16.0 mV), settling
+       and area estimate (1862 um2), but is over 1.6 ns at 11 of 15 points
+       and makes no decision at 3 energy points, so its worst printed
+       energy (403.4 fJ) beat ``flat_trim``'s 478 fJ only because its
+       worst points printed nothing.
+     - Every binding row counts, a point with no decision is a miss, the
+       rows that extraction moves count at the sizing's shares (18 mV of
+       reach, 1.3 ns, 150 fJ), and candidates rank by rows met, then worst
+       energy, then delay.
+     - The choice table of the Comparator Sizing report, Section 21.4,
+       from the rows run on each candidate's schematic by ``signoff sim``.
+   * - D3
+     - The schematic shares lay below the plan's own floor and bound.
+     - The floor alone exceeds three group budgets at fs, 125 C (buffers
+       33.7 against 20 fJ, latch tail 34.0 against 30, precharge 42.9
+       against 40), the release group's 20 fJ lies under its own 23 to
+       29 fJ bound, and the core takes 1.250 of the 1.3 ns share, so the
+       sizing checks could never pass and would hold release 0.2 even with
+       both rows met after extraction.
+     - high
+     - The 50 fJ and 0.3 ns wiring estimates are replaced by the wiring
+       share measured on the first layout, and the schematic shares become
+       each limit less it, split between the measured floor and the release
+       path.
+     - Not built yet: the measured wiring share and the new split
+       (Comparator 12).
+   * - D4
+     - The energy accounting left out the trim drivers that the settling
+       check needs.
+     - Only attempts with L 0.35 drivers and a 4 um LOW holder settle, and
+       they draw 44.1 fJ at fs, 125 C against 1.2 fJ, 25.1 fJ of it
+       leakage (``settled_trim`` 334.4 fJ against ``wide_release``'s
+       291.3 fJ, other groups equal).
+     - high
+     - The trim drivers are a fifth group in every comparison, which is
+       made among attempts that settle, so the figure to beat is
+       ``middle_trim``'s 313.1 fJ.
+     - Not built yet: the five-group split (Comparator 12).
+   * - D5
+     - The comparator's sign-off already overran its CI line on the
+       schematic.
+     - The spec check took 1378 s at ab7770a on the schematic against a
+       22 minute line meant for the extracted netlist. At the planned ratio
+       of about 1.5 per run, the main checks take about 34 minutes and the
+       residual fault entry 20, over 60 minutes with the rest.
+     - high
+     - The extracted per-run cost must come down to about today's
+       schematic cost, by run cost and never by a row, corner, sample or
+       fault, before the layout's rows count as met in CI.
+     - Not built yet: the ratio of extracted to schematic cost per bench
+       and ``.ci/run`` on 2 cores with the layout (Comparator 8).

@@ -197,6 +197,13 @@ RESET_TRIM = dict(RESET_WIDE_CORE, **RESET_RELEASE)
 # as narrow_tail_trim at 0.72 V, for reach
 LEVEL_TAIL_TRIM = dict(NARROW_TAIL_TRIM, common_mode_v=0.72)
 
+# reset_trim with 2.7 um switches, for the least reach of 18 mV at fs,
+# -40 C, where reset_trim reaches 17.3 mV
+REACH_TRIM = dict(RESET_TRIM, precharge_w=2.7)
+
+# reset_trim with 2.9 um switches, for a margin on that reach
+MARGIN_TRIM = dict(RESET_TRIM, precharge_w=2.9)
+
 # ------------------------------------------------------------------------------
 # Release paths on the settled core
 # ------------------------------------------------------------------------------
@@ -307,6 +314,8 @@ ATTEMPTS = {
     "tail_trim":        TAIL_TRIM,
     "narrow_tail_trim": NARROW_TAIL_TRIM,
     "reset_trim":       RESET_TRIM,
+    "reach_trim":       REACH_TRIM,
+    "margin_trim":      MARGIN_TRIM,
     "level_tail_trim":  LEVEL_TAIL_TRIM,
     "settled_release": SETTLED_RELEASE,
     "wide_release":    WIDE_RELEASE,
