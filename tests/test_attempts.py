@@ -27,13 +27,13 @@ def test_every_attempt_builds_and_the_chosen_sizes_are_an_attempt():
 
 def test_the_build_writes_the_chosen_common_mode_beside_the_netlist(tmp_path, monkeypatch):
     report = tmp_path / "sizing.json"
-    sizes = dict(sizing.SIZES, common_mode_v=0.7)
+    sizes = dict(sizing.SIZES, common_mode_v=0.66)
     sizing.write_sizes(report, sizes)
     monkeypatch.setattr(sizing, "REPORT", report)
     cli.write_comparator(tmp_path)
     written = (tmp_path / cli.DESIGN_PARAMETERS).read_text()
     assert written == runs.design_parameters(sizes)
-    assert ".param vcm = {min(0.7, vdd - 0.1)}" in written.splitlines()
+    assert ".param vcm = {min(0.66, vdd - 0.1)}" in written.splitlines()
     assert (tmp_path / "comparator.spice").read_text() == runs.netlist(sizes)
 
 

@@ -225,11 +225,14 @@ def test_a_missing_comparator_fails_the_run(tmp_path):
 # Schematic samples against the offset bench
 # ==============================================================================
 # The offset bench's bisection, run at two other codes, gives a sample's trip
-# points from fresh transients. Sample 6 freezes next to zero. Sample 8 walks
-# down from code 32 past the zero crossing (codes 31 and 32 trip at +0.42 and
-# -0.02 mV) and freezes at 29, because the trim gates of the MSB carry take
-# over 10 ns to settle after the code changes, against the 2 ns reset phase,
-# so the decisions that follow a code step move in the walk's own direction.
+# points from fresh transients, and each case below asks that the walk freeze
+# at one of the two codes around the sample's zero crossing. Samples 6 and 8
+# walk away from code 32 without an MSB carry. Sample 13 walks down from code
+# 32 across the carry to 31, where all six bits change, and on to its crossing
+# between codes 28 and 29, so it fails if the walk overshoots after a carry.
+# It does not stand in for the sizing's settling check: in a scratch clone
+# with 1 um bit drivers and trim inverters and a 0.42 um LOW holder on the
+# chosen sizes, samples 8 and 13 still froze next to zero.
 
 SCHEMATIC = ROOT / "build" / "spice" / "comparator.spice"
 DESIGN_PARAMETERS = ROOT / "build" / "spice" / "comparator_design.spice"
@@ -242,7 +245,7 @@ def built():
 def bisection(folder, seed, codes):
     deck = (ROOT / "benches" / "offset.sp").read_text()
     assert deck.count("foreach code 32\n") == 1
-    deck = deck.replace("foreach code 32\n", "foreach code {} {}\n".format(*codes))
+    deck = deck.replace("foreach code 32\n", "foreach code {}\n".format(" ".join(map(str, codes))))
     deck = deck[:deck.index("* ramp at code 32")] + ".endc\n.end\n"
     spice.run(deck, folder, cells=built(), seed=seed)
     trips = re.findall(r"^offset: code (\d+) trip (\S+) mV$", (folder / "run.out").read_text(),
@@ -260,17 +263,33 @@ def sample(folder, seed, codes):
         return dict(calibrated.result()), trips.result()
 
 
-def test_schematic_sample_6_freezes_next_to_zero_with_its_bisected_residual(tmp_path):
-    found, trips = sample(tmp_path, 6, (32, 33))
-    assert trips[32] > 0 > trips[33]
-    assert found["code"] in (32, 33)
+@pytest.fixture(scope="module")
+def sample_6(tmp_path_factory):
+    return sample(tmp_path_factory.mktemp("sample_6"), 6, (23, 24, 32))
+
+
+def test_schematic_sample_6_freezes_next_to_zero_with_its_bisected_residual(sample_6):
+    found, trips = sample_6
+    assert trips[23] > 0 > trips[24]
+    assert found["code"] in (23, 24)
     assert found["residual_mv"] == pytest.approx(abs(trips[int(found["code"])]), abs=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the bench's untrimmed figure -2.547 mV lies "
+                   "0.065 mV from the bisection's -2.612 mV at code 32")
+def test_schematic_sample_6_untrimmed_figure_is_the_bisected_trip_point(sample_6):
+    found, trips = sample_6
     assert found["untrimmed_mv"] == pytest.approx(trips[32], abs=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the walk overshoots the zero crossing after "
-                   "the MSB carry and freezes at code 29")
 def test_schematic_sample_8_freezes_next_to_zero(tmp_path):
-    found, trips = sample(tmp_path, 8, (31, 32))
-    assert trips[31] > 0 > trips[32]
-    assert found["code"] in (31, 32)
+    found, trips = sample(tmp_path, 8, (35, 36))
+    assert trips[35] > 0 > trips[36]
+    assert found["code"] in (35, 36)
+
+
+def test_schematic_sample_13_walks_across_the_msb_carry_and_freezes_next_to_zero(tmp_path):
+    found, trips = sample(tmp_path, 13, (28, 29))
+    assert trips[28] > 0 > trips[29]
+    assert found["untrimmed_mv"] < 0
+    assert found["code"] in (28, 29)

@@ -239,11 +239,11 @@ def test_stage_one_holds_every_run(quick, tmp_path):
 
 
 def test_a_carried_common_mode_goes_to_every_run(quick, tmp_path):
-    sizes = dict(sizing.SIZES, common_mode_v=0.7)
+    sizes = dict(sizing.SIZES, common_mode_v=0.66)
     jobs = runs.stage_one(sizes, tmp_path)
     assert all(job.cells[-1] == runs.design_parameters(sizes) for job in jobs.values())
-    assert "{min(0.7, vdd - 0.1)}" in runs.design_parameters(sizes)
-    assert runs.window(sizes) == (0.65, 0.75)
+    assert "{min(0.66, vdd - 0.1)}" in runs.design_parameters(sizes)
+    assert runs.window(sizes) == (0.61, 0.71)
     # at 0.9 V the rule caps it at 0.8 V
     assert runs.window(dict(sizing.SIZES, common_mode_v=0.85)) == (0.75, 0.85)
 

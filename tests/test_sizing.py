@@ -134,12 +134,12 @@ def test_plain_sizing_keeps_the_checks_of_the_same_sizes(tmp_path):
 
 def test_a_carried_common_mode_is_kept_in_the_report(tmp_path):
     path = tmp_path / "attempt.json"
-    sizing.write_sizes(path, dict(sizing.SIZES, common_mode_v=0.7))
-    assert json.loads(path.read_text())["sizes"]["common_mode_v"] == 0.7
+    sizing.write_sizes(path, dict(sizing.SIZES, common_mode_v=0.66))
+    assert json.loads(path.read_text())["sizes"]["common_mode_v"] == 0.66
 
 
 def test_size_and_check_takes_sizes_and_paths(made_up, tmp_path):
-    sizes = dict(sizing.SIZES, common_mode_v=0.7)
+    sizes = dict(sizing.SIZES, common_mode_v=0.66)
     report = tmp_path / "attempts" / "low_cm.json"
     unmet, checks, figures, found, skipped = sizing.size_and_check(sizes, report,
                                                                    tmp_path / "runs", 2)
@@ -147,9 +147,9 @@ def test_size_and_check_takes_sizes_and_paths(made_up, tmp_path):
     assert made_up == [(sizes, tmp_path / "runs", 2)]
     assert unmet == 0 and len(checks) == 16
     written = json.loads(report.read_text())
-    assert written["sizes"]["common_mode_v"] == 0.7
+    assert written["sizes"]["common_mode_v"] == 0.66
     assert written["problems"] == {}
-    assert figures["discharge ss -40 common mode 0.65 V code 0 ns"] == 2.0
+    assert figures["discharge ss -40 common mode 0.61 V code 0 ns"] == 2.0
 
 
 # ==============================================================================

@@ -291,7 +291,7 @@ TIMED_FAST = dict(SETTLED_RELEASE, **{
 TIMED_LATE = dict(TIMED_RELEASE, timing_p_w=0.42, timing_l=0.5)
 
 # the attempt whose sizes are the chosen SIZES of sizing.py
-CHOSEN = "flat_trim"
+CHOSEN = "reach_trim"
 
 ATTEMPTS = {
     "study_g":     dict(FIRST_SIZING, **STUDY_G),

@@ -84,7 +84,7 @@ draw.write(diffpair.layout(params, name="pair"), "pair.gds")
 
 ## 4. Comparator
 
-The comparator is built from the library's diffpair, latchpair and switcharray modules and the project's own inverters (`lustrum/comparator/schematic.py`). Its sizes come from `lustrum/comparator/sizing.py`, which writes them to `build/sizing.json`, and `make` writes its netlist to `build/spice/comparator.spice`. No layout exists yet, so `signoff/comparator.toml` names `layout = ""` and its rows are held on the schematic. The sizing and its checks are reported in `doc/sizing.md`.
+The comparator is built from the library's diffpair, latchpair and switcharray modules and the project's own inverters (`lustrum/comparator/schematic.py`). Its sizes come from `lustrum/comparator/sizing.py`, which writes them to `build/sizing.json`, and `make` writes its netlist to `build/spice/comparator.spice`. No layout exists yet, so `signoff/comparator.toml` names `layout = ""` and its rows are held on the schematic. The sizing and its checks are reported in `doc/sizing.md`. The chosen sizes are the recorded attempt `reach_trim`, picked among the candidates by the rows that the layout will be judged on (Comparator Sizing report, Sections 1 and 21).
 
 The ports are listed below.
 

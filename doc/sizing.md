@@ -4,28 +4,31 @@
 
 The comparator is the double-tail latched comparator of the architecture (Section 5), built in Hdl21 from the library's primitives. The preamplifier is an NMOS input pair with a clocked NMOS tail. Its nodes DA and DB are precharged to VDD by PMOS switches while CLK is low. Each switch is released by its own side inverter, driven by the inverted clock, and the pull-up of each side inverter reaches VDD through a 6-bit PMOS trim array with an always-on base group. The second stage is a cross-coupled latch with a PMOS tail on the inverted clock and NMOS reset devices gated by DA and DB, which hold both latch nodes low during reset. Each latch node is buffered by two inverters, so OUTP and OUTN are both low during reset.
 
-Both sides are trimmed, in opposite directions. Side A's array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B and every TRIM bit drives two equal gates. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises, and zero skew lies between codes 31 and 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, held low by one NMOS. The bit drivers and the trim inverters are static and 1 um long, because 0.35 um drivers leaked about 4.5 uA at fs, 125 C, or 21.7 fJ a decision.
+Both sides are trimmed, in opposite directions. Side A's array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B and every TRIM bit drives two equal gates. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises, and zero skew lies between codes 31 and 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, held low by one NMOS. The bit drivers, the trim inverters and the LOW holder are sized to settle within one reset phase after a code step (Section 20.5): the drivers are 0.35 um long and the holder 4 um wide. They leak more than 1 um drivers would, 25.7 fJ a decision at fs, 125 C, and that cost is counted in the energy row.
 
-The chosen sizes are listed below. They are the attempt `flat_trim` of Section 9, and they stay chosen after the release paths on the settled core of Section 20, none of which keeps the residual row met. Every device is an lvt device, widths are per finger, and every finger and trim unit is an instance of its own.
+The chosen sizes are listed below. They are the attempt `reach_trim` of Section 21, the candidate that meets the most rows of the choice of Section 21.4. Every device is an lvt device, widths are per finger, and every finger and trim unit is an instance of its own.
 
 | Group            | Device                                       | W (um)      | L (um) | Fingers                  |
 |------------------|----------------------------------------------|-------------|--------|--------------------------|
-| Input pair       | nfet, each side                              | 2.0         | 0.5    | 4                        |
-| Tail             | nfet                                         | 1.0         | 0.35   | 2                        |
-| Precharge switch | pfet, each side                              | 2.0         | 0.35   | 5                        |
-| Clock inverter   | nfet / pfet                                  | 1.0 / 2.0   | 0.35   | 1                        |
+| Input pair       | nfet, each side                              | 1.4         | 0.5    | 4                        |
+| Tail             | nfet                                         | 2.0         | 0.35   | 1                        |
+| Precharge switch | pfet, each side                              | 2.7         | 0.35   | 3                        |
+| Clock inverter   | nfet / pfet                                  | 0.42 / 0.42 | 0.5    | 1                        |
 | Side inverter    | nfet / pfet, each side                       | 0.42 / 1.0  | 0.35   | 1                        |
-| Trim array       | pfet unit, each side                         | 0.42        | 1.5    | 79 (63 binary, 16 base)  |
-| Trim array       | bit driver nfet / pfet, 6 a side             | 0.42 / 0.42 | 1.0    | 1                        |
-| Trim array       | trim inverter nfet / pfet, 6 on side B       | 0.42 / 0.42 | 1.0    | 1                        |
-| Trim array       | LOW holder nfet                              | 0.42        | 0.35   | 1                        |
-| Latch            | nfet pair, each side                         | 1.0         | 0.35   | 2                        |
-| Latch            | pfet pair, each side                         | 2.0         | 0.35   | 2                        |
-| Latch            | pfet tail                                    | 1.0         | 0.35   | 2                        |
-| Latch            | reset nfet, each side                        | 1.0         | 0.35   | 2                        |
-| Buffer           | first and second inverter nfet / pfet        | 0.42 / 0.84 | 0.35   | 1                        |
+| Trim array       | pfet unit, each side                         | 0.42        | 0.35   | 67 (63 binary, 4 base)   |
+| Trim array       | bit driver nfet / pfet, 6 a side             | 0.42 / 0.42 | 0.35   | 1                        |
+| Trim array       | trim inverter nfet / pfet, 6 on side B       | 0.42 / 0.42 | 0.35   | 1                        |
+| Trim array       | LOW holder nfet                              | 4.0         | 0.35   | 1                        |
+| Latch            | nfet pair, each side                         | 0.42        | 0.35   | 2                        |
+| Latch            | pfet pair, each side                         | 0.63        | 0.35   | 2                        |
+| Latch            | pfet tail                                    | 1.6         | 0.35   | 1                        |
+| Latch            | reset nfet, each side                        | 1.0         | 0.35   | 1                        |
+| Buffer           | first inverter nfet / pfet                   | 0.42 / 0.42 | 0.35   | 1                        |
+| Buffer           | second inverter nfet / pfet                  | 0.42 / 0.84 | 0.35   | 1                        |
 
-The input common mode is a size of the design (`common_mode_v`). `make build` writes it with the netlist as the parameter `vcm` in `build/spice/comparator_design.spice`, at the sized level or 0.1 V below the supply where that is lower, and every bench and sizing deck reads it from there; no deck keeps a level of its own. The common-mode window of the discharge check and of the low-supply window row is 50 mV either side of this level.
+The input common mode is a size of the design (`common_mode_v`), 0.70 V for these sizes. `make build` writes it with the netlist as the parameter `vcm` in `build/spice/comparator_design.spice`, at the sized level or 0.1 V below the supply where that is lower, and every bench and sizing deck reads it from there; no deck keeps a level of its own. The common-mode window of the discharge check and of the low-supply window row is 50 mV either side of this level, 0.65 to 0.75 V at 0.9 V.
+
+Sections 2 to 18 were written for the earlier choice, `flat_trim` (Section 9), and their figures are that design's, from the runs and commits they name; Section 21 gives the chosen sizes' figures.
 
 ## 2. Paper Equations
 
@@ -176,7 +179,7 @@ Before these attempts, exploratory runs from a scratch script that is not kept t
 
 **Offset range and needed step.** With the kit's settings the offset range of `flat_trim` is 23.28 mV against a usable reach of 21.12 mV, and the largest step it needs is 1.51 mV, from code 3 to 4. The usable reach ends where the steps near codes 0 and 63 pass 1.33 mV, and the steps there are large because few units are on at one side, so the reach at those codes is spent on steps that calibration cannot use. Every lever tried moves the usable reach and the sigma together: the base group of 16 flattened the ends and cost reach per code (`offset_core` to `flat_trim`), and the wider side pfets cut the sigma by a quarter and the reach by a half (`wide_side`, `wider_side`). The nearest attempt, `wide_side`, misses by 0.8 mV and loses the least reach. The side pfet's share can only come down without that loss if the charge stored between the array and the side pfet is kept small against the precharge gate while the pfet grows, for example with a longer rather than a wider device. That was not tried, and the checks stay unmet at their best values.
 
-**Energy.** No attempt came within 150 fJ at any of the three points, and the sizes that meet the offset checks draw more than the others. At tt, 27 C the precharge switches and the latch tail draw 113 and 102 fJ, against 40 and 30 fJ of budget. The precharge share is mostly the current that flows through the held switches and the input pair from the tail's turn-on to each side's release, and the latch share is the current of the latch tail through the reset devices until DA and DB fall. Both grow with the release delay, and the trim needs that delay. The reach comes from a large precharge gate that keeps the release from being set by the charge stored behind the side inverter, and the same gate is charged every cycle. The untrimmed core of the architecture (Section 5.4) already draws 127.5 fJ at fs, 125 C, which leaves about 22 fJ for the release path, while the release group alone drew 29 to 85 fJ in every attempt. The 150 fJ bound is therefore out of reach in this topology at any size that meets the offset checks. The tail timing of the architecture (Section 5.4) was built and run on the settled core, where it took 6.7 fJ off the charge at CLK and added 14.5 fJ in its timing inverter (Section 20.2). Section 20.8 gives the lower bounds of each release structure tried there.
+**Energy.** No attempt came within 150 fJ at any of the three points, and the sizes that meet the offset checks draw more than the others. At tt, 27 C the precharge switches and the latch tail draw 113 and 102 fJ, against 40 and 30 fJ of budget. The precharge share is mostly the current that flows through the held switches and the input pair from the tail's turn-on to each side's release, and the latch share is the current of the latch tail through the reset devices until DA and DB fall. Both grow with the release delay, and the trim needs that delay. The reach comes from a large precharge gate that keeps the release from being set by the charge stored behind the side inverter, and the same gate is charged every cycle. The untrimmed core of the architecture (Section 5.4) already draws 127.5 fJ at fs, 125 C, which leaves about 22 fJ for the release path, while the release group alone drew 29 to 85 fJ in every attempt. No size tried here that meets the offset checks came within the 150 fJ share, which is not shown out of reach by this: the energy row is judged against its own 200 fJ after extraction (the architecture, Section 5.2). The tail timing of the architecture (Section 5.4) was built and run on the settled core, where it took 6.7 fJ off the charge at CLK and added 14.5 fJ in its timing inverter (Section 20.2). Section 20.8 gives the lower bounds of each release structure tried there.
 
 **Delay.** Every attempt missed 1.3 ns at ss, -40 C, by 0.23 to 0.62 ns. The release of the precharge switches waits for the clock inverter and the side inverter, and in the study's variant G at ss, -40 C it came 339 ps after the clock edge, while the latch and buffers took 1.46 ns after DA crossed half supply. A stronger latch tail (`fast_latch`) took 200 ps off and made the latch metastable for more than 6 ns near the trip point at hot corners. At fs, 125 C, where the kit's nfets are slow and its pfets fast (a 1 um by 0.35 um lvt pfet carries 79 uA there against 80 uA at ff, 125 C and 52 uA at sf, 125 C), the chosen sizes make no decision within the 2 ns evaluate phase at 250 MHz at all. In an exploratory run there, side A's precharge gate reached only 0.88 V 800 ps after the clock edge. The architecture names ss and sf at -40 C for this check, so the sizing adds fs, 125 C, where these sizes are slowest, and reports a phase without a decision as unmet.
 
@@ -266,7 +269,7 @@ The worst residual is 1.703 mV at sample 8, frozen at code 29. The longest walk 
 
 The walks overshoot. On the nominal schematic the counter walks down from 32 to 28, turns, walks up to 35 and freezes at 34, 1.39 mV from zero, although codes 31 and 32 trip at +0.17 and -0.17 mV (Section 5). The decision that follows a code step is moved in the walk's own direction, most at the MSB carry between codes 31 and 32, where all six bits change. A transient of the schematic with the code stepped from 32 to 31 at the start of a reset phase, run once from a deck that is not kept, showed the cause: the MSB bit driver of side A (0.42 / 1.0 um pfet) took about 16 ns to pull its 32 unit gates to 1.0 V, side B's took about 10 ns to pull its gates low through the trim inverter, and the shared node LOW rose to 0.21 V and settled with a time constant of about 5 ns, against a reset phase of 2 ns. With 2 um by 0.35 um bit drivers and a 4 um LOW holder the gates still took about 2 ns, and lvt drivers of that size leak far more than the 1 um drivers chosen against leakage at fs, 125 C (Section 1).
 
-The residual row is met with the overshoot, but it is not met by the margin that the trim's step would give. Sample 8 trips at +0.42 mV at code 31 and at -0.02 mV at code 32 by the offset bench's bisection, and its walk passes both and freezes at 29 (1.735 mV by bisection, 1.703 mV by the calibrate bench). Sample 4 freezes at 34 (1.342 against 1.328 mV) although codes 31 and 32 trip at +0.17 and -0.14 mV. Sample 6 freezes next to zero: codes 32 and 33 trip at +0.416 and -0.170 mV by bisection, and the bench prints 0.422 mV at code 32 and a residual of 0.172 mV at code 33. Samples 6 and 8 are tests on the schematic, sample 8 a listed miss. Over 300 samples the two worst residuals come from the same overshoot (Section 13.3). The sizing's settling check (Section 20.5) measures the overshoot's cause on these sizes. On the settled core's minimum units, bit drivers and trim inverters at L 0.35 with a 4 um LOW holder settle within 0.05 mV, at 43 fJ a decision more at fs, 125 C, but no such attempt keeps the residual row met (Section 20.6).
+The residual row is met with the overshoot, but it is not met by the margin that the trim's step would give. Sample 8 trips at +0.42 mV at code 31 and at -0.02 mV at code 32 by the offset bench's bisection, and its walk passes both and freezes at 29 (1.735 mV by bisection, 1.703 mV by the calibrate bench). Sample 4 freezes at 34 (1.342 against 1.328 mV) although codes 31 and 32 trip at +0.17 and -0.14 mV. Sample 6 freezes next to zero: codes 32 and 33 trip at +0.416 and -0.170 mV by bisection, and the bench prints 0.422 mV at code 32 and a residual of 0.172 mV at code 33. On these sizes samples 6 and 8 were tests on the schematic, sample 8 a listed miss; Section 21.5 gives the cases on the chosen sizes. Over 300 samples the two worst residuals come from the same overshoot (Section 13.3). The sizing's settling check (Section 20.5) measures the overshoot's cause on these sizes. On the settled core's minimum units, bit drivers and trim inverters at L 0.35 with a 4 um LOW holder settle within 0.05 mV, at 43 fJ a decision more at fs, 125 C, but no such attempt keeps the residual row met (Section 20.6).
 
 ### 13.3 Residual Offset over 300 Samples
 
@@ -654,9 +657,9 @@ On the settled core at 0.75 V the untrimmed sigma over the residual row's 40 sam
 
 ### 20.7 Chosen Sizes
 
-`flat_trim` stays the comparator's schematic. The best structure is the built path, which `flat_trim` already is. `wide_release` and `middle_trim`, the least energy among the attempts that meet the least reach, miss the residual row, which `flat_trim` meets and which signoff would fail once missed again. `broad_trim` keeps the residual and trim rows and settles within the reset phase, and it draws less where it decides (275.1 against 346.6 fJ at tt, 27 C and 403.4 against 478.0 fJ at ff, 125 C) in an estimate of 1862 against 3733 um2, but it is slower than 1.6 ns at 11 of the 15 points against 9, makes no decision within the evaluate phase at 3 points of the energy row against 2, and was not run at 0.9 V, so it does not replace `flat_trim` either. The architecture does not change, so no fresh review was asked for. The energy, delay and offset range therefore stay open at `flat_trim`'s figures, and the attempts' best figures stand beside them in `signoff/pending`. The way on is the core's own sigma at the benches' common mode, whose latch pfet share is 8.5 mV (Section 20.1), before the release path: at a sigma near 6 mV the worst of the residual row's 40 samples would lie within about 15 mV of zero, where `middle_trim`'s steps are at most 2 mV (from code 5, at 15.6 mV).
+This section gives the choice made after these attempts, which Section 21 replaces. `flat_trim` stayed the comparator's schematic. The best structure is the built path, which `flat_trim` already is. `wide_release` and `middle_trim`, the least energy among the attempts that meet the least reach, miss the residual row, which `flat_trim` meets and which signoff would fail once missed again. `broad_trim` keeps the residual and trim rows and settles within the reset phase, and it draws less where it decides (275.1 against 346.6 fJ at tt, 27 C and 403.4 against 478.0 fJ at ff, 125 C) in an estimate of 1862 against 3733 um2, but it is slower than 1.6 ns at 11 of the 15 points against 9, makes no decision within the evaluate phase at 3 points of the energy row against 2, and was not run at 0.9 V, so it does not replace `flat_trim` either. The architecture does not change, so no fresh review was asked for. The energy, delay and offset range therefore stay open at `flat_trim`'s figures, and the attempts' best figures stand beside them in `signoff/pending`. The way on is the core's own sigma at the benches' common mode, whose latch pfet share is 8.5 mV (Section 20.1), before the release path: at a sigma near 6 mV the worst of the residual row's 40 samples would lie within about 15 mV of zero, where `middle_trim`'s steps are at most 2 mV (from code 5, at 15.6 mV).
 
-### 20.8 Why the Energy Row is out of Reach
+### 20.8 Lower Bounds on the Release Path's Energy
 
 The floor is 134.4 fJ at fs, 125 C, which leaves 15.6 fJ for the release path. For each structure, a lower bound on what its path adds there follows from charge that no size removes.
 
