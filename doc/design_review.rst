@@ -24,8 +24,11 @@ netlist. ``signoff run signoff/comparator.toml`` runs the trim, delay,
 energy, offset, calibrate, kickback, low-supply and noise benches on the
 schematic, and the long delay bench at the three points of its stretch
 rows. The trim, residual offset and low-supply rows are met there, and
-the delay and energy rows are missed (Comparator Sizing, Sections 12 to 16).
-Of the stretch rows, kickback is missed and the others are met. Each bench
+the delay and energy rows are missed (Comparator Sizing, Section 21 for
+the chosen sizes, and Sections 12 to 16 for the earlier ones).
+Of the stretch rows, on the chosen sizes, kickback, noise, the untrimmed
+sigma and three of the six delay rows against overdrive are missed, and the
+others are met (``signoff/pending``). Each bench
 is also tested on a behavioural comparator. Where the covering test or run
 does not exist, the table says so.
 
@@ -58,8 +61,10 @@ now holds and the state of their cover.
        ends of its window at 0.9 V, ss and fs, -40 C, and the datasheet states
        the window.
      - The sizing check of preamplifier discharge at 0.9 V, ss and fs,
-       -40 C, at both ends of the common-mode window (0.70 and 0.80 V) and at
-       codes 0 and 63: at most 1.88 ns against 10 ns. The low-supply row
+       -40 C, at both ends of the common-mode window, 50 mV below and above
+       the design's common mode, and at codes 0 and 63: at most 1.88 ns
+       against 10 ns on the earlier sizes at 0.75 V, and 2.44 ns on the
+       chosen sizes at 0.70 V. The low-supply row
        on the schematic (``lowvdd.sp``), met with no wrong decision at any
        of its 15 points at 0.9 V, and none at 0.8 V.
    * - R2
@@ -794,7 +799,8 @@ Architecture, Section 6). Its findings are listed below with their cover.
        that window, and it carries a digest of the extracted netlist so
        that a test lists it as stale.
      - The binding row ``low_supply_window`` of
-       ``signoff/comparator.toml`` (common mode 0.70 and 0.80 V), judged
+       ``signoff/comparator.toml`` (common mode 50 mV below and above the
+       design's level), judged
        on the schematic in every run. Not built yet: the datasheet and its
        staleness test (Comparator 10).
 

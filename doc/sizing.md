@@ -677,3 +677,106 @@ The kickback of the attempts with the built path on the settled core, from the r
 | `flat_trim`    | 55.0 | 43.1 | 67.2 | 67.1 | 40.1 |
 | `wide_release` | 40.3 | 32.6 | 46.1 | 48.0 | 30.6 |
 | `middle_trim`  | 41.5 | 33.3 | 47.9 | 48.3 | 30.6 |
+
+## 21. The Core at the Release Path's Common Mode, and the Choice of the Design
+
+The settled core of Section 19 was sized at 0.65 V, while the release paths of Section 20 need a common mode near 0.75 V for their reach at ss, -40 C, where the same core has 9.16 mV of sigma (Section 20.1). Since the input common mode became a size of the design (Section 1), the core was re-settled at levels between the two, the release path was put on it, and the design was chosen among the candidates by the rows that the layout will be judged on (the architecture, Section 5.5). A point that made no decision is a miss in every table, never a point left out.
+
+### 21.1 The Core Re-settled for Sigma
+
+Five size sets of the untrimmed core, each given as its changes from `settled_core` (Section 19), were run whole by `python -m lustrum size --checks --attempt NAME --workers 1` at commit ee85ec5, five at a time on 8 cores, about 600 s of wall time each, and again at commit a26d266 beside other runs, which printed the same figures. Energy is the worst of codes 0, 31, 32 and 63 in fJ, delay the worst code and sign at 5 mV beyond the trip point in ns, worst delay the worst of the 15 points, sigma the untrimmed trip point at code 32 over seeds 1 to 30 at tt, 27 C, budget the root sum of squares of the offset budget, and the shares those of the latch pfet pair, the input pair and the reset devices in the budget, in mV. Leakage is the static energy at fs, 125 C in fJ, area the estimate in um2, and the unmet checks are the delay check at 1.3 ns at ss, 27 C and ss, 125 C and the energy check against the reference core's 141.6 fJ at fs, 125 C (Section 19). At 0.65 V `settled_core` drew 100.2 / 123.7 / 133.2 fJ with a worst delay of 1.289 ns and 6.08 mV of sigma (latch pfet pair 3.95 mV), and at 0.75 V (`bench_core`) 101.8 / 127.8 / 134.4 fJ with 9.16 mV (8.53 mV). Every figure is at the attempt's own common mode.
+
+| Attempt            | Common mode | Changes from `settled_core`        | Energy tt 27 / ff 125 / fs 125 | Delay ss -40 / sf -40 / fs 125 | Worst delay       | Sigma | Budget | Latch pfet | Pair | Reset | Leakage | Area | Unmet checks |
+|--------------------|-------------|------------------------------------|--------------------------------|--------------------------------|-------------------|-------|--------|------------|------|-------|---------|------|--------------|
+| `level_core`       | 0.70 V      | none                               | 100.1 / 125.2 / 132.7          | 1.196 / 1.123 / 1.051          | 1.252 (ss, 125 C) | 7.23  | 7.41   | 5.84       | 4.19 | 1.74  | 18.7    | 597  | 0            |
+| `reset_core`       | 0.70 V      | two reset fingers a side           | 108.6 / 133.6 / 142.7          | 1.261 / 1.138 / 1.128          | 1.319 (ss, 125 C) | 6.02  | 5.89   | 3.95       | 4.19 | 1.18  | 18.7    | 605  | 3            |
+| `reset_tail_core`  | 0.70 V      | as `reset_core`, latch tail 2.0 um | 110.1 / 135.6 / 145.0          | 1.218 / 1.094 / 1.095          | 1.281 (ss, 125 C) | 5.84  | 5.72   | 3.68       | 4.19 | 1.23  | 19.3    | 607  | 1            |
+| `reset_level_core` | 0.72 V      | as `reset_core`                    | 108.6 / 133.9 / 142.3          | 1.244 / 1.155 / 1.107          | 1.307 (ss, 125 C) | 6.44  | 6.42   | 4.67       | 4.19 | 1.28  | 18.7    | 605  | 2            |
+| `reset_wide_core`  | 0.70 V      | one reset finger of 1.0 um a side  | 103.9 / 128.8 / 137.1          | 1.218 / 1.123 / 1.083          | 1.277 (ss, 125 C) | 6.48  | 6.52   | 4.76       | 4.19 | 1.45  | 18.7    | 599  | 0            |
+
+`level_core` is the floor: the least core energy found that meets the sizing's delay share of 1.3 ns at every one of the 15 points, 132.7 fJ at fs, 125 C at 0.70 V, with a worst delay of 1.252 ns. At 0.70 V the settled core's sigma is 7.23 mV, between its 6.08 mV at 0.65 V and 9.16 mV at 0.75 V, and the latch pfet pair's share is 5.84 mV. The reset devices set the latch nodes' start during reset, and the latch pfet pair's share falls as they strengthen: two fingers a side (`reset_core`) bring it to 3.95 mV and the sigma to 6.02 mV, at 10 fJ more at fs, 125 C, but the decision passes 1.3 ns at ss, 27 C and ss, 125 C. A 2 um latch tail (`reset_tail_core`) wins the delay back (1.281 ns) with the least sigma found, 5.84 mV, at 145.0 fJ. At 0.72 V (`reset_level_core`) the share rises again to 4.67 mV and the delay check is missed. One reset finger of 1.0 um (`reset_wide_core`), between one and two fingers of 0.7 um, keeps the delay (1.277 ns) at 137.1 fJ with 6.48 mV. `reset_tail_core` and `reset_wide_core` carry the release attempts below.
+
+### 21.2 Release Paths on the Re-settled Core
+
+Six release-path attempts of the built path (Section 20.2) were put on the re-settled cores. Each has the trim drivers of `settled_trim`, which settle within a reset phase (bit drivers and trim inverters at L 0.35 and a 4 um LOW holder), side inverters of 0.42 / 1.0 um, array units of 0.42 by 0.35 um, a base group of 4 and precharge switches of three fingers a side at L 0.35 on the release. Each was run whole by `python -m lustrum size --checks --attempt NAME --workers 2`, four and then two at a time on 8 cores, 714 to 724 s of wall time each.
+
+| Attempt            | Core              | Common mode | Precharge switch, each side | Commit  |
+|--------------------|-------------------|-------------|-----------------------------|---------|
+| `tail_trim`        | `reset_tail_core` | 0.70 V      | 3 x 2.5 um                  | 5648570 |
+| `narrow_tail_trim` | `reset_tail_core` | 0.70 V      | 3 x 2.2 um                  | 5648570 |
+| `level_tail_trim`  | `reset_tail_core` | 0.72 V      | 3 x 2.2 um                  | 5648570 |
+| `reset_trim`       | `reset_wide_core` | 0.70 V      | 3 x 2.5 um                  | 5648570 |
+| `reach_trim`       | `reset_wide_core` | 0.70 V      | 3 x 2.7 um                  | a26d266 |
+| `margin_trim`      | `reset_wide_core` | 0.70 V      | 3 x 2.9 um                  | a26d266 |
+
+Their figures are listed below, with the columns of Section 20.2. Energy is in fJ, delay in ns, reach, offset range, step and sigma in mV, settling the worst trip-point error 2 ns after the MSB carry in mV, area in um2, and leakage the static energy at fs, 125 C in fJ.
+
+| Attempt            | Energy tt 27 / ff 125 / fs 125 | Delay ss -40 / sf -40 / fs 125 | Least reach      | Usable reach | Offset range | Needed step | Sigma | Budget | Settling tt 27 / ss -40 | Area | Leakage |
+|--------------------|--------------------------------|--------------------------------|------------------|--------------|--------------|-------------|-------|--------|-------------------------|------|---------|
+| `tail_trim`        | 243.9 / 357.7 / none           | 1.807 / 1.529 / 2.012          | 14.7 (fs, -40 C) | 11.9         | 19.3         | 3.17        | 5.50  | 6.44   | 0.024 / 0.015           | 1759 | 82.5    |
+| `narrow_tail_trim` | 229.9 / 338.6 / 361.8          | 1.749 / 1.482 / 1.915          | 12.6 (fs, -40 C) | 10.5         | 19.1         | 3.76        | 5.47  | 6.47   | 0.024 / 0.010           | 1756 | 79.3    |
+| `level_tail_trim`  | 232.9 / 341.7 / 365.2          | 1.706 / 1.471 / 1.863          | 16.7 (fs, -40 C) | 12.6         | 20.3         | 3.17        | 5.80  | 7.03   | 0.029 / 0.015           | 1756 | 79.4    |
+| `reset_trim`       | 230.3 / 340.0 / none           | 1.780 / 1.524 / 1.959          | 17.3 (fs, -40 C) | 12.1         | 19.7         | 2.78        | 5.62  | 7.14   | 0.029 / 0.015           | 1751 | 81.9    |
+| `reach_trim`       | 239.2 / 352.1 / none           | 1.818 / 1.555 / 2.022          | 18.8 (fs, -40 C) | 11.6         | 19.8         | 3.03        | 5.65  | 7.15   | 0.029 / 0.010           | 1753 | 84.0    |
+| `margin_trim`      | 248.1 / 364.0 / none           | 1.856 / 1.587 / 2.088          | 20.2 (fs, -40 C) | 12.4         | 19.9         | 2.54        | 5.68  | 7.28   | 0.029 / 0.010           | 1755 | 86.1    |
+
+Every attempt settles within the reset phase, keeps the area estimate under 2000 um2 and misses the energy and delay shares at every point of the sizing's checks. "none" is a point whose energy bench made no alternating decisions within the evaluate phase of 250 MHz, because at fs, 125 C the decision takes about 2 ns. No attempt meets the offset range: the usable reach is 10.5 to 12.6 mV against an offset range of 19.1 to 20.3 mV, and the largest needed step is 2.5 to 3.8 mV against 1.33 mV, both next to codes 0 and 63.
+
+What each attempt changed and showed:
+
+- `tail_trim` put `middle_trim`'s path, with a third 2.5 um finger, on the core of least sigma. Its sigma is 5.50 mV against `middle_trim`'s 10.05 mV at 0.75 V, but its least reach is 14.7 mV at fs, -40 C, against `middle_trim`'s 18.7 mV with two such fingers on the settled core at 0.75 V.
+- `narrow_tail_trim` took the switches to 2.2 um for energy and delay. It saved 14 fJ at tt, 27 C and 0.06 ns at ss, -40 C, decided at fs, 125 C, and lost 2.1 mV of reach.
+- `level_tail_trim` ran `narrow_tail_trim` at 0.72 V. The reach rose by 4.1 mV and the delay fell by 0.04 ns at ss, -40 C, for 0.33 mV more sigma.
+- `reset_trim` put the path of `tail_trim` on the core with one 1 um reset finger and a 1.6 um latch tail: the least reach rose to 17.3 mV, with 0.12 mV more sigma and 14 fJ less at tt, 27 C.
+- `reach_trim` widened its switches to 2.7 um for the least reach of 18 mV, and reached 18.8 mV for 9 fJ more at tt, 27 C and 0.04 ns more at ss, -40 C.
+- `margin_trim` widened them to 2.9 um, and reached 20.2 mV for 9 fJ and 0.04 ns more again.
+
+From `reset_trim` to `margin_trim` each mV of least reach at fs, -40 C cost about 6 fJ at tt, 27 C and 0.025 ns at ss, -40 C.
+
+### 21.3 Rows on the Candidates' Schematics
+
+The rows that the choice counts were run on each candidate's schematic at every point of the lock, in a clone of the project whose chosen attempt was set to the candidate, by `make build` and then `signoff sim signoff/comparator.toml calibrate trim lowvdd delay energy -j N` (N of 2 to 4, two to four clones at a time on 8 cores): the clones of `tail_trim`, `narrow_tail_trim`, `level_tail_trim`, `reset_trim`, `middle_trim` and `broad_trim` at commit 5648570, and those of `reach_trim` and `margin_trim` at commit a26d266. Between those commits and the chosen sizes' commit no bench or deck changed. `flat_trim`'s figures are those of Sections 13 to 16 and of `signoff/pending` at commit ab7770a, whose benches differ from these only in where they read the common mode (Section 1). Residual is the worst of the 40 samples, trim the least reach, delay the worst point and the count of the 15 points over the row's 1.6 ns, energy the worst point that decided and the count of points with no decision, 0.9 V the worst count of wrong decisions over the 15 points, window the same over the 4 points of the window row, and sigma the untrimmed sigma of the 40 samples.
+
+| Candidate          | Residual (mV)       | Trim (mV)         | Delay (ns)                | Energy (fJ)                          | 0.9 V | Window | 0.8 V | Sigma |
+|--------------------|---------------------|-------------------|---------------------------|--------------------------------------|-------|--------|-------|-------|
+| `flat_trim`        | 1.703 (sample 8)    | 19.8 (fs, -40 C)  | 2.12 (fs, 125 C), 9 over  | 478 (ff, 125 C), 2 no decision       | 0     | 0      | 0     | 6.23  |
+| `middle_trim`      | 4.695 (sample 22)   | 18.7 (fs, 125 C)  | 1.765 (ss, 125 C), 2 over | 313.1 (fs, 125 C), all decided       | 0     | 0      | 0, 1 no value (sf, -40 C) | 10.02 |
+| `broad_trim`       | 1.734 (sample 30)   | 16.0 (fs, -40 C)  | 2.171 (ss, 125 C), 11 over | 403.4 (ff, 125 C), 3 no decision    | 0     | 0      | 0     | 9.93  |
+| `tail_trim`        | 1.422 (sample 4)    | 14.7 (fs, -40 C)  | 2.132 (ss, 125 C), 8 over | 357.7 (ff, 125 C), 2 no decision     | 0     | 0      | 0     | 5.62  |
+| `narrow_tail_trim` | 1.797 (sample 4)    | 12.6 (fs, -40 C)  | 2.047 (ss, 125 C), 7 over | 361.8 (fs, 125 C), 1 no decision     | 0     | 0      | 0     | 5.57  |
+| `level_tail_trim`  | 1.641 (sample 16)   | 16.7 (fs, -40 C)  | 2.014 (ss, 125 C), 7 over | 365.2 (fs, 125 C), 1 no decision     | 0     | 0      | 0     | 5.95  |
+| `reset_trim`       | 1.016 (sample 4)    | 17.3 (fs, -40 C)  | 2.091 (ss, 125 C), 7 over | 340.0 (ff, 125 C), 2 no decision     | 0     | 0      | 0     | 5.77  |
+| `reach_trim`       | 1.422 (sample 16)   | 18.8 (fs, -40 C)  | 2.147 (ss, 125 C), 9 over | 352.1 (ff, 125 C), 2 no decision     | 0     | 0      | 0     | 5.82  |
+| `margin_trim`      | 1.328 (sample 4)    | 20.2 (fs, -40 C)  | 2.204 (ss, 125 C), 11 over | 364.0 (ff, 125 C), 3 no decision    | 0     | 0      | 0     | 5.87  |
+
+The points with no decision of the energy row are among ss, 125 C, fs, 125 C and ss, 27 C, where the same candidate's delay row takes 1.96 to 2.20 ns at 5 mV beyond the trip point against the evaluate phase of 2 ns at 250 MHz. On the re-settled core every candidate meets the residual row with its worst sample within 1.8 mV, where `middle_trim`, with the settled core's 10.0 mV of sigma at 0.75 V, misses it and `broad_trim` meets it with steps of at most about 2 mV out to its worst sample; the sigma of 5.6 to 6.0 mV puts the worst of the 40 samples within 12.4 mV of zero (sample 4 of `reach_trim`), where `reach_trim`'s nominal steps are at most 1.6 mV (codes 7 to 57 at tt, 27 C), although the sizing's offset range, 3.5 sigma over 30 seeds, is wider than its usable reach.
+
+### 21.4 Choice
+
+The choice follows the architecture, Section 5.5. Each candidate is counted against eight rows: the residual offset (2 mV), the trim range at the sizing's least reach of 18 mV, the delay at the sizing's 1.3 ns, the energy at the sizing's 150 fJ, the decisions at 0.9 V, the common-mode window at 0.9 V, the sizing's settling check (0.1 mV) and its area estimate (2000 um2, the area row's share before margin). The trim range, delay and energy are counted at the sizing's shares because extraction moves them. A point with no decision is a miss of its row. Candidates are ranked by the rows they meet, then by energy at their worst point, then by delay at their worst point. A point with no decision is the worst point of its candidate's energy, so a candidate with one ranks behind every candidate whose points all decided, and among such candidates the fewer points without a decision rank first, then the worst printed energy.
+
+| Rank | Candidate          | Residual | Trim, 18 mV | Delay, 1.3 ns | Energy, 150 fJ | 0.9 V | Window | Settling        | Area estimate | Rows met | Worst energy               | Worst delay |
+|------|--------------------|----------|-------------|---------------|----------------|-------|--------|-----------------|---------------|----------|----------------------------|-------------|
+| 1    | `reach_trim`       | 1.422    | 18.8        | 2.147         | 2 no decision  | 0     | 0      | 0.029           | 1753          | 6        | 2 no decision, then 352.1  | 2.147       |
+| 2    | `margin_trim`      | 1.328    | 20.2        | 2.204         | 3 no decision  | 0     | 0      | 0.029           | 1755          | 6        | 3 no decision, then 364.0  | 2.204       |
+| 3    | `middle_trim`      | 4.695    | 18.7        | 1.765         | 313.1          | 0     | 0      | 0.044           | 1739          | 5        | 313.1                      | 1.765       |
+| 4    | `narrow_tail_trim` | 1.797    | 12.6        | 2.047         | 1 no decision  | 0     | 0      | 0.024           | 1756          | 5        | 1 no decision, then 361.8  | 2.047       |
+| 5    | `level_tail_trim`  | 1.641    | 16.7        | 2.014         | 1 no decision  | 0     | 0      | 0.029           | 1756          | 5        | 1 no decision, then 365.2  | 2.014       |
+| 6    | `reset_trim`       | 1.016    | 17.3        | 2.091         | 2 no decision  | 0     | 0      | 0.029           | 1751          | 5        | 2 no decision, then 340.0  | 2.091       |
+| 7    | `tail_trim`        | 1.422    | 14.7        | 2.132         | 2 no decision  | 0     | 0      | 0.024           | 1759          | 5        | 2 no decision, then 357.7  | 2.132       |
+| 8    | `broad_trim`       | 1.734    | 16.0        | 2.171         | 3 no decision  | 0     | 0      | 0.03            | 1862          | 5        | 3 no decision, then 403.4  | 2.171       |
+| 9    | `flat_trim`        | 1.703    | 19.8        | 2.12          | 2 no decision  | 0     | 0      | 3.551           | 3733          | 4        | 2 no decision, then 478    | 2.12        |
+
+A figure in a row's column is a miss where it lies past the row's bound named in the header. `reach_trim` meets six of the eight: the residual, the trim range at 18 mV, both rows at 0.9 V, the settling and the area estimate, and it misses the energy and delay shares, as every candidate does. `margin_trim` meets the same six and ranks second because three points of its energy row make no decision against two. Against `flat_trim`, `reach_trim` keeps every row that `flat_trim` meets and adds the settling check and the area estimate; its printed energy is lower at its worst point (352.1 against 478 fJ, both at ff, 125 C) and at tt, 27 C (239.2 against 346.6 fJ), and it misses 1.6 ns at 9 of 15 points as `flat_trim` does, its worst at ss, 125 C (2.147 ns) against fs, 125 C (2.12 ns).
+
+`CHOSEN` is `reach_trim` (Section 1), and the architecture does not change, so no fresh review was asked for. Its misses stay open in `signoff/pending` with its figures: the energy and delay rows on the schematic, the sizing's offset range, needed step, energy and delay checks, and the stretch rows of untrimmed sigma, kickback, noise and delay against overdrive. `signoff run signoff/comparator.toml -j 4` at commit cd5c23b judged the chosen schematic at every point of the lock, with its spec check in 460 s on 8 cores, and ended SIGNOFF OPEN, every failed item on `signoff/pending`.
+
+The choice costs one stretch row that `flat_trim` met. The noise row reads 0.673 mV rms at tt, 27 C (standard error 0.120 mV) and 0.622 mV rms at tt, 125 C against 0.6 mV, where `flat_trim` read 0.533 and 0.521 mV (Section 16). The input-referred density at 100 MHz rose from 11.17 to 13.9 nV/sqrt(Hz) at 27 C, in proportion to the figure, with the settled core's narrower input pair (4 x 1.4 um a side against 4 x 2.0 um) and smaller tail. Stretch rows do not count in the choice, and the miss stays on `signoff/pending`. Kickback fell from 40.1 to 67.2 mV over the corners to 25.8 to 41.1 mV, still over the stretch row's 5 mV.
+
+### 21.5 Calibration Cases on the Chosen Sizes
+
+The walk settles on the chosen sizes, so the schematic cases of the calibrate bench (`tests/test_calibrate.py`) follow the new design's crossings, which the offset bench's bisection gave at commit a26d266 with `reach_trim` built: sample 6 trips at +0.123 mV at code 23 and -0.219 mV at code 24 and the calibrate bench froze it at 23 with 0.172 mV; sample 8 trips at +0.221 and -0.072 mV at codes 35 and 36 and froze at 36 with 0.109 mV; sample 13 trips at +0.172 and -0.072 mV at codes 28 and 29 and froze at 29 with 0.078 mV, after walking down across the MSB carry between codes 32 and 31. The case of sample 8 passes as an ordinary case, and the case of sample 13 is new. The bench's untrimmed figure for sample 6 is -2.547 mV against -2.612 mV from the bisection at code 32, 0.065 mV apart, so the case that compares them within 0.05 mV is a listed miss. In a scratch clone with `flat_trim`'s trim drivers (1 um bit drivers and trim inverters and a 0.42 um LOW holder) on the chosen sizes, samples 8 and 13 still froze next to zero, so these cases do not stand in for the sizing's settling check.
+
+### 21.6 Cost
+
+No bench's or deck's transient or search changed in this issue: the benches and decks changed only in reading the common mode from the built design. `signoff sim signoff/comparator.toml trim delay energy offset calibrate lowvdd kickback -j 2 --corner tt --at temp=27` on `flat_trim` printed the same figures before and after that change (residual 1.703 mV, reach 29.8 mV, delay 1.595 ns, energy 346.6 fJ, kickback 55.0 mV, offset -0.170 mV), in 461 s of wall time. The chosen sizes are cheaper to simulate: in the runs of Section 21.3 at tt, 27 C, from the run folders' file times, a calibrate run took 12.2 s on average (8 to 17 s) on `reach_trim` against 17.9 s (up to 26 s) on `flat_trim`, a trim run 16 against 24 s, a delay run 14 against 20 s and an energy run 20 against 29 s, while seven to nine ngspice runs shared the 8 cores, so these are not timings on an idle core.
