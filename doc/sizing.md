@@ -4,7 +4,7 @@
 
 The comparator is the double-tail latched comparator of the architecture (Section 5), built in Hdl21 from the library's primitives. The preamplifier is an NMOS input pair with a clocked NMOS tail. Its nodes DA and DB are precharged to VDD by PMOS switches while CLK is low. Each switch is released by its own side inverter, driven by the inverted clock, and the pull-up of each side inverter reaches VDD through a 6-bit PMOS trim array with an always-on base group. The second stage is a cross-coupled latch with a PMOS tail on the inverted clock and NMOS reset devices gated by DA and DB, which hold both latch nodes low during reset. Each latch node is buffered by two inverters, so OUTP and OUTN are both low during reset.
 
-Both sides are trimmed, in opposite directions. Side A's array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B and every TRIM bit drives two equal gates. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises, and zero skew lies between codes 31 and 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, held low by one NMOS. The bit drivers, the trim inverters and the LOW holder are sized to settle within one reset phase after a code step (Section 20.5): the drivers are 0.35 um long and the holder 4 um wide. They leak more than 1 um drivers would, 25.7 fJ a decision at fs, 125 C, and that cost is counted in the energy row.
+Both sides are trimmed, in opposite directions. Side A's array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B and every TRIM bit drives two equal gates. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises, and zero skew lies between codes 31 and 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, held low by one NMOS. The bit drivers, the trim inverters and the LOW holder are sized to settle within one reset phase after a code step (Section 20.5), with drivers 0.35 um long and a holder 4 um wide. They leak more than 1 um drivers would, 25.7 fJ a decision at fs, 125 C, and that cost is counted in the energy row.
 
 The chosen sizes are listed below. They are the attempt `reach_trim` of Section 21, the candidate that meets the most rows of the choice of Section 21.4. Every device is an lvt device, widths are per finger, and every finger and trim unit is an instance of its own.
 
@@ -26,7 +26,7 @@ The chosen sizes are listed below. They are the attempt `reach_trim` of Section 
 | Buffer           | first inverter nfet / pfet                   | 0.42 / 0.42 | 0.35   | 1                        |
 | Buffer           | second inverter nfet / pfet                  | 0.42 / 0.84 | 0.35   | 1                        |
 
-The input common mode is a size of the design (`common_mode_v`), 0.70 V for these sizes. `make build` writes it with the netlist as the parameter `vcm` in `build/spice/comparator_design.spice`, at the sized level or 0.1 V below the supply where that is lower, and every bench and sizing deck reads it from there; no deck keeps a level of its own. The common-mode window of the discharge check and of the low-supply window row is 50 mV either side of this level, 0.65 to 0.75 V at 0.9 V.
+The input common mode is a size of the design (`common_mode_v`), 0.70 V for these sizes. `make build` writes it with the netlist as the parameter `vcm` in `build/spice/comparator_design.spice`, at the sized level or 0.1 V below the supply where that is lower. Every bench and sizing deck reads it from there, and no deck keeps a level of its own. The common-mode window of the discharge check and of the low-supply window row is 50 mV either side of this level, 0.65 to 0.75 V at 0.9 V.
 
 Sections 2 to 18 were written for the earlier choice, `flat_trim` (Section 9), and their figures are that design's, from the runs and commits they name; Section 21 gives the chosen sizes' figures.
 
@@ -735,7 +735,7 @@ From `reset_trim` to `margin_trim` each mV of least reach at fs, -40 C cost abou
 
 ### 21.3 Rows on the Candidates' Schematics
 
-The rows that the choice counts were run on each candidate's schematic at every point of the lock, in a clone of the project whose chosen attempt was set to the candidate, by `make build` and then `signoff sim signoff/comparator.toml calibrate trim lowvdd delay energy -j N` (N of 2 to 4, two to four clones at a time on 8 cores): the clones of `tail_trim`, `narrow_tail_trim`, `level_tail_trim`, `reset_trim`, `middle_trim` and `broad_trim` at commit 5648570, and those of `reach_trim` and `margin_trim` at commit a26d266. Between those commits and the chosen sizes' commit no bench or deck changed. `flat_trim`'s figures are those of Sections 13 to 16 and of `signoff/pending` at commit ab7770a, whose benches differ from these only in where they read the common mode (Section 1). Residual is the worst of the 40 samples, trim the least reach, delay the worst point and the count of the 15 points over the row's 1.6 ns, energy the worst point that decided and the count of points with no decision, 0.9 V the worst count of wrong decisions over the 15 points, window the same over the 4 points of the window row, and sigma the untrimmed sigma of the 40 samples.
+No release attempt passes the sizing's offset range check (Section 21.2), and `reach_trim` and `margin_trim` alone pass its least reach. The rows that the choice counts were nevertheless run on every candidate's schematic at every point of the lock, so that each row of the choice has a figure, in a clone of the project whose chosen attempt was set to the candidate, by `make build` and then `signoff sim signoff/comparator.toml calibrate trim lowvdd delay energy -j N` (N of 2 to 4, two to four clones at a time on 8 cores): the clones of `tail_trim`, `narrow_tail_trim`, `level_tail_trim`, `reset_trim`, `middle_trim` and `broad_trim` at commit 5648570, and those of `reach_trim` and `margin_trim` at commit a26d266. Between those commits and the chosen sizes' commit no bench or deck changed. `flat_trim`'s figures are those of Sections 13 to 16 and of `signoff/pending` at commit ab7770a, whose benches differ from these only in where they read the common mode (Section 1). Residual is the worst of the 40 samples, trim the least reach, delay the worst point and the count of the 15 points over the row's 1.6 ns, energy the worst point that decided and the count of points with no decision, 0.9 V the worst count of wrong decisions over the 15 points, window the same over the 4 points of the window row, and sigma the untrimmed sigma of the 40 samples.
 
 | Candidate          | Residual (mV)       | Trim (mV)         | Delay (ns)                | Energy (fJ)                          | 0.9 V | Window | 0.8 V | Sigma |
 |--------------------|---------------------|-------------------|---------------------------|--------------------------------------|-------|--------|-------|-------|
@@ -749,7 +749,7 @@ The rows that the choice counts were run on each candidate's schematic at every 
 | `reach_trim`       | 1.422 (sample 16)   | 18.8 (fs, -40 C)  | 2.147 (ss, 125 C), 9 over | 352.1 (ff, 125 C), 2 no decision     | 0     | 0      | 0     | 5.82  |
 | `margin_trim`      | 1.328 (sample 4)    | 20.2 (fs, -40 C)  | 2.204 (ss, 125 C), 11 over | 364.0 (ff, 125 C), 3 no decision    | 0     | 0      | 0     | 5.87  |
 
-The points with no decision of the energy row are among ss, 125 C, fs, 125 C and ss, 27 C, where the same candidate's delay row takes 1.96 to 2.20 ns at 5 mV beyond the trip point against the evaluate phase of 2 ns at 250 MHz. On the re-settled core every candidate meets the residual row with its worst sample within 1.8 mV, where `middle_trim`, with the settled core's 10.0 mV of sigma at 0.75 V, misses it and `broad_trim` meets it with steps of at most about 2 mV out to its worst sample; the sigma of 5.6 to 6.0 mV puts the worst of the 40 samples within 12.4 mV of zero (sample 4 of `reach_trim`), where `reach_trim`'s nominal steps are at most 1.6 mV (codes 7 to 57 at tt, 27 C), although the sizing's offset range, 3.5 sigma over 30 seeds, is wider than its usable reach.
+The points with no decision of the energy row are among ss, 125 C, fs, 125 C and ss, 27 C, where the same candidate's delay row takes 1.96 to 2.20 ns at 5 mV beyond the trip point against the evaluate phase of 2 ns at 250 MHz. On the re-settled core every candidate meets the residual row with its worst sample within 1.8 mV, where `middle_trim`, with the settled core's 10.0 mV of sigma at 0.75 V, misses it. The sigma of 5.6 to 6.0 mV puts the worst of the 40 samples within 12.4 mV of zero (sample 4 of `reach_trim`), where `reach_trim`'s nominal steps are at most 1.6 mV (codes 7 to 57 at tt, 27 C), although the sizing's offset range, 3.5 sigma over 30 seeds, is wider than its usable reach.
 
 ### 21.4 Choice
 
@@ -767,7 +767,7 @@ The choice follows the architecture, Section 5.5. Each candidate is counted agai
 | 8    | `broad_trim`       | 1.734    | 16.0        | 2.171         | 3 no decision  | 0     | 0      | 0.03            | 1862          | 5        | 3 no decision, then 403.4  | 2.171       |
 | 9    | `flat_trim`        | 1.703    | 19.8        | 2.12          | 2 no decision  | 0     | 0      | 3.551           | 3733          | 4        | 2 no decision, then 478    | 2.12        |
 
-A figure in a row's column is a miss where it lies past the row's bound named in the header. `reach_trim` meets six of the eight: the residual, the trim range at 18 mV, both rows at 0.9 V, the settling and the area estimate, and it misses the energy and delay shares, as every candidate does. `margin_trim` meets the same six and ranks second because three points of its energy row make no decision against two. Against `flat_trim`, `reach_trim` keeps every row that `flat_trim` meets and adds the settling check and the area estimate; its printed energy is lower at its worst point (352.1 against 478 fJ, both at ff, 125 C) and at tt, 27 C (239.2 against 346.6 fJ), and it misses 1.6 ns at 9 of 15 points as `flat_trim` does, its worst at ss, 125 C (2.147 ns) against fs, 125 C (2.12 ns).
+A figure in a row's column is a miss where it lies past the row's bound named in the header. `reach_trim` meets six of the eight: the residual, the trim range at 18 mV, both rows at 0.9 V, the settling and the area estimate, and it misses the energy and delay shares, as every candidate does. `margin_trim` meets the same six and ranks second because three points of its energy row make no decision against two. Against `flat_trim`, `reach_trim` keeps every binding row that `flat_trim` meets and adds the settling check and the area estimate. Its printed energy is lower at its worst point (352.1 against 478 fJ, both at ff, 125 C) and at tt, 27 C (239.2 against 346.6 fJ). It misses 1.6 ns at 9 of 15 points as `flat_trim` does, its worst at ss, 125 C (2.147 ns) against fs, 125 C (2.12 ns).
 
 `CHOSEN` is `reach_trim` (Section 1), and the architecture does not change, so no fresh review was asked for. Its misses stay open in `signoff/pending` with its figures: the energy and delay rows on the schematic, the sizing's offset range, needed step, energy and delay checks, and the stretch rows of untrimmed sigma, kickback, noise and delay against overdrive. `signoff run signoff/comparator.toml -j 4` at commit cd5c23b judged the chosen schematic at every point of the lock, with its spec check in 460 s on 8 cores, and ended SIGNOFF OPEN, every failed item on `signoff/pending`.
 
@@ -775,8 +775,10 @@ The choice costs one stretch row that `flat_trim` met. The noise row reads 0.673
 
 ### 21.5 Calibration Cases on the Chosen Sizes
 
-The walk settles on the chosen sizes, so the schematic cases of the calibrate bench (`tests/test_calibrate.py`) follow the new design's crossings, which the offset bench's bisection gave at commit a26d266 with `reach_trim` built: sample 6 trips at +0.123 mV at code 23 and -0.219 mV at code 24 and the calibrate bench froze it at 23 with 0.172 mV; sample 8 trips at +0.221 and -0.072 mV at codes 35 and 36 and froze at 36 with 0.109 mV; sample 13 trips at +0.172 and -0.072 mV at codes 28 and 29 and froze at 29 with 0.078 mV, after walking down across the MSB carry between codes 32 and 31. The case of sample 8 passes as an ordinary case, and the case of sample 13 is new. The bench's untrimmed figure for sample 6 is -2.547 mV against -2.612 mV from the bisection at code 32, 0.065 mV apart, so the case that compares them within 0.05 mV is a listed miss. In a scratch clone with `flat_trim`'s trim drivers (1 um bit drivers and trim inverters and a 0.42 um LOW holder) on the chosen sizes, samples 8 and 13 still froze next to zero, so these cases do not stand in for the sizing's settling check.
+The walk settles on the chosen sizes, so the schematic cases of the calibrate bench (`tests/test_calibrate.py`) follow the new design's crossings, which the offset bench's bisection gave at commit a26d266 with `reach_trim` built. Sample 6 trips at +0.123 mV at code 23 and -0.219 mV at code 24, and the calibrate bench froze it at 23 with 0.172 mV. Sample 8 trips at +0.221 and -0.072 mV at codes 35 and 36 and froze at 36 with 0.109 mV. Sample 13 trips at +0.172 and -0.072 mV at codes 28 and 29 and froze at 29 with 0.078 mV, after walking down across the MSB carry between codes 32 and 31. The case of sample 8 passes as an ordinary case, and the case of sample 13 is new. The bench's untrimmed figure for sample 6 is -2.547 mV against -2.612 mV from the bisection at code 32, 0.065 mV apart, so the case that compares them within 0.05 mV is a listed miss. In a scratch clone with `flat_trim`'s trim drivers (1 um bit drivers and trim inverters and a 0.42 um LOW holder) on the chosen sizes, samples 8 and 13 still froze next to zero, so these cases do not stand in for the sizing's settling check.
 
 ### 21.6 Cost
 
-No bench's or deck's transient or search changed in this issue: the benches and decks changed only in reading the common mode from the built design. `signoff sim signoff/comparator.toml trim delay energy offset calibrate lowvdd kickback -j 2 --corner tt --at temp=27` on `flat_trim` printed the same figures before and after that change (residual 1.703 mV, reach 29.8 mV, delay 1.595 ns, energy 346.6 fJ, kickback 55.0 mV, offset -0.170 mV), in 461 s of wall time. The chosen sizes are cheaper to simulate: in the runs of Section 21.3 at tt, 27 C, from the run folders' file times, a calibrate run took 12.2 s on average (8 to 17 s) on `reach_trim` against 17.9 s (up to 26 s) on `flat_trim`, a trim run 16 against 24 s, a delay run 14 against 20 s and an energy run 20 against 29 s, while seven to nine ngspice runs shared the 8 cores, so these are not timings on an idle core.
+No bench's or deck's transient or search changed in this issue, because the benches and decks changed only in reading the common mode from the built design. `signoff sim signoff/comparator.toml trim delay energy offset calibrate lowvdd kickback -j 2 --corner tt --at temp=27` on `flat_trim` printed the same figures before and after that change (residual 1.703 mV, reach 29.8 mV, delay 1.595 ns, energy 346.6 fJ, kickback 55.0 mV, offset -0.170 mV), in 461 s of wall time. The chosen sizes are cheaper to simulate: in the runs of Section 21.3 at tt, 27 C, from the run folders' file times, a calibrate run took 12.2 s on average (8 to 17 s) on `reach_trim` against 17.9 s (up to 26 s) on `flat_trim`, a trim run 16 against 24 s, a delay run 14 against 20 s and an energy run 20 against 29 s, while seven to nine ngspice runs shared the 8 cores, so these are not timings on an idle core.
+
+`.ci/run` on a clean clone at commit 6f5a905, with an empty HOME and `taskset -c 0,1`, took 1018 s on 2 cores, against 1671 s at commit ab7770a on `flat_trim`. Its pytest processes took 153 and 131 s side by side, and the comparator's spec check 810 s against 1378 s, with the same runs on the chosen sizes.
