@@ -13,6 +13,7 @@ import tomllib
 
 import pytest
 
+from lustrum import cli
 from lustrum.comparator import spice
 from spice import DESIGN, ROOT, STAND_IN, fake
 
@@ -235,7 +236,7 @@ def test_a_missing_comparator_fails_the_run(tmp_path):
 # chosen sizes, samples 8 and 13 still froze next to zero.
 
 SCHEMATIC = ROOT / "build" / "spice" / "comparator.spice"
-DESIGN_PARAMETERS = ROOT / "build" / "spice" / "comparator_design.spice"
+DESIGN_PARAMETERS = ROOT / "build" / "spice" / cli.DESIGN_PARAMETERS
 
 
 def built():

@@ -143,68 +143,6 @@ LEAN_BUFFER = dict(SETTLED_CORE, pair_w=1.3, buffer_p_w=0.63)
 BENCH_CORE = dict(SETTLED_CORE, common_mode_v=0.75)
 
 # ------------------------------------------------------------------------------
-# The core re-settled for sigma at the release path's common mode
-# ------------------------------------------------------------------------------
-# The release path needs a common mode near 0.75 V for its reach at ss,
-# -40 C, where the settled core's latch pfet pair's share of the offset is
-# 8.53 mV against 3.95 mV at 0.65 V (Comparator Sizing report, Section 20.1).
-
-# the settled core at 0.70 V, between its own level and the release path's
-LEVEL_CORE = dict(SETTLED_CORE, common_mode_v=0.70)
-
-# the core at 0.70 V with two reset fingers a side, so that the latch nodes
-# start lower against the latch pfets' share
-RESET_CORE = dict(LEVEL_CORE, reset_fingers=2)
-
-# the two reset fingers with a 2 um latch tail, for the delay
-RESET_TAIL_CORE = dict(RESET_CORE, latch_tail_w=2.0)
-
-# the two reset fingers at 0.72 V, nearer the release path's reach
-RESET_LEVEL_CORE = dict(RESET_CORE, common_mode_v=0.72)
-
-# one reset finger of 1 um at 0.70 V, between one and two fingers of 0.7 um
-RESET_WIDE_CORE = dict(LEVEL_CORE, reset_w=1.0)
-
-# ------------------------------------------------------------------------------
-# Release paths on the re-settled core
-# ------------------------------------------------------------------------------
-# middle_trim's built path and trim drivers that settle within a reset phase,
-# with wider precharge switches against the lower reach at 0.70 V
-RESET_RELEASE = {
-    "untrimmed":          0,
-    "precharge_w":        2.5,
-    "precharge_l":        0.35,
-    "precharge_fingers":  3,
-    "side_n_w":           0.42,
-    "side_p_w":           1.0,
-    "array_w":            0.42,
-    "array_l":            0.35,
-    "array_base":         4,
-    "low_w":              4.0,
-    "static_l":           0.35,
-}
-
-# the path on the core with two reset fingers and a 2 um latch tail
-TAIL_TRIM = dict(RESET_TAIL_CORE, **RESET_RELEASE)
-
-# as tail_trim with 2.2 um switches, for energy and delay
-NARROW_TAIL_TRIM = dict(TAIL_TRIM, precharge_w=2.2)
-
-# the path on the core with one 1 um reset finger, the least energy of the
-# re-settled cores
-RESET_TRIM = dict(RESET_WIDE_CORE, **RESET_RELEASE)
-
-# as narrow_tail_trim at 0.72 V, for reach
-LEVEL_TAIL_TRIM = dict(NARROW_TAIL_TRIM, common_mode_v=0.72)
-
-# reset_trim with 2.7 um switches, for the least reach of 18 mV at fs,
-# -40 C, where reset_trim reaches 17.3 mV
-REACH_TRIM = dict(RESET_TRIM, precharge_w=2.7)
-
-# reset_trim with 2.9 um switches, for a margin on that reach
-MARGIN_TRIM = dict(RESET_TRIM, precharge_w=2.9)
-
-# ------------------------------------------------------------------------------
 # Release paths on the settled core
 # ------------------------------------------------------------------------------
 # Each adds a trimmed release path to the settled core, at a common mode of
@@ -289,6 +227,58 @@ TIMED_FAST = dict(SETTLED_RELEASE, **{
 # the timed tail with a weak, longer timing inverter, so that it turns on
 # later still
 TIMED_LATE = dict(TIMED_RELEASE, timing_p_w=0.42, timing_l=0.5)
+
+# ------------------------------------------------------------------------------
+# The core re-settled for sigma at the release path's common mode
+# ------------------------------------------------------------------------------
+# The release path needs a common mode near 0.75 V for its reach at ss,
+# -40 C, where the settled core's latch pfet pair's share of the offset is
+# 8.53 mV against 3.95 mV at 0.65 V (Comparator Sizing report, Section 20.1).
+
+# the settled core at 0.70 V, between its own level and the release path's
+LEVEL_CORE = dict(SETTLED_CORE, common_mode_v=0.70)
+
+# the core at 0.70 V with two reset fingers a side, so that the latch nodes
+# start lower against the latch pfets' share
+RESET_CORE = dict(LEVEL_CORE, reset_fingers=2)
+
+# the two reset fingers with a 2 um latch tail, for the delay
+RESET_TAIL_CORE = dict(RESET_CORE, latch_tail_w=2.0)
+
+# the two reset fingers at 0.72 V, nearer the release path's reach
+RESET_LEVEL_CORE = dict(RESET_CORE, common_mode_v=0.72)
+
+# one reset finger of 1 um at 0.70 V, between one and two fingers of 0.7 um
+RESET_WIDE_CORE = dict(LEVEL_CORE, reset_w=1.0)
+
+# ------------------------------------------------------------------------------
+# Release paths on the re-settled core
+# ------------------------------------------------------------------------------
+# middle_trim's built path and trim drivers that settle within a reset phase,
+# with a third precharge finger against the lower reach at 0.70 V
+RESET_RELEASE = dict({key: value for key, value in MIDDLE_TRIM.items()
+                      if key != "common_mode_v" and SETTLED_CORE.get(key) != value},
+                     precharge_fingers=3)
+
+# the path on the core with two reset fingers and a 2 um latch tail
+TAIL_TRIM = dict(RESET_TAIL_CORE, **RESET_RELEASE)
+
+# as tail_trim with 2.2 um switches, for energy and delay
+NARROW_TAIL_TRIM = dict(TAIL_TRIM, precharge_w=2.2)
+
+# the path on the core with one 1 um reset finger, the least energy of the
+# re-settled cores
+RESET_TRIM = dict(RESET_WIDE_CORE, **RESET_RELEASE)
+
+# as narrow_tail_trim at 0.72 V, for reach
+LEVEL_TAIL_TRIM = dict(NARROW_TAIL_TRIM, common_mode_v=0.72)
+
+# reset_trim with 2.7 um switches, for the least reach of 18 mV at fs,
+# -40 C, where reset_trim reaches 17.3 mV
+REACH_TRIM = dict(RESET_TRIM, precharge_w=2.7)
+
+# reset_trim with 2.9 um switches, for a margin on that reach
+MARGIN_TRIM = dict(RESET_TRIM, precharge_w=2.9)
 
 # the attempt whose sizes are the chosen SIZES of sizing.py
 CHOSEN = "reach_trim"
