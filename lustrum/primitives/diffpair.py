@@ -9,6 +9,9 @@ from lustrum.primitives.mos import ParameterError
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
 
+# matched nets, each mapped to the other side's
+PARTNER = {"DA": "DB", "DB": "DA", "GA": "GB", "GB": "GA"}
+
 
 @dataclass(frozen=True)
 class Params:
@@ -67,4 +70,5 @@ def module(params, name="diffpair", body="B"):
 
 def layout(params, layout_db=None, name="diffpair"):
     first, second = patterns(params.units)
-    return rows.row_cell(name, layout_db, params, [row_nets(first), row_nets(second)], PORTS)
+    return rows.row_cell(name, layout_db, params, [row_nets(first), row_nets(second)], PORTS,
+                         PARTNER)

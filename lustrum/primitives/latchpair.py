@@ -8,6 +8,7 @@ from lustrum.primitives import diffpair, mos, rows
 from lustrum.primitives.mos import ParameterError
 
 PORTS = ("DA", "DB", "S", "B")
+PARTNER = {"DA": "DB", "DB": "DA"}
 
 
 @dataclass(frozen=True)
@@ -79,4 +80,5 @@ def layout(params, layout_db=None, name="latchpair"):
             "the two rows holds that many units and only an even count puts the centroids "
             "of A and B together")
     first, second = patterns(params.units)
-    return rows.row_cell(name, layout_db, params, [row_nets(first), row_nets(second)], PORTS)
+    return rows.row_cell(name, layout_db, params, [row_nets(first), row_nets(second)], PORTS,
+                         PARTNER)
