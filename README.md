@@ -53,6 +53,18 @@ The catalog (`lustrum/catalog.py`) names every shipped point. Each point is draw
 
 Each letter is one finger, and D is an end dummy. With two units a side (the small and input diffpairs and both latch pairs), A and B are one unit apart within each row, and their centroids coincide only over the two rows. Only `diffpair_nmos_wide` is in common centroid within each row as well.
 
+The two rows of a pair cell are wired as mirror images about the line between them. Each bus of the lower half carries the partner of the net at the same place in the upper half (DB for DA, GB for GA), and the side links of a matched pair stand at the same step on opposite sides, so that the two nets of each pair see the same layers and neighbours. The extracted capacitance of each matched net, summed over its coupling to every other net, is given below. The figures come from the pair balance benches of `signoff run signoff/primitives.toml` at commit 7508b21.
+
+| Cell | DA (fF) | DB (fF) | GA (fF) | GB (fF) | Largest difference (fF) | Balance figure |
+|---|---|---|---|---|---|---|
+| `diffpair_nmos_small` | 4.313 | 4.313 | 4.845 | 4.838 | 0.014 (GA and GB to B) | 0.143 |
+| `diffpair_pmos_small` | 4.319 | 4.319 | 4.861 | 4.855 | 0.015 (GA and GB to B) | 0.150 |
+| `diffpair_nmos_input` | 4.892 | 4.892 | 5.547 | 5.540 | 0.014 (GA and GB to B) | 0.128 |
+| `diffpair_nmos_wide` | 7.099 | 7.098 | 7.901 | 7.901 | 0.000 | 0.002 |
+| `latchpair_nmos` | 8.024 | 8.037 | | | 0.014 (DA and DB to B) | 0.085 |
+| `latchpair_pmos` | 8.048 | 8.062 | | | 0.015 (DA and DB to B) | 0.091 |
+| `tub_latchpair_nmos` | 8.050 | 8.063 | | | 0.015 (DA and DB to PW) | 0.090 |
+
 The switched arrays are listed below. Each unit is one finger, and the row places position p of 1 to 2^n - 1 in the group given by the trailing zeros of p, so that the MSB takes every odd position, the LSB the middle one, and every group shares the row's centre. The base group is split between the two ends.
 
 | Cell | Devices | W per finger (um) | L (um) | Bits | Base units |
@@ -117,6 +129,8 @@ The noise bench (`benches/noise.sp`) holds the preamplifier at its mid-integrati
 The same command compares the gate-area centroids of the matched devices of every diffpair, latchpair and mirror cell, found by the top cell's name in the catalog. It extracts the cell's connectivity with KLayout (diffusion, poly, contacts, local interconnect, metal1 and metal2), names the nets from the port labels on metal2, and puts each gate that is not an end dummy in the group of its drain net (DA or DB, DIN or DOUT). The cell fails when the two groups' centroids lie more than 5 nm apart, and the distance is printed for every cell, with the worst over the files given. A cell without the port labels, a group without a device, or a gate between strips of neither group cannot be judged (exit 2). Switched arrays claim no matching, and a cell that is not in the catalog has no claim to check, so for both a line says that their centroids were not checked. Every shipped pair and mirror cell measures 0.0 nm.
 
 The array bench (`benches/array.sp`) prints the on-conductance between COM and TOP at every code, with 10 mV across the array and the bits as static gates. `benches/array_steps.py` then prints `dnl_lsb`, the largest step error against the line through the two end codes. A missing, repeated or unreadable code stops it before any figure is printed.
+
+The pair balance benches (`benches/pair_charge.py`, one for each pair cell) read the cell's extracted netlist, keep its capacitors and resistors, and put a source on every port. Each matched net is stepped by 1 V in turn while the others are held, and the charge taken by each source gives the net's total capacitance and its coupling to every other net. A pair's two totals may differ by 2 % of the larger total or 0.05 fF, whichever is larger, and so may each coupling against the partner's coupling to that net's own partner (DA to GB against DB to GA). The bench prints `imbalance`, the largest difference over that allowance, and each balance row holds it at 1 or below. The devices are left out of the deck, so the drain junction areas that Magic writes on them are not compared. A netlist with no capacitance on a matched net, a garbled line or a failed simulation stops the bench before any figure is printed. At commit 7508b21 the five capacitors on DA in the extracted `diffpair_nmos_input` (0.446 fF to B, 2.423 fF to DB, 0.240 fF to GA, 0.101 fF to GB and 1.682 fF to S) add up by hand to 4.892 fF, and the bench prints 4.8923 fF.
 
 The mirror bench (`benches/mirror.sp`) holds each output drain at its own input drain voltage and prints `ratio_error_pct`, the output current against the drawn ratio. Sign-off runs it on the extracted netlists at every corner and temperature.
 
