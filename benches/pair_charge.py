@@ -2,13 +2,6 @@
 # ==============================================================================
 # pair_charge.py    Step charge of the matched nets of a pair cell
 # ==============================================================================
-# Usage: pair_charge.py CELL A:B [A:B ...], run by signoff with the cell's
-# extracted netlist in $SIGNOFF_NETLIST. The cell's capacitors and resistors
-# are simulated alone, every port on its own source, and each matched net is
-# stepped in turn while the others are held. The devices are left out because
-# the row judges the capacitance that the layout adds, which the schematic's
-# devices do not hold. An inner node reached by a resistor is part of a net
-# or tied through it, so it gets no source of its own.
 
 import math
 import os
@@ -68,7 +61,11 @@ def logical_lines(text):
 
 
 def read_cell(text, cell):
-    """Ports, capacitors and resistors of one subcircuit, devices skipped."""
+    """Ports, capacitors and resistors of one subcircuit.
+
+    The devices are skipped, because the row judges the capacitance that
+    the layout adds and the schematic's devices are the same on both sides.
+    """
     ports, capacitors, resistors = None, [], []
     inside = False
     for line in logical_lines(text):
@@ -128,7 +125,11 @@ def pairs_from(arguments):
 # ------------------------------------------------------------------------------
 
 def nets_of(ports, capacitors, resistors):
-    """Nets that get a source: the ports, then inner nodes reached by no resistor."""
+    """Nets that get a source: the ports, then inner nodes reached by no resistor.
+
+    An inner node on a resistor is a piece of a net, or a node that signoff
+    ties to ground through one, so it follows its net and is not held.
+    """
     nets = [port for port in ports if port.lower() not in GROUND]
     tied = {end for first, second, _ in resistors for end in (first, second)}
     for first, second, _ in capacitors:
