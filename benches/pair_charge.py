@@ -193,7 +193,10 @@ def read_charges(text, nets, stepped):
         match = CHARGE.match(line)
         if not match:
             raise ChargeError(f"unparsed line: {line!r}")
-        key = (nets[int(match.group(1))], nets[int(match.group(2))])
+        stepped_index, held_index = int(match.group(1)), int(match.group(2))
+        if max(stepped_index, held_index) >= len(nets):
+            raise ChargeError(f"charge line names a net beyond the {len(nets)} in the deck: {line!r}")
+        key = (nets[stepped_index], nets[held_index])
         if key in charges:
             raise ChargeError(f"charge of {key[1]} for a step on {key[0]} printed twice")
         charges[key] = float(match.group(3))
@@ -257,13 +260,6 @@ def compare(found, pairs, nets):
     return rows, worst
 
 
-def rows_total(rows, first, second):
-    for row in rows:
-        if row[:3] == (first, second, "total"):
-            return row[3], row[4]
-    raise ChargeError(f"no total for {first} and {second}")
-
-
 def main(arguments):
     try:
         if len(arguments) < 2:
@@ -276,11 +272,11 @@ def main(arguments):
         if not Path(netlist).is_file():
             raise ChargeError(f"no netlist {netlist}")
         ports, capacitors, resistors = read_cell(Path(netlist).read_text(), cell)
-        for net in (net for pair in pairs for net in pair):
+        stepped = [net for pair in pairs for net in pair]
+        for net in stepped:
             if net not in ports:
                 raise ChargeError(f"{net} is not a port of {cell}")
         nets = nets_of(ports, capacitors, resistors)
-        stepped = [net for pair in pairs for net in pair]
 
         # simulate
         deck = Path(folder) / "pair_charge.sp"
@@ -292,17 +288,16 @@ def main(arguments):
         if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
             raise ChargeError(f"ngspice failed on {deck}, see {log}")
         charges = read_charges(done.stdout, nets, stepped)
-        rows, worst = compare(capacitances(charges, nets, stepped), pairs, nets)
+        found = capacitances(charges, nets, stepped)
+        rows, worst = compare(found, pairs, nets)
     except (ChargeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"pair_charge: {error}", file=sys.stderr)
         return 1
 
     for first, second, label, left, right, share in rows:
         print(f"{cell} {first} {second} {label} {left:.4f} fF {right:.4f} fF share {share:.3f}")
-    for first, second in pairs:
-        totals = rows_total(rows, first, second)
-        print(f"total_{first}_fF = {totals[0]:.4f}")
-        print(f"total_{second}_fF = {totals[1]:.4f}")
+    for net in stepped:
+        print(f"total_{net}_fF = {found[net][0]:.4f}")
     print(f"worst item {worst[0]} {worst[1]} {worst[2]}")
     print(f"worst_fF = {abs(worst[3] - worst[4]):.4f}")
     print(f"imbalance = {worst[5]:.4f}")

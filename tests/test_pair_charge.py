@@ -201,6 +201,7 @@ def test_ngspice_failure_fails(tmp_path):
     "charge 0 0 -1e-15\ncharge 0 1 1e-15\ncharge 1 0 1e-15",
     "charge 0 0 -1e-15\ncharge 0 1 1e-15\ncharge 0 1 1e-15\ncharge 1 0 1e-15\ncharge 1 1 -1e-15",
     "charge 0 0 -1e-15\ncharge 0 1 1e-15\ncharge 1 0 1e-15\ncharge 1 1 nan",
+    "charge 0 0 -1e-15\ncharge 0 1 1e-15\ncharge 1 0 1e-15\ncharge 1 1 -1e-15\ncharge 1 2 0",
 ])
 def test_missing_repeated_or_garbled_charge_fails(text):
     with pytest.raises(pair_charge.ChargeError):

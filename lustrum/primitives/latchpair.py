@@ -8,7 +8,7 @@ from lustrum.primitives import diffpair, mos, rows
 from lustrum.primitives.mos import ParameterError
 
 PORTS = ("DA", "DB", "S", "B")
-PARTNER = {"DA": "DB", "DB": "DA"}
+PARTNER = {net: diffpair.PARTNER[net] for net in ("DA", "DB")}
 
 
 @dataclass(frozen=True)
