@@ -112,7 +112,7 @@ Both sides are trimmed. Side A's PMOS trim array is gated by the inverted TRIM b
 
 The delay bench (`benches/delay.sp`) finds the trip point at codes 0, 32 and 63 by the same bisection, then measures the clock edge to the rising output at 5 mV above each trip point and at 5 mV below it, with the clock held high for up to 6 ns, and prints `delay_5mv_ns`, the worst over the three codes and both signs. The energy bench (`benches/energy.sp`) finds the trip point at codes 0, 31, 32 and 63 to 1.6 mV, which is coarser than the other searches because the input is then taken 10 mV beyond it. It runs four cycles at 250 MHz with the input 10 mV above and below the trip point in turn, changing sign in the middle of each reset phase, and counts the last two: the charge from VDD, and the charge into the CLK pin over its rising edges and high phases through a 0 V source at the pin, times the supply, per decision. It prints `energy_fj`, the worst code's figure, and `clock_fj`, that code's share from the pin. The offset bench (`benches/offset.sp`) finds the trip point at code 32 by bisection to 0.05 mV and prints it as `offset_mv`, then moves the input across the decision at code 32 by 0.05 mV a cycle at 250 MHz and prints `ramp_offset_mv`, the input between the last low and the first high decision, and `ramp_band_mv`, the span of input between the clock edges of those two cycles. The trim bench prints the trip points at codes 31 and 32 as `trip_31_mv` and `trip_32_mv`. Each bench prints none of its figures when a search does not converge, when a decision goes the wrong way or not at all, or when the ramp does not read low and then high. Every own ngspice run of the project takes the kit's ngspice settings (`libs.tech/ngspice/spinit`, compatibility mode hsa) as its `.spiceinit`, as signoff's runs do, so a seed draws the same mismatch sample in both.
 
-The calibrate bench (`benches/calibrate.sp`) calibrates one mismatch sample in one transient with the paper's 6-bit up/down counter, an XSPICE gate-level model that lives in the bench only and drives TRIM through bridges. The counter starts at code 32, counts down when OUTP is high at the falling clock edge and up otherwise, saturates at 0 and 63, and freezes after its second reversal or at a rail. The bench finds the trip point at code 32 first, runs the counter at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode, in the same transient with `stop`, `alter` and `resume`. It prints `residual_mv`, `code`, `untrimmed_mv`, `decisions`, `undecided` and `transient_ns`. The residual offset row runs it over 40 mismatch samples at tt, and a stretch row prints the sigma of `untrimmed_mv` over the same samples. The Comparator Sizing report, Section 13, gives the figures.
+The calibrate bench (`benches/calibrate.sp`) calibrates one mismatch sample in one transient with the paper's 6-bit up/down counter, an XSPICE gate-level model that lives in the bench only and drives TRIM through bridges. The counter starts at code 32, counts down when OUTP is high at the falling clock edge and up otherwise, saturates at 0 and 63, and freezes after its second reversal or at a rail. The bench finds the trip point at code 32 first, runs the counter at 250 MHz with both inputs at the common mode until it freezes, and then finds the trip point at the frozen code at the common mode, in the same transient with `stop`, `alter` and `resume`. It prints `residual_mv`, `code`, `untrimmed_mv`, `decisions`, `undecided` and `transient_ns`. The residual offset row runs it over 40 mismatch samples at tt, and a stretch row prints the sigma of `untrimmed_mv` over the same samples. The residual offset holds at the supply and temperature of the calibration, so the calibration is run again when either moves. The Comparator Sizing report, Section 13, gives the figures.
 
 The rows use these short benches. Two long benches give the datasheet's other figures, and no binding row uses them. `benches/delay_overdrive.sp` measures the delay at 1, 10 and 50 mV above the trip point at codes 0, 32 and 63 and prints the worst code's figure at each (`delay_1mv_ns`, `delay_10mv_ns`, `delay_50mv_ns`). Stretch rows print the 1 and 50 mV figures at tt, 27 C, ss, -40 C and fs, 125 C in every sign-off run. `benches/calibrate_window.sp` calibrates as the calibrate bench does and then also finds the trip point at the frozen code at both ends of the common-mode window, 50 mV below and above the common mode (`trip_cm_low_mv`, `trip_cm_high_mv`). Outside CI, `make characterise` runs both long benches and the offset bench through `signoff sim` at every corner and at -40, 27 and 125 C into `build/characterise/`. It keeps the printed figures of each bench and a CSV of them written by `python -m lustrum.characterise`, in which a point that printed no figure is a row of its own with signoff's reason. `make montecarlo` runs the offset and window benches over 300 samples at tt into `build/montecarlo/`, where signoff's printed range and sigma of each figure stand beside each sample's run folder. A binding row of the project's own, `low_supply_window`, runs the low-supply bench at 0.9 V, ss and fs, -40 C, with the common mode at both ends of its window, 50 mV below and above the design's level.
 

@@ -4,7 +4,7 @@
 
 The comparator is the double-tail latched comparator of the architecture (Section 5), built in Hdl21 from the library's primitives. The preamplifier is an NMOS input pair with a clocked NMOS tail. Its nodes DA and DB are precharged to VDD by PMOS switches while CLK is low. Each switch is released by its own side inverter, driven by the inverted clock, and the pull-up of each side inverter reaches VDD through a 6-bit PMOS trim array with an always-on base group. The second stage is a cross-coupled latch with a PMOS tail on the inverted clock and NMOS reset devices gated by DA and DB, which hold both latch nodes low during reset. Each latch node is buffered by two inverters, so OUTP and OUTN are both low during reset.
 
-Both sides are trimmed, in opposite directions. Side A's array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B and every TRIM bit drives two equal gates. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises, and zero skew lies between codes 31 and 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, held low by one NMOS. The bit drivers, the trim inverters and the LOW holder are sized to settle within one reset phase after a code step (Section 20.5), with drivers 0.35 um long and a holder 4 um wide. They leak more than 1 um drivers would, 25.7 fJ a decision at fs, 125 C, and that cost is counted in the energy row.
+Both sides are trimmed, in opposite directions. Side A's array is gated by the inverted TRIM bits and side B's by the bits themselves, through one more inverter of the same size, so code c turns c units on at side A and 63 - c at side B and every TRIM bit drives two equal gates. A higher code releases side A earlier and side B later, so the trip point falls as TRIM rises, and zero skew lies between codes 31 and 32. The on-gates of both arrays, base groups included, reach ground through one shared node LOW, held low by one NMOS. The bit drivers, the trim inverters and the LOW holder are sized to settle within one reset phase after a code step at tt, 27 C and ss, -40 C (Section 20.5), with drivers 0.35 um long and a holder 4 um wide. They leak more than 1 um drivers would, 25.7 fJ a decision at fs, 125 C, and that cost is counted in the energy row. At 125 C, and at fs, 27 C, the first decision after a step across the MSB carry misses the settling check. At fs, 125 C the MSB gate line that rises (side A's from 32 to 31, side B's from 31 to 32) is still short of the supply at the end of the reset phase, while the lower bits have settled: its 0.42 / 0.35 um bit driver charges the 32 unit gates too slowly when hot. No binding row is missed by this, because the code is static in use.
 
 The chosen sizes are listed below. They are the attempt `reach_trim` of Section 21, the candidate that meets the most rows of the choice of Section 21.4. Every device is an lvt device, widths are per finger, and every finger and trim unit is an instance of its own.
 
@@ -622,7 +622,7 @@ The structures are ranked below by the least worst-corner energy (fs, 125 C) amo
 | 2    | timed     | none (`timed_release` reaches 17.996 mV)      | 293.6 fJ            | 1.763 ns     | least reach, offset range, needed step, settling, energy, delay |
 | 3    | gate side | none, no reach at any point                   | none                | 2.371 ns     | every trim check, energy, delay                                 |
 
-Among the built path's attempts that also settle within the reset phase, `middle_trim` (313.1 fJ, 1.569 ns) and `settled_trim` (334.4 fJ, 1.660 ns) meet the least reach. Section 20.6 gives the rows of the specification on their schematics.
+Among the built path's attempts that also settle within the reset phase at tt, 27 C and ss, -40 C, `middle_trim` (313.1 fJ, 1.569 ns) and `settled_trim` (334.4 fJ, 1.660 ns) meet the least reach. Section 20.6 gives the rows of the specification on their schematics.
 
 ### 20.5 Settling after a Code Step
 
@@ -720,7 +720,7 @@ Their figures are listed below, with the columns of Section 20.2. Energy is in f
 | `reach_trim`       | 239.2 / 352.1 / none           | 1.818 / 1.555 / 2.022          | 18.8 (fs, -40 C) | 11.6         | 19.8         | 3.03        | 5.65  | 7.15   | 0.029 / 0.010           | 1753 | 84.0    |
 | `margin_trim`      | 248.1 / 364.0 / none           | 1.856 / 1.587 / 2.088          | 20.2 (fs, -40 C) | 12.4         | 19.9         | 2.54        | 5.68  | 7.28   | 0.029 / 0.010           | 1755 | 86.1    |
 
-Every attempt settles within the reset phase, keeps the area estimate under 2000 um2 and misses the energy and delay shares at every point of the sizing's checks. "none" is a point whose energy bench made no alternating decisions within the evaluate phase of 250 MHz, because at fs, 125 C the decision takes about 2 ns. No attempt meets the offset range: the usable reach is 10.5 to 12.6 mV against an offset range of 19.1 to 20.3 mV, and the largest needed step is 2.5 to 3.8 mV against 1.33 mV, both next to codes 0 and 63.
+Every attempt settles within the reset phase at the settling check's two points, tt, 27 C and ss, -40 C, keeps the area estimate under 2000 um2 and misses the energy and delay shares at every point of the sizing's checks. "none" is a point whose energy bench made no alternating decisions within the evaluate phase of 250 MHz, because at fs, 125 C the decision takes about 2 ns. No attempt meets the offset range: the usable reach is 10.5 to 12.6 mV against an offset range of 19.1 to 20.3 mV, and the largest needed step is 2.5 to 3.8 mV against 1.33 mV, both next to codes 0 and 63.
 
 What each attempt changed and showed:
 
@@ -735,7 +735,7 @@ From `reset_trim` to `margin_trim` each mV of least reach at fs, -40 C cost abou
 
 ### 21.3 Rows on the Candidates' Schematics
 
-No release attempt passes the sizing's offset range check (Section 21.2), and `reach_trim` and `margin_trim` alone pass its least reach. The rows that the choice counts were nevertheless run on every candidate's schematic at every point of the lock, so that each row of the choice has a figure, in a clone of the project whose chosen attempt was set to the candidate, by `make build` and then `signoff sim signoff/comparator.toml calibrate trim lowvdd delay energy -j N` (N of 2 to 4, two to four clones at a time on 8 cores): the clones of `tail_trim`, `narrow_tail_trim`, `level_tail_trim`, `reset_trim`, `middle_trim` and `broad_trim` at commit 5648570, and those of `reach_trim` and `margin_trim` at commit a26d266. Between those commits and the chosen sizes' commit no bench or deck changed. `flat_trim`'s figures are those of Sections 13 to 16 and of `signoff/pending` at commit ab7770a, whose benches differ from these only in where they read the common mode (Section 1). Residual is the worst of the 40 samples, trim the least reach, delay the worst point and the count of the 15 points over the row's 1.6 ns, energy the worst point that decided and the count of points with no decision, 0.9 V the worst count of wrong decisions over the 15 points, window the same over the 4 points of the window row, and sigma the untrimmed sigma of the 40 samples.
+No release attempt passes the sizing's offset range check (Section 21.2), and `reach_trim` and `margin_trim` alone pass its least reach. The rows that the choice counts were nevertheless run on every candidate's schematic at every point of the lock, so that each row of the choice has a figure, in a clone of the project whose chosen attempt was set to the candidate, by `make build` and then `signoff sim signoff/comparator.toml calibrate trim lowvdd delay energy -j N` (N of 2 to 4, two to four clones at a time on 8 cores): the clones of `tail_trim`, `narrow_tail_trim`, `level_tail_trim`, `reset_trim`, `middle_trim` and `broad_trim` at commit 5648570, and those of `reach_trim` and `margin_trim` at commit a26d266. Between those commits and the chosen sizes' commit no bench or deck changed. `flat_trim`'s figures are those of Sections 13 to 16 and of `signoff/pending` at commit ab7770a, whose benches differ from these only in where they read the common mode (Section 1). Residual is the worst of the 40 samples at tt, 27 C, trim the least reach, delay the worst point and the count of the 15 points over the row's 1.6 ns, energy the worst point that decided and the count of points with no decision, 0.9 V the worst count of wrong decisions over the 15 points, window the same over the 4 points of the window row, and sigma the untrimmed sigma of the 40 samples.
 
 | Candidate          | Residual (mV)       | Trim (mV)         | Delay (ns)                | Energy (fJ)                          | 0.9 V | Window | 0.8 V | Sigma |
 |--------------------|---------------------|-------------------|---------------------------|--------------------------------------|-------|--------|-------|-------|
@@ -749,27 +749,27 @@ No release attempt passes the sizing's offset range check (Section 21.2), and `r
 | `reach_trim`       | 1.422 (sample 16)   | 18.8 (fs, -40 C)  | 2.147 (ss, 125 C), 9 over | 352.1 (ff, 125 C), 2 no decision     | 0     | 0      | 0     | 5.82  |
 | `margin_trim`      | 1.328 (sample 4)    | 20.2 (fs, -40 C)  | 2.204 (ss, 125 C), 11 over | 364.0 (ff, 125 C), 3 no decision    | 0     | 0      | 0     | 5.87  |
 
-The points with no decision of the energy row are among ss, 125 C, fs, 125 C and ss, 27 C, where the same candidate's delay row takes 1.96 to 2.20 ns at 5 mV beyond the trip point against the evaluate phase of 2 ns at 250 MHz. On the re-settled core every candidate meets the residual row with its worst sample within 1.8 mV, where `middle_trim`, with the settled core's 10.0 mV of sigma at 0.75 V, misses it. The sigma of 5.6 to 6.0 mV puts the worst of the 40 samples within 12.4 mV of zero (sample 4 of `reach_trim`), where `reach_trim`'s nominal steps are at most 1.6 mV (codes 7 to 57 at tt, 27 C), although the sizing's offset range, 3.5 sigma over 30 seeds, is wider than its usable reach.
+The points with no decision of the energy row are among ss, 125 C, fs, 125 C and ss, 27 C, where the same candidate's delay row takes 1.96 to 2.20 ns at 5 mV beyond the trip point against the evaluate phase of 2 ns at 250 MHz. On the re-settled core every candidate meets the residual row at tt, 27 C with its worst sample within 1.8 mV, where `middle_trim`, with the settled core's 10.0 mV of sigma at 0.75 V, misses it. The sigma of 5.6 to 6.0 mV puts the worst of the 40 samples within 12.4 mV of zero (sample 4 of `reach_trim`), where `reach_trim`'s nominal steps are at most 1.6 mV (codes 7 to 57 at tt, 27 C), although the sizing's offset range, 3.5 sigma over 30 seeds, is wider than its usable reach.
 
 ### 21.4 Choice
 
 The choice follows the architecture, Section 5.5. Each candidate is counted against eight rows: the residual offset (2 mV), the trim range at the sizing's least reach of 18 mV, the delay at the sizing's 1.3 ns, the energy at the sizing's 150 fJ, the decisions at 0.9 V, the common-mode window at 0.9 V, the sizing's settling check (0.1 mV) and its area estimate (2000 um2, the area row's share before margin). The trim range, delay and energy are counted at the sizing's shares because extraction moves them. A point with no decision is a miss of its row. Candidates are ranked by the rows they meet, then by energy at their worst point, then by delay at their worst point. A point with no decision is the worst point of its candidate's energy, so a candidate with one ranks behind every candidate whose points all decided, and among such candidates the fewer points without a decision rank first, then the worst printed energy.
 
-| Rank | Candidate          | Residual | Trim, 18 mV | Delay, 1.3 ns | Energy, 150 fJ | 0.9 V | Window | Settling        | Area estimate | Rows met | Worst energy               | Worst delay |
-|------|--------------------|----------|-------------|---------------|----------------|-------|--------|-----------------|---------------|----------|----------------------------|-------------|
-| 1    | `reach_trim`       | 1.422    | 18.8        | 2.147         | 2 no decision  | 0     | 0      | 0.029           | 1753          | 6        | 2 no decision, then 352.1  | 2.147       |
-| 2    | `margin_trim`      | 1.328    | 20.2        | 2.204         | 3 no decision  | 0     | 0      | 0.029           | 1755          | 6        | 3 no decision, then 364.0  | 2.204       |
-| 3    | `middle_trim`      | 4.695    | 18.7        | 1.765         | 313.1          | 0     | 0      | 0.044           | 1739          | 5        | 313.1                      | 1.765       |
-| 4    | `narrow_tail_trim` | 1.797    | 12.6        | 2.047         | 1 no decision  | 0     | 0      | 0.024           | 1756          | 5        | 1 no decision, then 361.8  | 2.047       |
-| 5    | `level_tail_trim`  | 1.641    | 16.7        | 2.014         | 1 no decision  | 0     | 0      | 0.029           | 1756          | 5        | 1 no decision, then 365.2  | 2.014       |
-| 6    | `reset_trim`       | 1.016    | 17.3        | 2.091         | 2 no decision  | 0     | 0      | 0.029           | 1751          | 5        | 2 no decision, then 340.0  | 2.091       |
-| 7    | `tail_trim`        | 1.422    | 14.7        | 2.132         | 2 no decision  | 0     | 0      | 0.024           | 1759          | 5        | 2 no decision, then 357.7  | 2.132       |
-| 8    | `broad_trim`       | 1.734    | 16.0        | 2.171         | 3 no decision  | 0     | 0      | 0.03            | 1862          | 5        | 3 no decision, then 403.4  | 2.171       |
-| 9    | `flat_trim`        | 1.703    | 19.8        | 2.12          | 2 no decision  | 0     | 0      | 3.551           | 3733          | 4        | 2 no decision, then 478    | 2.12        |
+| Rank | Candidate          | Residual, tt 27                  | Trim, 18 mV | Delay, 1.3 ns | Energy, 150 fJ | 0.9 V | Window | Settling, tt 27 and ss -40 | Area estimate | Rows met | Worst energy              | Worst delay |
+|------|--------------------|----------------------------------|-------------|---------------|----------------|-------|--------|----------------------------|---------------|----------|---------------------------|-------------|
+| 1    | `reach_trim`       | 1.422; missed at ss and sf, 27 C | 18.8        | 2.147         | 2 no decision  | 0     | 0      | 0.029; missed at 125 C     | 1753          | 6        | 2 no decision, then 352.1 | 2.147       |
+| 2    | `margin_trim`      | 1.328                            | 20.2        | 2.204         | 3 no decision  | 0     | 0      | 0.029                      | 1755          | 6        | 3 no decision, then 364.0 | 2.204       |
+| 3    | `middle_trim`      | 4.695                            | 18.7        | 1.765         | 313.1          | 0     | 0      | 0.044                      | 1739          | 5        | 313.1                     | 1.765       |
+| 4    | `narrow_tail_trim` | 1.797                            | 12.6        | 2.047         | 1 no decision  | 0     | 0      | 0.024                      | 1756          | 5        | 1 no decision, then 361.8 | 2.047       |
+| 5    | `level_tail_trim`  | 1.641                            | 16.7        | 2.014         | 1 no decision  | 0     | 0      | 0.029                      | 1756          | 5        | 1 no decision, then 365.2 | 2.014       |
+| 6    | `reset_trim`       | 1.016                            | 17.3        | 2.091         | 2 no decision  | 0     | 0      | 0.029                      | 1751          | 5        | 2 no decision, then 340.0 | 2.091       |
+| 7    | `tail_trim`        | 1.422                            | 14.7        | 2.132         | 2 no decision  | 0     | 0      | 0.024                      | 1759          | 5        | 2 no decision, then 357.7 | 2.132       |
+| 8    | `broad_trim`       | 1.734                            | 16.0        | 2.171         | 3 no decision  | 0     | 0      | 0.03                       | 1862          | 5        | 3 no decision, then 403.4 | 2.171       |
+| 9    | `flat_trim`        | 1.703                            | 19.8        | 2.12          | 2 no decision  | 0     | 0      | 3.551                      | 3733          | 4        | 2 no decision, then 478   | 2.12        |
 
-A figure in a row's column is a miss where it lies past the row's bound named in the header. `reach_trim` meets six of the eight: the residual, the trim range at 18 mV, both rows at 0.9 V, the settling and the area estimate, and it misses the energy and delay shares, as every candidate does. `margin_trim` meets the same six and ranks second because three points of its energy row make no decision against two. Against `flat_trim`, `reach_trim` keeps every binding row that `flat_trim` meets and adds the settling check and the area estimate. Its printed energy is lower at its worst point (352.1 against 478 fJ, both at ff, 125 C) and at tt, 27 C (239.2 against 346.6 fJ). It misses 1.6 ns at 9 of 15 points as `flat_trim` does, its worst at ss, 125 C (2.147 ns) against fs, 125 C (2.12 ns).
+A figure in a row's column is a miss where it lies past the row's bound named in the header. The residual and settling columns hold the points at which every candidate was run: the residual row's 40 samples at tt, 27 C, and the settling check at tt, 27 C and ss, -40 C. There `reach_trim` meets six of the eight: the residual, the trim range at 18 mV, both rows at 0.9 V, the settling and the area estimate, and it misses the energy and delay shares, as every candidate does. `margin_trim` meets the same six and ranks second because three points of its energy row make no decision against two. `reach_trim` meets the residual at tt, 27 C, and fails it at ss and sf, 27 C and at -40 and 125 C, for the reasons that `signoff/pending` gives, and it misses the settling check at 125 C and at fs, 27 C (Section 1). Against `flat_trim`, `reach_trim` keeps every binding row that `flat_trim` meets at tt, 27 C and adds the settling check at tt, 27 C and ss, -40 C and the area estimate. Its printed energy is lower at its worst point (352.1 against 478 fJ, both at ff, 125 C) and at tt, 27 C (239.2 against 346.6 fJ). It misses 1.6 ns at 9 of 15 points as `flat_trim` does, its worst at ss, 125 C (2.147 ns) against fs, 125 C (2.12 ns).
 
-`CHOSEN` is `reach_trim` (Section 1), and the architecture does not change, so no fresh review was asked for. Its misses stay open in `signoff/pending` with its figures: the energy and delay rows on the schematic, the sizing's offset range, needed step, energy and delay checks, and the stretch rows of untrimmed sigma, kickback, noise and delay against overdrive. `signoff run signoff/comparator.toml -j 4` at commit cd5c23b judged the chosen schematic at every point of the lock, with its spec check in 460 s on 8 cores, and ended SIGNOFF OPEN, every failed item on `signoff/pending`.
+`CHOSEN` is `reach_trim` (Section 1), and the architecture does not change, so no fresh review was asked for. Its misses stay open in `signoff/pending`: the residual row away from tt, 27 C, the energy and delay rows on the schematic, the sizing's offset range, needed step, energy and delay checks, and the stretch rows of untrimmed sigma, kickback, noise and delay against overdrive. `signoff run signoff/comparator.toml -j 4` at commit cd5c23b judged the chosen schematic at every point of the lock, with its spec check in 460 s on 8 cores, and ended SIGNOFF OPEN, every failed item on `signoff/pending`.
 
 The choice costs one stretch row that `flat_trim` met. The noise row reads 0.673 mV rms at tt, 27 C (standard error 0.120 mV) and 0.622 mV rms at tt, 125 C against 0.6 mV, where `flat_trim` read 0.533 and 0.521 mV (Section 16). The input-referred density at 100 MHz rose from 11.17 to 13.9 nV/sqrt(Hz) at 27 C, in proportion to the figure, with the settled core's narrower input pair (4 x 1.4 um a side against 4 x 2.0 um) and smaller tail. Stretch rows do not count in the choice, and the miss stays on `signoff/pending`. Kickback fell from 40.1 to 67.2 mV over the corners to 25.8 to 41.1 mV, still over the stretch row's 5 mV.
 
