@@ -755,17 +755,17 @@ The points with no decision of the energy row are among ss, 125 C, fs, 125 C and
 
 The choice follows the architecture, Section 5.5. Each candidate is counted against eight rows: the residual offset (2 mV), the trim range at the sizing's least reach of 18 mV, the delay at the sizing's 1.3 ns, the energy at the sizing's 150 fJ, the decisions at 0.9 V, the common-mode window at 0.9 V, the sizing's settling check (0.1 mV) and its area estimate (2000 um2, the area row's share before margin). The trim range, delay and energy are counted at the sizing's shares because extraction moves them. A point with no decision is a miss of its row. Candidates are ranked by the rows they meet, then by energy at their worst point, then by delay at their worst point. A point with no decision is the worst point of its candidate's energy, so a candidate with one ranks behind every candidate whose points all decided, and among such candidates the fewer points without a decision rank first, then the worst printed energy.
 
-| Rank | Candidate          | Residual, tt 27                  | Trim, 18 mV | Delay, 1.3 ns | Energy, 150 fJ | 0.9 V | Window | Settling, tt 27 and ss -40 | Area estimate | Rows met | Worst energy              | Worst delay |
-|------|--------------------|----------------------------------|-------------|---------------|----------------|-------|--------|----------------------------|---------------|----------|---------------------------|-------------|
-| 1    | `reach_trim`       | 1.422; missed at ss and sf, 27 C | 18.8        | 2.147         | 2 no decision  | 0     | 0      | 0.029; missed at 125 C     | 1753          | 6        | 2 no decision, then 352.1 | 2.147       |
-| 2    | `margin_trim`      | 1.328                            | 20.2        | 2.204         | 3 no decision  | 0     | 0      | 0.029                      | 1755          | 6        | 3 no decision, then 364.0 | 2.204       |
-| 3    | `middle_trim`      | 4.695                            | 18.7        | 1.765         | 313.1          | 0     | 0      | 0.044                      | 1739          | 5        | 313.1                     | 1.765       |
-| 4    | `narrow_tail_trim` | 1.797                            | 12.6        | 2.047         | 1 no decision  | 0     | 0      | 0.024                      | 1756          | 5        | 1 no decision, then 361.8 | 2.047       |
-| 5    | `level_tail_trim`  | 1.641                            | 16.7        | 2.014         | 1 no decision  | 0     | 0      | 0.029                      | 1756          | 5        | 1 no decision, then 365.2 | 2.014       |
-| 6    | `reset_trim`       | 1.016                            | 17.3        | 2.091         | 2 no decision  | 0     | 0      | 0.029                      | 1751          | 5        | 2 no decision, then 340.0 | 2.091       |
-| 7    | `tail_trim`        | 1.422                            | 14.7        | 2.132         | 2 no decision  | 0     | 0      | 0.024                      | 1759          | 5        | 2 no decision, then 357.7 | 2.132       |
-| 8    | `broad_trim`       | 1.734                            | 16.0        | 2.171         | 3 no decision  | 0     | 0      | 0.03                       | 1862          | 5        | 3 no decision, then 403.4 | 2.171       |
-| 9    | `flat_trim`        | 1.703                            | 19.8        | 2.12          | 2 no decision  | 0     | 0      | 3.551                      | 3733          | 4        | 2 no decision, then 478   | 2.12        |
+| Rank | Candidate          | Residual, tt 27                                       | Trim, 18 mV | Delay, 1.3 ns | Energy, 150 fJ | 0.9 V | Window | Settling, tt 27 and ss -40          | Area estimate | Rows met | Worst energy              | Worst delay |
+|------|--------------------|-------------------------------------------------------|-------------|---------------|----------------|-------|--------|-------------------------------------|---------------|----------|---------------------------|-------------|
+| 1    | `reach_trim`       | 1.422; missed at ss and sf, 27 C and at -40 and 125 C | 18.8        | 2.147         | 2 no decision  | 0     | 0      | 0.029; missed at 125 C and fs, 27 C | 1753          | 6        | 2 no decision, then 352.1 | 2.147       |
+| 2    | `margin_trim`      | 1.328                                                 | 20.2        | 2.204         | 3 no decision  | 0     | 0      | 0.029                               | 1755          | 6        | 3 no decision, then 364.0 | 2.204       |
+| 3    | `middle_trim`      | 4.695                                                 | 18.7        | 1.765         | 313.1          | 0     | 0      | 0.044                               | 1739          | 5        | 313.1                     | 1.765       |
+| 4    | `narrow_tail_trim` | 1.797                                                 | 12.6        | 2.047         | 1 no decision  | 0     | 0      | 0.024                               | 1756          | 5        | 1 no decision, then 361.8 | 2.047       |
+| 5    | `level_tail_trim`  | 1.641                                                 | 16.7        | 2.014         | 1 no decision  | 0     | 0      | 0.029                               | 1756          | 5        | 1 no decision, then 365.2 | 2.014       |
+| 6    | `reset_trim`       | 1.016                                                 | 17.3        | 2.091         | 2 no decision  | 0     | 0      | 0.029                               | 1751          | 5        | 2 no decision, then 340.0 | 2.091       |
+| 7    | `tail_trim`        | 1.422                                                 | 14.7        | 2.132         | 2 no decision  | 0     | 0      | 0.024                               | 1759          | 5        | 2 no decision, then 357.7 | 2.132       |
+| 8    | `broad_trim`       | 1.734                                                 | 16.0        | 2.171         | 3 no decision  | 0     | 0      | 0.03                                | 1862          | 5        | 3 no decision, then 403.4 | 2.171       |
+| 9    | `flat_trim`        | 1.703                                                 | 19.8        | 2.12          | 2 no decision  | 0     | 0      | 3.551                               | 3733          | 4        | 2 no decision, then 478   | 2.12        |
 
 A figure in a row's column is a miss where it lies past the row's bound named in the header. The residual and settling columns hold the points at which every candidate was run: the residual row's 40 samples at tt, 27 C, and the settling check at tt, 27 C and ss, -40 C. There `reach_trim` meets six of the eight: the residual, the trim range at 18 mV, both rows at 0.9 V, the settling and the area estimate, and it misses the energy and delay shares, as every candidate does. `margin_trim` meets the same six and ranks second because three points of its energy row make no decision against two. `reach_trim` meets the residual at tt, 27 C, and fails it at ss and sf, 27 C and at -40 and 125 C, for the reasons that `signoff/pending` gives, and it misses the settling check at 125 C and at fs, 27 C (Section 1). Against `flat_trim`, `reach_trim` keeps every binding row that `flat_trim` meets at tt, 27 C and adds the settling check at tt, 27 C and ss, -40 C and the area estimate. Its printed energy is lower at its worst point (352.1 against 478 fJ, both at ff, 125 C) and at tt, 27 C (239.2 against 346.6 fJ). It misses 1.6 ns at 9 of 15 points as `flat_trim` does, its worst at ss, 125 C (2.147 ns) against fs, 125 C (2.12 ns).
 
